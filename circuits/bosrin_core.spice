@@ -1,0 +1,26 @@
+.subckt bosrin_core outp outn vbp vbn d0 d1 d2 d3 d4 d5 vdd vss
+
+* stage 4 crossed back into stage 1
+xstage1 outn outp out1p out1n vbp vbn tail1 vdd vss bosrin_delay
+xstage2 out1p out1n out2p out2n vbp vbn tail2 vdd vss bosrin_delay
+xstage3 out2p out2n out3p out3n vbp vbn tail3 vdd vss bosrin_delay
+xstage4 out3p out3n outp outn vbp vbn tail4 vdd vss bosrin_delay
+
+xdac1 tail1 vbn d0 d1 d2 d3 d4 d5 vss bosrin_dac
+xdac2 tail2 vbn d0 d1 d2 d3 d4 d5 vss bosrin_dac
+xdac3 tail3 vbn d0 d1 d2 d3 d4 d5 vss bosrin_dac
+xdac4 tail4 vbn d0 d1 d2 d3 d4 d5 vss bosrin_dac
+
+* estimated wire loads, about 60 um of met2 a stage node, 200 um on the shared rails
+cwire1p out1p vss 8f
+cwire1n out1n vss 8f
+cwire2p out2p vss 8f
+cwire2n out2n vss 8f
+cwire3p out3p vss 8f
+cwire3n out3n vss 8f
+cwire4p outp vss 16f
+cwire4n outn vss 16f
+cwirevbp vbp vss 30f
+cwirevbn vbn vss 30f
+
+.ends

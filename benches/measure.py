@@ -1,0 +1,165 @@
+"""Waveform measurements shared by the benches' post scripts."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a line that is not numbers") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} has {data.shape} values under {len(header)} names")
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path} has no column {name}")
+        columns[name] = data[:, header.index(name)]
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return columns
+
+
+def crossings(time, signal, level, edge="rise"):
+    """Times at which signal crosses level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    if time.size < 2 or time.size != signal.size:
+        raise MeasureError("a waveform needs two or more points of time and value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    before, after = signal[:-1], signal[1:]
+    if edge == "rise":
+        index = np.where((before < 0) & (after >= 0))[0]
+    elif edge == "fall":
+        index = np.where((before > 0) & (after <= 0))[0]
+    else:
+        raise MeasureError(f"unknown edge {edge}")
+    share = before[index] / (before[index] - after[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def final_period(edges, window):
+    """Mean period of the edges in the last window seconds."""
+    edges = np.asarray(edges, dtype=float)
+    last = edges[edges >= edges[-1] - window] if edges.size else edges
+    if last.size < 3:
+        raise MeasureError(f"fewer than three edges in the last {window:g} s")
+    return (last[-1] - last[0]) / (last.size - 1)
+
+
+def frequency(edges, window):
+    return 1.0 / final_period(edges, window)
+
+
+def duty_cycle(time, signal, level, window):
+    """Share of whole cycles in the last window that signal spends above level."""
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    rises = rises[rises >= time[-1] - window]
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising edges in the window")
+    high = 0.0
+    for start, stop in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > start) & (falls < stop)]
+        if fall.size != 1:
+            raise MeasureError("a cycle without exactly one falling edge")
+        high += fall[0] - start
+    return high / (rises[-1] - rises[0])
+
+
+def settling_time(edges, start, window, tolerance=0.01):
+    """Time from start to the end of the last period outside tolerance of the final one."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > start]
+    if edges.size < 4:
+        raise MeasureError("fewer than four edges after the start")
+    final = final_period(edges, window)
+    periods = np.diff(edges)
+    outside = np.where(np.abs(periods / final - 1.0) > tolerance)[0]
+    if outside.size == 0:
+        return edges[1] - start
+    worst = outside[-1]
+    if edges[worst + 1] >= edges[-1] - window:
+        raise MeasureError("the last window is not yet within tolerance")
+    return edges[worst + 1] - start
+
+
+def level_settling_time(time, signal, start, tolerance=0.01):
+    """Time from start until signal stays within tolerance of its last value."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    final = signal[-1]
+    if final == 0:
+        raise MeasureError("a final value of zero has no relative tolerance")
+    outside = np.where(np.abs(signal / final - 1.0) > tolerance)[0]
+    if outside.size == 0:
+        return max(time[0] - start, 0.0)
+    if outside[-1] == time.size - 1:
+        raise MeasureError("the signal is not yet within tolerance at the end")
+    return max(time[outside[-1] + 1] - start, 0.0)
+
+
+def cycle_average(time, signal, edges, count):
+    """Mean of signal over the last count whole cycles between edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < count + 1:
+        raise MeasureError(f"fewer than {count + 1} edges")
+    start, stop = edges[-count - 1], edges[-1]
+    grid = np.linspace(start, stop, 20 * count + 1)
+    values = np.interp(grid, time, signal)
+    return np.trapezoid(values, grid) / (stop - start)
+
+
+def tuning_nonlinearity(control, freq, low=16e6, high=48e6, full_scale=32e6):
+    """Largest deviation from the least-squares line through the points from low to high."""
+    control = np.asarray(control, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if control.size != freq.size or control.size < 3:
+        raise MeasureError("tuning needs three or more points of control and frequency")
+    if freq.min() > low or freq.max() < high:
+        raise MeasureError(
+            f"the sweep covers {freq.min() / 1e6:.2f} to {freq.max() / 1e6:.2f} MHz, "
+            f"not {low / 1e6:g} to {high / 1e6:g} MHz")
+    inside = (freq >= low) & (freq <= high)
+    if inside.sum() < 3:
+        raise MeasureError("fewer than three points between the two frequencies")
+    slope, offset = np.polyfit(control[inside], freq[inside], 1)
+    deviation = freq[inside] - (slope * control[inside] + offset)
+    return 100.0 * np.max(np.abs(deviation)) / full_scale
+
+
+def phase_margin(freq, loop):
+    """180 degrees plus the phase of the loop gain where its magnitude first falls through 1."""
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.size < 2 or freq.size != loop.size:
+        raise MeasureError("a loop gain needs two or more frequencies")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    below = np.where(magnitude <= 1.0)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls to one")
+    k = below[0]
+    phase = np.unwrap(np.angle(loop))
+    if abs(phase[0]) > math.pi / 4:
+        raise MeasureError("the loop gain is not positive at the lowest frequency")
+    share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + math.degrees(crossing), freq[k - 1] * (freq[k] / freq[k - 1]) ** share

@@ -1,0 +1,234 @@
+import os
+import tempfile
+import unittest
+
+import numpy as np
+
+from benches import measure
+
+
+def square(freq, duty, stop, start=0.0, step=0.05e-9, high=1.8):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - start) * freq) % 1.0
+    signal = np.where((phase < duty) & (time >= start), high, 0.0)
+    return time, signal
+
+
+class Crossings(unittest.TestCase):
+
+    def test_rising_and_falling_edges_of_a_ramp(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        signal = np.array([0.0, 2.0, 0.0, 2.0])
+        np.testing.assert_allclose(measure.crossings(time, signal, 1.0, "rise"), [0.5, 2.5])
+        np.testing.assert_allclose(measure.crossings(time, signal, 1.0, "fall"), [1.5])
+
+    def test_time_that_goes_back_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+
+    def test_unknown_edge_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "both")
+
+
+class Frequency(unittest.TestCase):
+
+    def test_sine_of_known_frequency(self):
+        time = np.arange(0.0, 3e-6, 0.1e-9)
+        signal = 0.9 + 0.9 * np.sin(2 * np.pi * 33e6 * time)
+        edges = measure.crossings(time, signal, 0.9)
+        self.assertAlmostEqual(measure.frequency(edges, 1e-6) / 1e6, 33.0, places=3)
+
+    def test_half_frequency_is_not_taken_for_full(self):
+        time = np.arange(0.0, 3e-6, 0.1e-9)
+        signal = np.sin(2 * np.pi * 16.5e6 * time)
+        edges = measure.crossings(time, signal, 0.0)
+        self.assertAlmostEqual(measure.frequency(edges, 1e-6) / 1e6, 16.5, places=3)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.frequency(np.array([1e-6, 1.03e-6]), 1e-6)
+
+
+class Duty(unittest.TestCase):
+
+    def test_known_duty(self):
+        time, signal = square(32e6, 0.40, 2e-6)
+        self.assertAlmostEqual(measure.duty_cycle(time, signal, 0.9, 1e-6), 0.40, delta=0.002)
+
+    def test_inverted_signal_gives_the_complement(self):
+        time, signal = square(32e6, 0.40, 2e-6)
+        self.assertAlmostEqual(measure.duty_cycle(time, 1.8 - signal, 0.9, 1e-6), 0.60, delta=0.002)
+
+    def test_flat_signal_fails(self):
+        time = np.arange(0.0, 2e-6, 1e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.duty_cycle(time, np.zeros_like(time), 0.9, 1e-6)
+
+
+class Settling(unittest.TestCase):
+
+    def edges(self, periods):
+        return np.concatenate([[0.0], np.cumsum(periods)])
+
+    def test_last_period_outside_tolerance(self):
+        periods = [40e-9] * 10 + [30e-9] * 100
+        edges = self.edges(periods)
+        self.assertAlmostEqual(measure.settling_time(edges, -1e-9, 1e-6), edges[10] + 1e-9, places=15)
+
+    def test_latest_bad_period_wins_in_either_order(self):
+        small_late = [31e-9] * 5 + [35e-9] * 3 + [30e-9] * 2 + [30.5e-9] + [30e-9] * 100
+        large_late = [31e-9] * 5 + [30.5e-9] * 3 + [30e-9] * 2 + [35e-9] + [30e-9] * 100
+        for periods in (small_late, large_late):
+            edges = self.edges(periods)
+            self.assertAlmostEqual(measure.settling_time(edges, 0.0, 1e-6), edges[11], places=15)
+
+    def test_unsettled_end_fails(self):
+        periods = np.linspace(40e-9, 30e-9, 100)
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_time(self.edges(periods), 0.0, 1e-6)
+
+    def test_level_settling_of_an_exponential(self):
+        time = np.arange(0.0, 20e-6, 1e-9)
+        signal = 1.0 - np.exp(-time / 1e-6)
+        self.assertAlmostEqual(measure.level_settling_time(time, signal, 0.0) / 1e-6, np.log(100), places=2)
+
+    def test_level_settling_from_above_and_below(self):
+        time = np.arange(0.0, 20e-6, 1e-9)
+        for sign in (1.0, -1.0):
+            signal = 1.0 + sign * np.exp(-time / 2e-6)
+            self.assertAlmostEqual(measure.level_settling_time(time, signal, 1e-6) / 1e-6,
+                                   2 * np.log(100) - 1, delta=0.02)
+
+    def test_level_counted_from_a_start_after_settling_is_zero(self):
+        time = np.arange(0.0, 20e-6, 1e-9)
+        signal = 1.0 - np.exp(-time / 1e-6)
+        self.assertEqual(measure.level_settling_time(time, signal, 10e-6), 0.0)
+
+
+class Average(unittest.TestCase):
+
+    def test_whole_cycles_of_an_offset_sine(self):
+        time = np.arange(0.0, 2e-6, 0.1e-9)
+        current = 300e-6 + 100e-6 * np.sin(2 * np.pi * 32e6 * time)
+        edges = measure.crossings(time, current, 300e-6)
+        self.assertAlmostEqual(measure.cycle_average(time, current, edges, 20) / 1e-6, 300.0, places=1)
+
+    def test_too_few_cycles_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_average([0.0, 1.0], [1.0, 1.0], [0.5], 2)
+
+
+class Tuning(unittest.TestCase):
+
+    # 14 to 50 MHz in 11 steps, so points 1 to 9 lie between 16 and 48 MHz
+    control = np.linspace(0.1, 0.6, 11)
+    line = 14e6 + 72e6 * (control - 0.1)
+
+    def test_straight_line_has_no_error(self):
+        self.assertAlmostEqual(measure.tuning_nonlinearity(self.control, self.line), 0.0, places=9)
+
+    def test_known_bump(self):
+        bumped = self.line.copy()
+        bumped[5] += 0.64e6
+        expected = 100 * 0.64e6 * (1 - 1 / 9) / 32e6
+        self.assertAlmostEqual(measure.tuning_nonlinearity(self.control, bumped), expected, places=6)
+
+    def test_largest_deviation_of_either_sign_in_either_order(self):
+        first = self.line.copy()
+        first[3] += 0.2e6
+        first[7] -= 0.6e6
+        second = self.line.copy()
+        second[3] -= 0.6e6
+        second[7] += 0.2e6
+        for bumped in (first, second):
+            self.assertGreater(measure.tuning_nonlinearity(self.control, bumped), 1.5)
+            self.assertLess(measure.tuning_nonlinearity(self.control, bumped), 1.875)
+
+    def test_points_outside_the_span_are_left_out(self):
+        bent = self.line.copy()
+        bent[0] = 5e6
+        bent[10] = 70e6
+        self.assertAlmostEqual(measure.tuning_nonlinearity(self.control, bent), 0.0, places=9)
+
+    def test_divided_by_32_mhz_not_by_the_span(self):
+        wide = 10e6 + 160e6 * (self.control - 0.1)
+        bumped = wide.copy()
+        bumped[2] += 0.64e6
+        inside = (wide >= 16e6) & (wide <= 48e6)
+        slope, offset = np.polyfit(self.control[inside], bumped[inside], 1)
+        expected = 100 * np.max(np.abs(bumped[inside] - slope * self.control[inside] - offset)) / 32e6
+        self.assertAlmostEqual(measure.tuning_nonlinearity(self.control, bumped), expected, places=9)
+
+    def test_sweep_that_misses_48_mhz_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.tuning_nonlinearity(self.control, 60e6 * self.control + 10e6)
+
+    def test_sweep_that_misses_16_mhz_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.tuning_nonlinearity(self.control, 60e6 * self.control + 17e6)
+
+
+class PhaseMargin(unittest.TestCase):
+
+    freq = np.logspace(2, 10, 801)
+
+    def two_poles(self, gain, first, second):
+        s = 1j * self.freq
+        return gain / ((1 + s / first) * (1 + s / second))
+
+    def test_two_pole_loop(self):
+        loop = self.two_poles(1000, 1e3, 1e6)
+        margin, unity = measure.phase_margin(self.freq, loop)
+        self.assertAlmostEqual(unity / 1e6, 0.786, places=2)
+        self.assertAlmostEqual(margin, 180 - 90 - np.degrees(np.arctan(0.786)), delta=0.3)
+
+    def test_second_pole_below_unity_gives_a_small_margin(self):
+        loop = self.two_poles(1000, 1e3, 1e5)
+        margin, _ = measure.phase_margin(self.freq, loop)
+        self.assertLess(margin, 25)
+
+    def test_positive_feedback_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(self.freq, -self.two_poles(1000, 1e3, 1e6))
+
+    def test_gain_below_one_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(self.freq, self.two_poles(0.5, 1e3, 1e6))
+
+
+class Files(unittest.TestCase):
+
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".data", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_named_columns(self):
+        path = self.write(" time v(clk)\n 0 0.1\n 1e-9 1.7\n")
+        columns = measure.read_columns(path, ["time", "v(clk)"])
+        np.testing.assert_allclose(columns["v(clk)"], [0.1, 1.7])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_columns("/nonexistent/wave.data", ["time"])
+
+    def test_garbled_line_fails(self):
+        path = self.write(" time v(clk)\n 0 0.1\n 1e-9 abc\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_columns(path, ["time", "v(clk)"])
+
+    def test_missing_column_fails(self):
+        path = self.write(" time v(clk)\n 0 0.1\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_columns(path, ["time", "i(vsupply)"])
+
+    def test_empty_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_columns(self.write(" time v(clk)\n"), ["time"])
+
+
+if __name__ == "__main__":
+    unittest.main()

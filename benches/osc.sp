@@ -1,0 +1,36 @@
+bosrin oscillation from enable at code 32
+.param vctrl=0.3
+.include circuits/bosrin_core.spice
+.include circuits/bosrin.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* enable with a 1 ns edge at 100 ns
+venable ensource 0 pwl(0 0 100n 0 101n {vdd})
+renable ensource en 1k
+
+* control voltage through the pad and its wire
+vcontrol ctrlsource 0 {vctrl}
+rcontrol ctrlsource vctrl 10k
+
+* code 32 from the trim pins
+vhigh trimhigh 0 {vdd}
+rtrim5 trimhigh trim5 1k
+rtrim4 vss trim4 1k
+rtrim3 vss trim3 1k
+rtrim2 vss trim2 1k
+rtrim1 vss trim1 1k
+rtrim0 vss trim0 1k
+
+xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin
+cload clk vss 0.5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(en) i(vsupply)
+tran 0.1n 10u 0 0.2n
+wrdata osc.data v(clk) v(en) i(vsupply)
+.endc
+.end

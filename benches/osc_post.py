@@ -1,0 +1,39 @@
+"""Frequency, duty cycle, start-up and supply current of the osc bench."""
+
+import os
+import sys
+
+from benches import measure
+
+WINDOW = 1e-6
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    wave = measure.read_columns(os.path.join(folder, "osc.data"),
+                                ["time", "v(clk)", "v(en)", "i(vsupply)"])
+    time = wave["time"]
+    edges = measure.crossings(time, wave["v(clk)"], vdd / 2, "rise")
+    enable = measure.crossings(time, wave["v(en)"], vdd / 2, "rise")
+    if enable.size != 1:
+        raise measure.MeasureError(f"en rises {enable.size} times")
+
+    # a clock still drifting at the end voids every figure of the run
+    startup = measure.settling_time(edges, enable[0], WINDOW)
+    freq = measure.frequency(edges, WINDOW)
+    print(f"freq_mhz = {freq / 1e6:.4f}")
+    duty = measure.duty_cycle(time, wave["v(clk)"], vdd / 2, WINDOW)
+    print(f"duty_pct = {100 * duty:.3f}")
+    cycles = int(WINDOW * freq)
+    current = measure.cycle_average(time, -wave["i(vsupply)"], edges, cycles)
+    print(f"idd_ma = {current / 1e-3:.4f}")
+    print(f"startup_us = {startup / 1e-6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,28 @@
+bosrin start-up from a supply ramp with enable tied high
+.param vctrl=0.3
+.include circuits/bosrin_core.spice
+.include circuits/bosrin.spice
+
+vsupply vdd 0 pwl(0 0 20u {vdd})
+vground vss 0 0
+renable vdd en 1k
+vcontrol ctrlsource 0 {vctrl}
+rcontrol ctrlsource vctrl 10k
+rtrim5 vdd trim5 1k
+rtrim4 vss trim4 1k
+rtrim3 vss trim3 1k
+rtrim2 vss trim2 1k
+rtrim1 vss trim1 1k
+rtrim0 vss trim0 1k
+
+xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin
+cload clk vss 0.5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(xtop.xbias.nref)
+tran 0.1n 32u 0 0.2n
+wrdata ramp.data v(clk) v(xtop.xbias.nref)
+.endc
+.end

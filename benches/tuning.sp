@@ -1,0 +1,42 @@
+bosrin tuning from 0.10 to 0.60 V at code 32
+.param vctrl=0.3
+.include circuits/bosrin_core.spice
+.include circuits/bosrin.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+venable ensource 0 {vdd}
+renable ensource en 1k
+vcontrol ctrlsource 0 {vctrl}
+rcontrol ctrlsource vctrl 10k
+vhigh trimhigh 0 {vdd}
+rtrim5 trimhigh trim5 1k
+rtrim4 vss trim4 1k
+rtrim3 vss trim3 1k
+rtrim2 vss trim2 1k
+rtrim1 vss trim1 1k
+rtrim0 vss trim0 1k
+
+xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin
+cload clk vss 0.5p
+
+* each point starts from its settled operating point, and the first stage is
+* pulled off balance only while that point is found, so that the ring starts
+.ic v(xtop.xcore.out1p)=1.2
+
+.control
+set wr_singlescale
+set wr_vecnames
+let millivolts = 100
+while millivolts < 601
+  let volts = millivolts / 1000
+  set tag = "$&millivolts"
+  alterparam vctrl = $&volts
+  reset
+  save v(clk)
+  tran 0.1n 1.5u 0 0.2n
+  wrdata tuning_{$tag}.data v(clk)
+  let millivolts = millivolts + 50
+end
+.endc
+.end

@@ -1,0 +1,37 @@
+"""Tuning nonlinearity from the points of the tuning bench."""
+
+import glob
+import os
+import re
+import sys
+
+from benches import measure
+
+WINDOW = 0.8e-6
+POINTS = 11
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    control, freq = [], []
+    for path in sorted(glob.glob(os.path.join(folder, "tuning_*.data"))):
+        millivolts = int(re.search(r"tuning_(\d+)\.data$", path).group(1))
+        wave = measure.read_columns(path, ["time", "v(clk)"])
+        edges = measure.crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
+        control.append(millivolts / 1000)
+        freq.append(measure.frequency(edges, WINDOW))
+        print(f"point vctrl {millivolts} mV, {freq[-1] / 1e6:.3f} MHz")
+    if len(control) != POINTS:
+        raise measure.MeasureError(f"{len(control)} of {POINTS} points were written")
+    order = sorted(range(POINTS), key=control.__getitem__)
+    error = measure.tuning_nonlinearity([control[k] for k in order], [freq[k] for k in order])
+    print(f"inl_pct = {error:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        sys.exit(1)

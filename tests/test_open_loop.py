@@ -1,0 +1,41 @@
+import unittest
+
+from benches import measure, open_loop
+
+NETLIST = """.subckt bosrin_other a b
+xfollow a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+.subckt bosrin_v2i vctrl ibv en settle vbn vdd vss
+xfollow dp ota vr vss sky130_fd_pr__nfet_05v0_nvt w=96 l=1
+xres vr vss vss sky130_fd_pr__res_high_po w=0.35 l=15.2
+.ends
+"""
+
+
+class OpenNetlist(unittest.TestCase):
+
+    def test_gate_of_the_named_device_moves_to_the_test_node(self):
+        text, net = open_loop.open_netlist(NETLIST, "bosrin_v2i", "xfollow")
+        self.assertEqual(net, "ota")
+        self.assertIn("xfollow dp loopgate vr vss", text)
+        self.assertIn("lloopbreak ota loopgate 1e9", text)
+        self.assertIn("xfollow a b vss vss", text)
+
+    def test_break_lies_inside_the_right_subcircuit(self):
+        text, _ = open_loop.open_netlist(NETLIST, "bosrin_v2i", "xfollow")
+        lines = text.splitlines()
+        self.assertLess(lines.index(".subckt bosrin_v2i vctrl ibv en settle vbn vdd vss"),
+                        lines.index("lloopbreak ota loopgate 1e9"))
+        self.assertEqual(lines[lines.index("vloopbreak loopsource 0 dc 0 ac 1") + 1], ".ends")
+
+    def test_missing_subcircuit_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            open_loop.open_netlist(NETLIST, "bosrin_replica", "xload")
+
+    def test_missing_device_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            open_loop.open_netlist(NETLIST, "bosrin_v2i", "xload")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -20,6 +20,12 @@ LOOPS = {
 
 GATE = 1
 
+SETTINGS = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
 STIMULUS = """
 .param vctrl={vctrl}
 .include {root}/circuits/bosrin_core.spice
@@ -46,7 +52,7 @@ op
 let vbpdc = v(xtop.vbp)
 echo "vbp_dc = $&vbpdc"
 ac dec 40 10 10g
-let loop = -v({probe}.{net})/v({probe}.loopgate)
+let loop = -v({probe}.loopprobe)/v({probe}.loopgate)
 let loopre = real(loop)
 let loopim = imag(loop)
 wrdata loop.data loopre loopim
@@ -73,6 +79,7 @@ def open_netlist(text, cell, instance):
                 f"lloopbreak {net} loopgate 1e9",
                 "cloopbreak loopgate loopsource 1",
                 "vloopbreak loopsource 0 dc 0 ac 1",
+                f"vloopprobe {net} loopprobe dc 0",
             ]
             return "\n".join(lines) + "\n", net
         elif inside and words[0].lower() == instance:
@@ -92,7 +99,7 @@ def main():
     vctrl = float(os.environ["SIGNOFF_VCTRL"])
 
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        netlist, net = open_netlist(handle.read(), cell, instance)
+        netlist, _ = open_netlist(handle.read(), cell, instance)
     with open(os.path.join(folder, "open.spice"), "w") as handle:
         handle.write(netlist)
     probe = {"bosrin_v2i": "xtop.xv2i", "bosrin_replica": "xtop.xreplica"}[cell]
@@ -101,8 +108,12 @@ def main():
         handle.write(f"{args.loop} loop broken at {instance}\n")
         handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
         handle.write(f".include {os.path.join(folder, 'open.spice')}\n")
-        handle.write(STIMULUS.format(vctrl=vctrl, root=os.getcwd(), probe=probe, net=net))
+        handle.write(STIMULUS.format(vctrl=vctrl, root=os.getcwd(), probe=probe))
 
+    settings = os.path.join(folder, ".spiceinit")
+    if not os.path.exists(settings):
+        with open(settings, "w") as handle:
+            handle.write(SETTINGS)
     run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "loop.log"), "w") as handle:
         handle.write(run.stdout + run.stderr)

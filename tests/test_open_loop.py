@@ -26,7 +26,7 @@ class OpenNetlist(unittest.TestCase):
         lines = text.splitlines()
         self.assertLess(lines.index(".subckt bosrin_v2i vctrl ibv en settle vbn vdd vss"),
                         lines.index("lloopbreak ota loopgate 1e9"))
-        self.assertEqual(lines[lines.index("vloopbreak loopsource 0 dc 0 ac 1") + 1], ".ends")
+        self.assertEqual(lines[lines.index("vloopprobe ota loopprobe dc 0") + 1], ".ends")
 
     def test_missing_subcircuit_fails(self):
         with self.assertRaises(measure.MeasureError):

@@ -1,8 +1,8 @@
 .subckt bosrin_delay inp inn outp outn vbp vbn tail vdd vss
 
-* pair, 8/1 from model/sizing.py: 0.16 V overdrive at balance, still steering the tail with 0.35 V
-xpair1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pair, 16/1 from model/sizing.py: lowest noise that keeps a stage gain of 1.6 at 1.8 times the tail current
+xpair1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpair2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * triode loads, low-Vt and 5/0.5 so that vbp keeps 0.1 V above 0.2 V at 48 MHz, ss_cold
 xloadp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -37,13 +37,21 @@ MARGIN = 0.1
 CURRENT_MAX = 2.6
 VBN_CAP_MAX = 12e-12
 STEER = 0.75
-PAIR_CAP_MAX = 110e-15
+PAIR_CAP_MAX = 300e-15
+
+# small-signal stage gain at the top of the tuning range, so that the ring
+# starts from noise; four single-pole stages need 1.41
+GAIN_MIN = 1.6
+GAIN_CURRENT = 1.8
+# share of V_sw/I that the triode load presents at balance, from the ring's
+# operating point at tt (gm/(gds + gload) 1.57 against gm V_sw/I 1.84)
+LOAD_SHARE = 0.85
 SIGMA_SHARE = 0.1
 BODY_BIAS = 0.65
 
 TAIL_WIDTHS = (0.42, 0.5, 0.75, 1.0)
 TAIL_LENGTHS = (1.0, 2.0, 4.0, 8.0)
-PAIR_WIDTHS = (4.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0, 24.0)
+PAIR_WIDTHS = (4.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0, 24.0, 32.0)
 PAIR_LENGTHS = (0.15, 0.25, 0.5, 1.0)
 
 
@@ -69,6 +77,7 @@ def characterise():
         key = f"p{len(pair)}"
         pair[key] = (width, length)
         devices_tt.append((key + "a", "nfet_01v8", width, length, TAIL_CURRENT / 2))
+        devices_tt.append((key + "g", "nfet_01v8", width, length, GAIN_CURRENT * TAIL_CURRENT / 2))
         devices_ss.append((key + "m", "nfet_01v8", width, length, CURRENT_MAX * TAIL_CURRENT))
     tt = kit.operating_points(devices_tt, "tt", body=pair_body(pair))
     ss = kit.operating_points(devices_ss, "ss_cold", body=pair_body(pair))
@@ -76,7 +85,7 @@ def characterise():
 
 
 def pair_body(pair):
-    return {key + suffix: -BODY_BIAS for key in pair for suffix in ("a", "m")}
+    return {key + suffix: -BODY_BIAS for key in pair for suffix in ("a", "g", "m")}
 
 
 def alpha(low, high, ratio=1.1):
@@ -97,18 +106,20 @@ def choose(tail, pair, tt, ss):
         })
     pairs = []
     for key, (width, length) in pair.items():
-        point, worst = pair_point = tt[key + "a"], ss[key + "m"]
+        point, top, worst = tt[key + "a"], tt[key + "g"], ss[key + "m"]
         pairs.append({
             "width": width, "length": length,
             "v_eff": point["vgs"] - point["vth"], "cap": point["cgg"],
+            "gain": LOAD_SHARE * top["gm"] * V_SWING / (GAIN_CURRENT * TAIL_CURRENT),
             "vgs_worst": worst["vgs"],
             "sigma_vth": kit_sigma_vth(width, length),
         })
 
     steer_limit = STEER * V_SWING / math.sqrt(2.0)
-    pair_ok = [p for p in pairs if p["v_eff"] <= steer_limit and p["cap"] <= PAIR_CAP_MAX]
+    pair_ok = [p for p in pairs if p["v_eff"] <= steer_limit and p["cap"] <= PAIR_CAP_MAX
+               and p["gain"] >= GAIN_MIN]
     if not pair_ok:
-        raise RuntimeError("no pair candidate steers the tail within the capacitance limit")
+        raise RuntimeError("no pair candidate steers the tail with gain within the capacitance limit")
     best_pair = max(pair_ok, key=lambda p: (round(p["v_eff"], 2), -p["sigma_vth"],
                                             -p["width"] * p["length"]))
 
@@ -154,6 +165,7 @@ def report(best_tail, best_pair, tails, out):
     print(f"pair_w_um = {best_pair['width']}", file=out)
     print(f"pair_l_um = {best_pair['length']}", file=out)
     print(f"pair_veff_v = {best_pair['v_eff']:.3f}", file=out)
+    print(f"pair_gain_top = {best_pair['gain']:.2f}", file=out)
     print(f"pn_1mhz_dbc = {pn:.1f}", file=out)
     print(f"sigma_untrimmed_db = {untrimmed:.4f}", file=out)
     print(f"sigma_trimmed_db = {trimmed:.4f}", file=out)

@@ -1,0 +1,29 @@
+PYTHON ?= python3
+CONFIG = signoff/bosrin.toml
+
+.PHONY: typical test unit signoff sizing headroom corners clean
+
+typical:
+	signoff sim $(CONFIG) osc --corner tt
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -t .
+
+signoff:
+	signoff run $(CONFIG)
+
+sizing:
+	$(PYTHON) -m model.sizing
+
+headroom:
+	$(PYTHON) -m benches.headroom > doc/headroom.md
+
+corners:
+	for bench in osc tuning supply_ramp; do \
+	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner; done; \
+	done
+
+clean:
+	rm -rf build

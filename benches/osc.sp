@@ -26,11 +26,17 @@ rtrim0 vss trim0 1k
 xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin
 cload clk vss 0.5p
 
+* device noise at the first stage, near a 5 kOhm load's in 0.5 GHz, because a
+* noiseless ring that starts in balance can stay there
+inoisep xtop.xcore.out1p vss dc 0 trrandom(2 1n 0 40n)
+inoisen xtop.xcore.out1n vss dc 0 trrandom(2 1n 0 40n)
+
+* 15 us is five filter time constants after settle falls, at the 60 kHz pole of ss_cold
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) i(vsupply)
-tran 0.1n 10u 0 0.2n
+tran 0.1n 15u 0 0.2n
 wrdata osc.data v(clk) v(en) i(vsupply)
 .endc
 .end

@@ -18,6 +18,11 @@ rtrim0 vss trim0 1k
 xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin
 cload clk vss 0.5p
 
+* device noise at the first stage, near a 5 kOhm load's in 0.5 GHz, because a
+* noiseless ring that starts in balance can stay there
+inoisep xtop.xcore.out1p vss dc 0 trrandom(2 1n 0 40n)
+inoisen xtop.xcore.out1n vss dc 0 trrandom(2 1n 0 40n)
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -53,8 +53,9 @@ linearize v(en) v(vswref) v(settle) i(vmeasibv) i(vmeasibr) i(vsupply)
 let n = length(time)
 let index = vector(n)
 let last = n - 1
-let tail = floor(n - 1e-6 / (time[1] - time[0]))
-let before = floor(90e-9 / (time[1] - time[0]))
+let step = time[1] - time[0]
+let tail = floor(n - 1e-6 / step)
+let before = floor(90e-9 / step)
 let half = supply / 2
 
 let enhigh = v(en) gt half
@@ -87,7 +88,7 @@ let vswref_settle_us = 1e6 * (time[vecmax(index * vsw_off) + 1] - t_en)
 echo "vswref_settle_us = $&vswref_settle_us"
 let fall_error_mv = 1e3 * (vsw[last_high] - vsw_v)
 echo "fall_error_mv = $&fall_error_mv"
-let vsw_jump_mv = 1e3 * (vsw[last_high + 100] - vsw[last_high - 10])
+let vsw_jump_mv = 1e3 * (vsw[last_high + floor(100e-9 / step)] - vsw[last_high - floor(10e-9 / step)])
 echo "vsw_jump_mv = $&vsw_jump_mv"
 
 let idd_ua = -1e6 * mean(i(vsupply)[tail,last])

@@ -13,8 +13,8 @@ xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=28.56 l=4 nf=68 ad=8.28 as=8.28
 
 * timing capacitance, centred at 33.0 MHz at tt, code 32, vctrl 0.30 V
 * mim in two opposed halves so that both outputs see one bottom plate
-xcapa outp outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcapb outn outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcapa outp outn sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
+xcapb outn outp sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
 * nmos gates in inversion for the other half, which do not follow the mim corner
 xgatep vss outp vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.204 as=2.204 pd=15.78 ps=15.78
 xgaten vss outn vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.204 as=2.204 pd=15.78 ps=15.78

@@ -1,11 +1,11 @@
 bosrin_conv block testbench
 .param fin=32e6 swing=0.17
-.param ten={25n + 2/fin}
-.param tstop={ten + 100n + 20/fin}
-.csparam ten={ten}
-.csparam toff={ten - 2/fin}
+.param enable_at={25n + 2/fin}
+.param tstop={enable_at + 100n + 20/fin}
+.csparam enable_at={enable_at}
+.csparam off_from={enable_at - 2/fin}
 .csparam tstop={tstop}
-.csparam twin={10/fin}
+.csparam window={10/fin}
 .csparam vmid={vdd/2}
 .csparam vlow={0.1*vdd}
 .csparam vhigh={0.9*vdd}
@@ -19,7 +19,7 @@ vsrcn srcn 0 sin({vdd - swing/2} {swing/2} {fin} 0 0 180)
 rsrcp srcp inp 5k
 rsrcn srcn inn 5k
 
-ven ensrc 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
+ven ensrc 0 pwl(0 0 {enable_at} 0 {enable_at + 1n} {vdd})
 ren ensrc en 1k
 
 xconv inp inn en clk vdd vss bosrin_conv
@@ -28,18 +28,18 @@ cload clk 0 0.5p
 .control
 save v(clk) v(inp) v(inn) i(vsupply)
 tran 10p $&tstop
-let tbegin = tstop - twin
+let window_from = tstop - window
 
 * off figures over two whole input periods, so that the coupled input current averages out
-meas tran clk_off max v(clk) from=$&toff to=$&ten
-meas tran idd_off avg i(vsupply) from=$&toff to=$&ten
-meas tran idd avg i(vsupply) from=$&tbegin to=$&tstop
-meas tran tin when v(inp)=v(inn) rise=1 td=$&tbegin
-meas tran tclk when v(clk)=$&vmid rise=1 td=$&tin
-meas tran trise trig v(clk) val=$&vlow rise=1 td=$&tbegin targ v(clk) val=$&vhigh rise=1 td=$&tbegin
-meas tran tfall trig v(clk) val=$&vhigh fall=1 td=$&tbegin targ v(clk) val=$&vlow fall=1 td=$&tbegin
+meas tran clk_low max v(clk) from=$&off_from to=$&enable_at
+meas tran idd_off avg i(vsupply) from=$&off_from to=$&enable_at
+meas tran idd avg i(vsupply) from=$&window_from to=$&tstop
+meas tran input_cross when v(inp)=v(inn) rise=1 td=$&window_from
+meas tran clk_cross when v(clk)=$&vmid rise=1 td=$&input_cross
+meas tran trise trig v(clk) val=$&vlow rise=1 td=$&window_from targ v(clk) val=$&vhigh rise=1 td=$&window_from
+meas tran tfall trig v(clk) val=$&vhigh fall=1 td=$&window_from targ v(clk) val=$&vlow fall=1 td=$&window_from
 
-let delay_ns = 1e9 * (tclk - tin)
+let delay_ns = 1e9 * (clk_cross - input_cross)
 let rise_ns = 1e9 * trise
 let fall_ns = 1e9 * tfall
 let idd_ua = -1e6 * idd
@@ -49,11 +49,11 @@ echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 echo "idd_ua = $&idd_ua"
 echo "idd_off_ua = $&idd_off_ua"
-echo "clk_low_v = $&clk_off"
+echo "clk_low_v = $&clk_low"
 
 linearize v(clk)
 let high = v(clk) gt vmid
-let first = floor((tstop - twin) / (time[1] - time[0]))
+let first = floor((tstop - window) / (time[1] - time[0]))
 let last = length(time) - 1
 let duty_pct = 100 * mean(high[first,last])
 echo "duty_pct = $&duty_pct"

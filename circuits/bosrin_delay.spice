@@ -12,11 +12,13 @@ xloadn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=28.56 l=4 nf=68 ad=8.28 as=8.28 pd=96.56 ps=96.56
 
 * timing capacitance, centred at 33.0 MHz at tt, code 32, vctrl 0.30 V
+* a quarter mim and three quarters nmos gate, which narrows the spread between ss_cold
+* and ff_hot so that 0.10 V reaches 16 MHz at ff_hot and 0.60 V 48 MHz at ss_cold
 * mim in two opposed halves so that both outputs see one bottom plate
-xcapa outp outn sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
-xcapb outn outp sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
-* nmos gates in inversion for the other half, which do not follow the mim corner
-xgatep vss outp vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.204 as=2.204 pd=15.78 ps=15.78
-xgaten vss outn vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.204 as=2.204 pd=15.78 ps=15.78
+xcapa outp outn sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
+xcapb outn outp sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
+* nmos gates in inversion, which do not follow the mim corner
+xgatep vss outp vss vss sky130_fd_pr__nfet_01v8 w=11.7 l=8 ad=3.393 as=3.393 pd=23.98 ps=23.98
+xgaten vss outn vss vss sky130_fd_pr__nfet_01v8 w=11.7 l=8 ad=3.393 as=3.393 pd=23.98 ps=23.98
 
 .ends

@@ -3,6 +3,11 @@
 A copy of the block's subcircuit replaces the gate net of the named device by
 a node that a large inductor feeds from the driving net, so that the operating
 point is the closed loop's, while a large capacitor injects the AC test signal.
+The whole macro's DC solution can fail or land on a state with the loads off,
+so a transient from enable runs first, and its final node voltages seed the
+operating point as nodesets.  The ring's nodes are seeded at their mean, the
+balance point, and the converter is left unseeded, because both are caught
+mid-swing.
 """
 
 import argparse
@@ -19,6 +24,9 @@ LOOPS = {
 }
 
 GATE = 1
+SETTLE = 4e-6
+RING = ("xtop.xcore.out", "xtop.outp", "xtop.outn")
+UNSEEDED = ("xtop.xconv.",)
 
 SETTINGS = """set num_threads=1
 set ng_nomodcheck
@@ -26,13 +34,13 @@ set norefvalue
 set ngbehavior=hsa
 """
 
-STIMULUS = """
+MACRO = """
 .param vctrl={vctrl}
 .include {root}/circuits/bosrin_core.spice
 .include {root}/circuits/bosrin.spice
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
-venable enable 0 {{vdd}}
+venable enable 0 {enable}
 renable enable en 1k
 vcontrol ctrlsource 0 {{vctrl}}
 rcontrol ctrlsource vctrl 10k
@@ -45,6 +53,20 @@ rtrim1 vss trim1 1k
 rtrim0 vss trim0 1k
 xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin
 cload clk vss 0.5p
+"""
+
+SETTLING = """
+.control
+set filetype=ascii
+tran 1n {stop} {last}
+write state.raw
+.endc
+.end
+"""
+
+LOOP = """
+.option itl1=1000 itl6=500
+{nodesets}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -59,6 +81,58 @@ wrdata loop.data loopre loopim
 .endc
 .end
 """
+
+
+def final_voltages(path):
+    """Node voltages at the last point of an ngspice ASCII rawfile."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise measure.MeasureError(f"{path} is not an ngspice ASCII rawfile") from error
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        name = words[1]
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append((name, words[2]))
+    values = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if len(values) < count or len(values) % count:
+        raise measure.MeasureError(f"{path} holds {len(values)} values for {count} vectors")
+    last = values[-count:]
+    return {name: float(value) for (name, kind), value in zip(names, last) if kind == "voltage"}
+
+
+def nodesets(voltages):
+    ring = [value for name, value in voltages.items() if name.startswith(RING)]
+    if not ring:
+        raise measure.MeasureError("the settling run has no ring node")
+    balance = sum(ring) / len(ring)
+    seeds = []
+    for name, value in sorted(voltages.items()):
+        if not name.startswith("xtop.") or name.startswith(UNSEEDED):
+            continue
+        seeds.append(f"v({name})={balance if name.startswith(RING) else value:.6g}")
+    if not seeds:
+        raise measure.MeasureError("the settling run left no node to seed")
+    return "\n".join(".nodeset " + seed for seed in seeds)
+
+
+def ngspice(folder, name, text):
+    deck = os.path.join(folder, name)
+    with open(deck, "w") as handle:
+        handle.write(text)
+    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    log = os.path.splitext(deck)[0] + ".log"
+    with open(log, "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"^Error|singular matrix|aborted", run.stdout, re.M | re.I):
+        raise measure.MeasureError(f"ngspice failed on {deck}, see {log}")
+    return run.stdout
 
 
 def open_netlist(text, cell, instance):
@@ -97,39 +171,42 @@ def main():
     cell, instance = LOOPS[args.loop]
     folder = os.environ["SIGNOFF_DIR"]
     vctrl = float(os.environ["SIGNOFF_VCTRL"])
-
+    header = f".include {os.environ['SIGNOFF_HEADER']}\n"
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        netlist, _ = open_netlist(handle.read(), cell, instance)
-    with open(os.path.join(folder, "open.spice"), "w") as handle:
-        handle.write(netlist)
-    probe = {"bosrin_v2i": "xtop.xv2i", "bosrin_replica": "xtop.xreplica"}[cell]
-    deck = os.path.join(folder, "loop.sp")
-    with open(deck, "w") as handle:
-        handle.write(f"{args.loop} loop broken at {instance}\n")
-        handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
-        handle.write(f".include {os.path.join(folder, 'open.spice')}\n")
-        handle.write(STIMULUS.format(vctrl=vctrl, root=os.getcwd(), probe=probe))
-
+        text = handle.read()
     settings = os.path.join(folder, ".spiceinit")
     if not os.path.exists(settings):
         with open(settings, "w") as handle:
             handle.write(SETTINGS)
-    run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "loop.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^Error|singular matrix|aborted", run.stdout, re.M | re.I):
-        raise measure.MeasureError(f"ngspice failed on {deck}, see loop.log")
+
+    closed = os.path.join(folder, "closed.spice")
+    with open(closed, "w") as handle:
+        handle.write(text)
+    macro = MACRO.format(vctrl=vctrl, root=os.getcwd(), enable="pwl(0 0 100n 0 101n {vdd})")
+    ngspice(folder, "settling.sp", f"{args.loop} loop settling from enable\n{header}"
+            f".include {closed}\n{macro}"
+            + SETTLING.format(stop=SETTLE, last=SETTLE - 10e-9))
+    seeds = nodesets(final_voltages(os.path.join(folder, "state.raw")))
+
+    netlist, _ = open_netlist(text, cell, instance)
+    opened = os.path.join(folder, "open.spice")
+    with open(opened, "w") as handle:
+        handle.write(netlist)
+    probe = {"bosrin_v2i": "xtop.xv2i", "bosrin_replica": "xtop.xreplica"}[cell]
+    macro = MACRO.format(vctrl=vctrl, root=os.getcwd(), enable="{vdd}")
+    output = ngspice(folder, "loop.sp", f"{args.loop} loop broken at {instance}\n{header}"
+                     f".include {opened}\n{macro}"
+                     + LOOP.format(nodesets=seeds, probe=probe))
 
     data = measure.read_columns(os.path.join(folder, "loop.data"), ["frequency", "loopre", "loopim"])
     margin, unity = measure.phase_margin(data["frequency"], data["loopre"] + 1j * data["loopim"])
     print(f"phase_margin_deg = {margin:.2f}")
     print(f"unity_gain_mhz = {unity / 1e6:.4f}")
     if args.loop == "replica":
-        found = re.search(r"^vbp_dc = (\S+)", run.stdout, re.M)
+        found = re.search(r"^vbp_dc = (\S+)", output, re.M)
         if not found:
             raise measure.MeasureError("no operating point of vbp in loop.log")
         print(f"vbp_v = {float(found.group(1)):.4f}")
-
 
 if __name__ == "__main__":
     try:

@@ -13,9 +13,13 @@ import sys
 
 from model import kit
 
+# the plan's two extremes, then the 48 and 16 MHz crossings of the tuning
+# bench at code 32 (vctrl read from its points at ss_cold and ff_hot)
 CASES = (
     ("ss_cold", 0.60, 63),
     ("ff_hot", 0.10, 0),
+    ("ss_cold", 0.5425, 32),
+    ("ff_hot", 0.1005, 32),
 )
 MARGIN = 0.1
 SWITCH = 0.05
@@ -23,6 +27,13 @@ TOP = ("bosrin", "circuits/bosrin.spice")
 LEVELS = ("circuits/bosrin_core.spice", "circuits/bosrin.spice")
 LEAVES = ("bias", "v2i", "replica", "delay", "dac", "conv")
 KEYS = ("vds", "vgs", "vth", "vdsat", "id")
+
+# logic gates, which sit at a rail or at their trip point
+LOGIC = {
+    "bosrin_bias": r"xeninv|xs\d",
+    "bosrin_v2i": r"xeninv|xstinv",
+    "bosrin_conv": r"xgate|xbuf",
+}
 
 
 def subcircuits():
@@ -52,7 +63,8 @@ def devices(cells, cell="bosrin", path="xtop", block=""):
         model = next((w for w in words[1:] if w.startswith("sky130_fd_pr__")), None)
         if model and ("fet" in model):
             drain, gate, source = words[1:4]
-            if drain != source:
+            logic = cell in LOGIC and re.match(LOGIC[cell], words[0])
+            if drain != source and not logic:
                 found.append((block, f"{path}.{words[0]}", model))
         elif not model:
             child = [w for w in words[1:] if "=" not in w][-1]
@@ -118,7 +130,7 @@ def main():
             flag = "" if margin >= MARGIN else " (short)"
             short += margin < MARGIN
             corner, vctrl, code = case
-            print(f"| {corner}, vctrl {vctrl:.2f} V, code {code} | {block} | "
+            print(f"| {corner}, vctrl {vctrl:.4g} V, code {code} | {block} | "
                   f"{path.removeprefix('xtop.')} | {region} | {values['vds']:.3f} | "
                   f"{values['vdsat']:.3f} | {margin:.3f}{flag} |")
     return short

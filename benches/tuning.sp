@@ -23,8 +23,6 @@ cload clk vss 0.5p
 * each point starts from its settled operating point, and the first stage is
 * pulled off balance only while that point is found, so that the ring starts
 .ic v(xtop.xcore.out1p)=1.2
-.option itl1=1000 itl6=500
-.nodeset v(xtop.vbp)=0.8 v(xtop.xreplica.rl)=1.4
 
 .control
 set wr_singlescale

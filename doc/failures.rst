@@ -1,0 +1,118 @@
+Design failures
+===============
+
+Each entry names what failed, its cause and its fix. Figures come from
+schematic runs of the named bench.
+
+Ring stuck at balance above 1.5 times the tail current
+------------------------------------------------------
+
+With a pair of 8/1, a ring bench with an ideal tail current oscillated at the
+nominal current but stayed at its balanced operating point at 1.5, 2.0 and
+2.5 times that current, with device noise injected. The stage gain of a
+replica-biased stage is close to V_sw over the pair's overdrive, so it fell to
+1.35 at 1.5 times and 1.05 at 2.5 times the nominal current, while four
+single-pole stages need 1.41. The sizing model now keeps a stage gain of at
+least 1.6 at 1.8 times the nominal current, and chose a pair of 16/1, which
+oscillates from noise at 1.8 times (54 MHz at tt).
+
+Replica amplifier sources in triode at ss_cold
+----------------------------------------------
+
+The headroom table showed the folded cascode's PMOS current sources (2/2
+low-Vt) at 0.29 V across them against a saturation voltage of 0.32 V at
+ss_cold, vctrl 0.60 V, code 63. A low-Vt PMOS at 0 C and ss carries 5 uA
+only at a large overdrive at that size. The sources are now 8/2, the cascodes
+4/1, and the cascode gate comes from a diode at 16 times the cascodes' current
+density, which leaves 0.13 V of margin.
+
+Replica loop margin at low control voltage
+------------------------------------------
+
+replica_loop gave 48 degrees at ss_cold and 56 degrees at tt, both at vctrl
+0.10 V, with unity gain near 36 MHz. At low current the loads approach
+saturation and the replica's gain from vbp to its low level rises, so the
+loop is six times faster than at vctrl 0.60 V. The compensation capacitor on
+vbp went from 1 pF to 2.5 pF, which gives 68 degrees at the worst case.
+
+Frequency 3.8% high with the real V2I
+-------------------------------------
+
+The first osc run with every block gave 34.26 MHz at tt against the 33.0 MHz
+centre. The V2I's low-Vt mirror copy sits at a larger drain voltage than its
+diode and carries 3.9% more current than the follower. The V2I resistor was
+lengthened by that share, to 15.6 kOhm.
+
+Tuning sweep short of 16 MHz at ff_hot
+--------------------------------------
+
+tuning at ff_hot reached only 16.33 MHz at vctrl 0.10 V, so the bench gave
+no figure. The frequency per unit of tail current is about 17% higher at a
+third of the nominal current than at the nominal one, because the pair
+switches more completely and the loads approach saturation at low current,
+and the V2I adds an offset of about 0.8 uA. Narrower loads (3.5 um) recovered
+only 2.6% of this in a ring bench, and longer mirrors in the V2I only 2.2%.
+The node capacitance is now three quarters NMOS gate and one quarter MIM,
+which lowers ff_hot by 3% and raises ss_cold by 3% against tt. The sweep then
+reaches 15.94 MHz at ff_hot and 52.0 MHz at ss_cold.
+
+Whole-macro operating point
+---------------------------
+
+The loop benches' DC solution failed at ss_cold, or landed on a state with
+vbp at vdd and the loads off, which gave a loop gain below one. The solver's
+gmin and source stepping both fail on the whole macro. The loop benches now
+run a 4 us transient from enable first and seed the operating point with its
+final node voltages (the ring's nodes at their mean).
+
+Filters still settling at the end of osc
+----------------------------------------
+
+The first osc run, with early drafts of the bias and V2I blocks, was still
+drifting by several percent after 10 us. The filters charged through the
+standing currents only. The bias block and the V2I now charge their filter
+capacitors through scaled copies while settle is high, osc runs 15 us (five
+filter time constants after settle at ss_cold), and its post script prints no
+figure while the last microsecond is outside 1% of the final period.
+
+V2I first cut
+-------------
+
+The V2I's own bench found a filter capacitor of 6.5 pF instead of 20 pF, a
+linearity error of 1.1% (the input pair in triode at vctrl 0.10 V), the
+follower in triode at ss_cold and vctrl 0.60 V, jumps of about 2 mV on vbn
+when the settle boost was switched at its drains, and 0.2 uA of leakage
+through low-Vt pull-ups at ff_hot. The pair's wells went to vdd and the pair
+and its loads to L = 4, the mirror to W/L = 60, the boost devices are switched
+at their gates, and the pull-ups are standard-Vt.
+
+Bias first cut
+--------------
+
+The self-biased core relaxation-oscillated through its positive mirror path
+until 20/10 of gate capacitance was placed on the follower's gate. Switching
+the 8 times boost branch at its drain put 15 to 25 mV glitches on nref; it is
+switched at its gates now.
+
+Converter first cut
+-------------------
+
+With 2/0.15 pairs the converter's duty cycle reached 58.6% at ff, 70 C and
+1.62 V with 16 MHz and a 0.45 V swing, because the amplifier's gain was too
+low. The pairs are now 4.3/0.5 and 3.7/0.5 low-Vt, and the duty cycle stays
+within 49.1 to 52.0% over frequency, swing and the corner crossings.
+
+Open failures
+-------------
+
+- supply_ramp at ss_cold gives a clock settling time of 4.35 us against
+  2.0 us. Settle ends about 1 us after the bias starts, while vdd is still
+  ramping and the reference is not yet at full current, and vswref and vbn
+  then settle through their 100 kHz filters.
+- The swing moves 5.3% between 1.62 and 1.98 V at tt in the bias block's
+  bench, through channel-length modulation of the low-Vt mirror copies.
+  Mirrors of L = 4 cut this to 2.8% but slowed the bias start-up past the
+  settle timing at ff_hot, so they were not kept. The frequency row's supply
+  share is 0.5%.
+- The swing falls by 276 ppm/K between 0 and 70 C at tt, against the
+  600 ppm/K that would hold the frequency flat.

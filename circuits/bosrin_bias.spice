@@ -71,6 +71,13 @@ xtcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xtreset ramp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xthold ramp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* supply ramp hold
+* while vdd still rises faster than about 0.04 V/us, 2 pF pushes its current into a diode whose
+* 8 times copy outpulls the timer, so settle and its boosts last until the ramp has ended
+xrcap vdd rising sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrdiode rising rising vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrhold ramp rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * threshold and logic
 xs1p count ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
 xs1n count ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/bosrin.toml
 
-.PHONY: typical test unit signoff sizing headroom corners clean
+.PHONY: typical test unit signoff sizing headroom plots corners clean
 
 typical:
 	signoff sim $(CONFIG) osc --corner tt
@@ -19,6 +19,9 @@ sizing:
 
 headroom:
 	$(PYTHON) -m benches.headroom > doc/headroom.md
+
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 corners:
 	for bench in osc tuning supply_ramp; do \

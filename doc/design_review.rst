@@ -114,7 +114,8 @@ Second review
      - During settle the V2I charges the vbn capacitor through a four times
        larger copy of the control current into a four times larger diode,
        and the bias block drives vswref through a scaled copy of the swing
-       branch. The osc bench runs 15 us, five filter time constants after settle ends at ss_cold, and its post script gives no figure
+       branch. Settle is held while the supply still ramps, so that a slow
+       power-up ends with the filters charged. The osc bench runs 15 us, five filter time constants after settle ends at ss_cold, and its post script gives no figure
        at all while the last microsecond is still outside 1% of the final
        period.
      - osc (startup_us) at every corner; the test of a drifting clock in

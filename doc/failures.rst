@@ -102,13 +102,22 @@ With 2/0.15 pairs the converter's duty cycle reached 58.6% at ff, 70 C and
 low. The pairs are now 4.3/0.5 and 3.7/0.5 low-Vt, and the duty cycle stays
 within 49.1 to 52.0% over frequency, swing and the corner crossings.
 
+Clock settling after a slow supply ramp
+---------------------------------------
+
+supply_ramp gave a clock settling time of 4.35 us at ss_cold (1.15 us at tt,
+1.51 us at ff_hot) against 2.0 us. Settle ended about 1 us after the bias
+started, while vdd was still ramping and the reference was not yet at full
+current, so vswref and vbn then followed the rest of the ramp through their
+100 kHz filters. A 2 pF capacitor from vdd now feeds a diode whose eight times
+copy holds the settle timer at zero while vdd rises faster than about
+0.04 V/us, so settle and its boosts last until the ramp ends. The clock is
+then within 1% at the end of the ramp at every corner (0.04 to 0.06 us, one
+period). A step or ramp of the supply while running also restarts settle.
+
 Open failures
 -------------
 
-- supply_ramp at ss_cold gives a clock settling time of 4.35 us against
-  2.0 us. Settle ends about 1 us after the bias starts, while vdd is still
-  ramping and the reference is not yet at full current, and vswref and vbn
-  then settle through their 100 kHz filters.
 - The swing moves 5.3% between 1.62 and 1.98 V at tt in the bias block's
   bench, through channel-length modulation of the low-Vt mirror copies.
   Mirrors of L = 4 cut this to 2.8% but slowed the bias start-up past the

@@ -4,9 +4,9 @@
 xpair1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xpair2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-* triode loads, low-Vt and 5/0.5 so that vbp keeps 0.1 V above 0.2 V at 48 MHz, ss_cold
-xloadp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* triode loads, low-Vt, 4/0.5 for 2.2 V_sw of overdrive at 48 MHz, ss_cold, with vbp still near 0.28 V
+xloadp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * main tail, 68 units of 0.42/4 as fingers (model/sizing.py: noise and its spread against headroom)
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=28.56 l=4 nf=68 ad=8.28 as=8.28 pd=96.56 ps=96.56
@@ -18,7 +18,7 @@ xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=28.56 l=4 nf=68 ad=8.28 as=8.28
 xcapa outp outn sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 xcapb outn outp sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 * nmos gates in inversion, which do not follow the mim corner
-xgatep vss outp vss vss sky130_fd_pr__nfet_01v8 w=11.7 l=8 ad=3.393 as=3.393 pd=23.98 ps=23.98
-xgaten vss outn vss vss sky130_fd_pr__nfet_01v8 w=11.7 l=8 ad=3.393 as=3.393 pd=23.98 ps=23.98
+xgatep vss outp vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=8 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xgaten vss outn vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=8 ad=3.306 as=3.306 pd=23.38 ps=23.38
 
 .ends

@@ -125,9 +125,11 @@ Second review
        and the triode edge, while 16 to 48 MHz needs 3:1 and the plan's
        headroom cases 11.6:1.
      - serious
-     - The loads (5/0.5 low-Vt) are sized for about 2.3 V_sw of overdrive at
-       48 MHz at ss_cold. Headroom is also stated at the 16 and 48 MHz
-       crossings of the tuning bench.
+     - The loads are 4/0.5 low-Vt, which gives 2.2 V_sw of overdrive at
+       48 MHz at ss_cold (vbp near 0.28 V) and keeps them in triode at
+       16 MHz at ff_hot (1.2 V_sw). Headroom is also stated at the 16 and
+       48 MHz crossings of the tuning bench, and the plan's extremes (11.6
+       to 1 in current) are shown as short.
      - tuning at every corner; the headroom table of the README.
    * - 4
      - The tuning figure is not tied to 16 to 48 MHz, so it can pass with

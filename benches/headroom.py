@@ -18,8 +18,8 @@ from model import kit
 CASES = (
     ("ss_cold", 0.60, 63),
     ("ff_hot", 0.10, 0),
-    ("ss_cold", 0.5425, 32),
-    ("ff_hot", 0.1005, 32),
+    ("ss_cold", 0.5422, 32),
+    ("ff_hot", 0.1019, 32),
 )
 MARGIN = 0.1
 SWITCH = 0.05

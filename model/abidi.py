@@ -13,12 +13,20 @@ KELVIN = 273.15
 DB = 10.0 / math.log(10.0)
 
 
+def positive(**values):
+    for name, value in values.items():
+        if not value > 0:
+            raise ValueError(f"{name} must be positive, not {value}")
+
+
 def bracket(gamma, v_eff_pair, v_eff_tail, v_swing):
+    positive(gamma=gamma, v_eff_pair=v_eff_pair, v_eff_tail=v_eff_tail, v_swing=v_swing)
     return gamma * (0.75 / v_eff_pair + 1.0 / v_eff_tail) + 1.0 / v_swing
 
 
 def phase_noise(current, gamma, v_eff_pair, v_eff_tail, v_swing, f0, offset, temp_c=27.0):
     """L(offset) as a power ratio (eq. 3); current is the tail current of one stage."""
+    positive(current=current, f0=f0, offset=offset)
     kt = BOLTZMANN * (temp_c + KELVIN)
     return (2.0 * kt / (current * math.log(2.0))
             * bracket(gamma, v_eff_pair, v_eff_tail, v_swing)
@@ -31,6 +39,7 @@ def phase_noise_dbc(*args, **kwargs):
 
 def sigma_vth(a_vt, width, length):
     """Threshold sigma of one device (eq. 1); a_vt in V*um, width and length in um."""
+    positive(a_vt=a_vt, width=width, length=length)
     return a_vt / math.sqrt(width * length)
 
 

@@ -18,7 +18,7 @@ sizing:
 	$(PYTHON) -m model.sizing
 
 headroom:
-	$(PYTHON) -m benches.headroom > doc/headroom.md
+	$(PYTHON) -m benches.headroom
 
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py

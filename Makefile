@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/bosrin.toml
 
-.PHONY: typical test unit signoff sizing headroom plots corners clean
+.PHONY: typical test unit signoff sizing headroom plots corners blocks clean
 
 typical:
 	signoff sim $(CONFIG) osc --corner tt
@@ -27,6 +27,11 @@ corners:
 	for bench in osc tuning supply_ramp; do \
 	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner; done; \
 	done
+
+blocks:
+	signoff sim $(CONFIG) bias_block --corner tt
+	signoff sim $(CONFIG) v2i_block --corner tt --at vctrl=0.3
+	signoff sim $(CONFIG) conv_block --corner tt
 
 clean:
 	rm -rf build

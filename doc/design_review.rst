@@ -75,8 +75,9 @@ First review
      - Filter poles at 100 kHz or below with capacitors near 20 pF, vbp
        band-limited by the replica loop, and the model's bias-path term from
        .noise.
-     - Pending with pn_model. The filters are built: the vbn pole lies at 60
-       to 86 kHz in the V2I's own bench.
+     - Pending with pn_model. The filters are built, with 20 pF on vbn
+       (85 kOhm) and on vswref (100 kOhm); an AC run of the V2I with the
+       tails' gates, outside the benches, put the vbn pole at 60 to 86 kHz.
    * - 8
      - The start-up budget counts the filter's time constant instead of its
        settling, so 100 kHz filters would take about 10 us.

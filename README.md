@@ -81,8 +81,10 @@ that is not met yet, and every part still to come, is listed with its reason
 in `signoff/pending`.
 
 Other targets: `make sizing` (the sizing model), `make headroom` (the table
-below), `make corners` (osc, tuning and supply_ramp at each corner through
-`signoff sim`).
+below), `make plots` (the two plots above, from the last `make signoff`),
+`make corners` (osc, tuning and supply_ramp at each corner through
+`signoff sim`) and `make blocks` (the bias, V2I and converter block benches at
+tt, which no row of the specification reads).
 
 ## Ports
 

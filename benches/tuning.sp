@@ -33,9 +33,9 @@ while millivolts < 601
   set tag = "$&millivolts"
   alterparam vctrl = $&volts
   reset
-  save v(clk)
+  save v(clk) v(xtop.outp) v(xtop.outn)
   tran 0.1n 1.5u 0 0.2n
-  wrdata tuning_{$tag}.data v(clk)
+  wrdata tuning_{$tag}.data v(clk) v(xtop.outp) v(xtop.outn)
   let millivolts = millivolts + 50
 end
 .endc

@@ -17,11 +17,14 @@ def main():
     control, freq = [], []
     for path in sorted(glob.glob(os.path.join(folder, "tuning_*.data"))):
         millivolts = int(re.search(r"tuning_(\d+)\.data$", path).group(1))
-        wave = measure.read_columns(path, ["time", "v(clk)"])
+        wave = measure.read_columns(path, ["time", "v(clk)", "v(xtop.outp)", "v(xtop.outn)"])
         edges = measure.crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
         control.append(millivolts / 1000)
         freq.append(measure.frequency(edges, WINDOW))
-        print(f"point vctrl {millivolts} mV, {freq[-1] / 1e6:.3f} MHz")
+        last = wave["time"] >= wave["time"][-1] - WINDOW
+        swing = wave["v(xtop.outp)"][last] - wave["v(xtop.outn)"][last]
+        print(f"point vctrl {millivolts} mV, {freq[-1] / 1e6:.3f} MHz, "
+              f"ring swing {(swing.max() - swing.min()) / 2:.3f} V a side")
     if len(control) != POINTS:
         raise measure.MeasureError(f"{len(control)} of {POINTS} points were written")
     order = sorted(range(POINTS), key=control.__getitem__)

@@ -1,12 +1,22 @@
 """Waveform measurements shared by the benches' post scripts."""
 
 import math
+import sys
 
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+def run(main, name):
+    """Run a bench script; a figure that cannot be measured exits non-zero."""
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def read_columns(path, names):

@@ -14,7 +14,6 @@ import argparse
 import os
 import re
 import subprocess
-import sys
 
 from benches import measure
 
@@ -209,8 +208,4 @@ def main():
         print(f"vbp_v = {float(found.group(1)):.4f}")
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError, OSError) as error:
-        print(f"open_loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "open_loop")

@@ -1,7 +1,6 @@
 """Frequency, duty cycle, start-up and supply current of the osc bench."""
 
 import os
-import sys
 
 from benches import measure
 
@@ -32,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"osc: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "osc")

@@ -1,7 +1,6 @@
 """Settling of the reference and of the clock after the supply ramp."""
 
 import os
-import sys
 
 from benches import measure
 
@@ -23,8 +22,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"supply_ramp: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "supply_ramp")

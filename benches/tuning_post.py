@@ -3,7 +3,6 @@
 import glob
 import os
 import re
-import sys
 
 from benches import measure
 
@@ -33,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"tuning: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "tuning")

@@ -1,7 +1,7 @@
 .subckt bosrin_dac tail vbn d0 d1 d2 d3 d4 d5 vss
 
 * binary segments, one 0.42/4 finger a unit as in the main tail
-* switches 0.5 um a unit, under 10 mV at full segment current
+* switches 0.5 um a unit, 10 mV at most at ss_cold, code 63 and vctrl 0.60 V
 xseg0 seg0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsw0 tail d0 seg0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xseg1 seg1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84

@@ -27,7 +27,7 @@ xcasb mirror pcas foldb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 
 xmirrora vbp mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirrorb mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dominant pole at vbp, 2.5 pF for 69 degrees at vctrl 0.10 V, ss_cold, where the loop is fastest
+* dominant pole at vbp, 2.5 pF for 74 degrees at vctrl 0.10 V, ss_cold, where the loop is fastest
 * it goes to vdd so that the loads follow supply steps
 xcomp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 

@@ -131,8 +131,10 @@ Second review
        16 MHz at ff_hot (1.4 V_sw). Headroom is also stated at the 16 and
        48 MHz crossings of the tuning bench, and the plan's extremes (11.6
        to 1 in current) are shown as short. The tuning bench prints the
-       ring's real swing at each point: 0.248 V a side at 48 MHz at ss_cold
-       and 0.240 V at 16 MHz at ff_hot, and 0.21 to 0.26 V over both sweeps.
+       ring's real swing at each point (schematic, clean-clone run): 0.248 V
+       a side at 48 MHz at ss_cold and 0.240 V at 16 MHz at ff_hot, and
+       0.21 to 0.26 V over both sweeps. The overdrives come from the
+       headroom script's operating points (schematic).
      - tuning at every corner; the headroom table of the README.
    * - 4
      - The tuning figure is not tied to 16 to 48 MHz, so it can pass with

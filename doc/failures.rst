@@ -33,7 +33,9 @@ replica_loop gave 48 degrees at ss_cold and 56 degrees at tt, both at vctrl
 0.10 V, with unity gain near 36 MHz. At low current the loads approach
 saturation and the replica's gain from vbp to its low level rises, so the
 loop is six times faster than at vctrl 0.60 V. The compensation capacitor on
-vbp went from 1 pF to 2.5 pF, which gives 68 degrees at the worst case.
+vbp went from 1 pF to 2.5 pF, which gave 68 degrees at the worst case, and
+74 degrees once the loads were narrowed to 4/0.5 (replica_loop in the
+clean-clone run).
 
 Frequency 3.8% high with the real V2I
 -------------------------------------

@@ -197,6 +197,22 @@ class PhaseMargin(unittest.TestCase):
             measure.phase_margin(self.freq, self.two_poles(0.5, 1e3, 1e6))
 
 
+class Run(unittest.TestCase):
+
+    def test_a_failed_measurement_exits_non_zero(self):
+        def broken():
+            raise measure.MeasureError("no edges")
+        with self.assertRaises(SystemExit) as caught:
+            measure.run(broken, "bench")
+        self.assertEqual(caught.exception.code, 1)
+
+    def test_a_missing_variable_exits_non_zero(self):
+        def unset():
+            return os.environ["SIGNOFF_NO_SUCH_VARIABLE"]
+        with self.assertRaises(SystemExit):
+            measure.run(unset, "bench")
+
+
 class Files(unittest.TestCase):
 
     def write(self, text):

@@ -40,7 +40,7 @@ expected -116.2 dBc/Hz at 1 MHz from the ring alone and a trimmed spread of
 ## Results
 
 Figures from the schematic (no layout is extracted yet), from `signoff run signoff/bosrin.toml` as
-`.ci/run` ran it on a clean clone of commit 98769db (8 minutes 27 seconds on 8 cores). The supply-ramp
+`.ci/run` ran it on a clean clone of commit 9c1e83c (8 minutes 32 seconds on 8 cores). The supply-ramp
 times count from the end of the ramp, and 0 means settled before it ended.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |

@@ -4,9 +4,9 @@
 xpair1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xpair2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-* triode loads, low-Vt, 4/0.5 for 2.2 V_sw of overdrive at 48 MHz, ss_cold, with vbp still near 0.28 V
-xloadp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* triode loads, low-Vt, 3.6/0.5: vbp near 0.2 V at 48 MHz, ss_cold, and 0.1 V of triode margin at 16 MHz, ff_hot
+xloadp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xloadn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * main tail, 68 units of 0.42/4 as fingers (model/sizing.py: noise and its spread against headroom)
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=28.56 l=4 nf=68 ad=8.28 as=8.28 pd=96.56 ps=96.56

@@ -1,0 +1,44 @@
+bosrin frequency at a fixed code from its settled operating point
+.param vctrl=0.3 code=32
+.param bit5={floor(code/32)} bit4={floor(code/16)-2*floor(code/32)}
+.param bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+.include circuits/bosrin_core.spice
+.include circuits/bosrin.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+venable ensource 0 {vdd}
+renable ensource en 1k
+vcontrol ctrlsource 0 {vctrl}
+rcontrol ctrlsource vctrl 10k
+
+* trim pins from the code, each through 1 kOhm
+vtrim5 src5 0 {vdd*bit5}
+vtrim4 src4 0 {vdd*bit4}
+vtrim3 src3 0 {vdd*bit3}
+vtrim2 src2 0 {vdd*bit2}
+vtrim1 src1 0 {vdd*bit1}
+vtrim0 src0 0 {vdd*bit0}
+rtrim5 src5 trim5 1k
+rtrim4 src4 trim4 1k
+rtrim3 src3 trim3 1k
+rtrim2 src2 trim2 1k
+rtrim1 src1 trim1 1k
+rtrim0 src0 trim0 1k
+
+xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin
+cload clk vss 0.5p
+
+* the operating point is the settled one with en high, and the first stage
+* is pulled off balance only while it is found, so that the ring starts
+.ic v(xtop.xcore.out1p)=1.2
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk)
+tran 0.1n 1.5u 0 0.2n
+wrdata fixed_code.data v(clk)
+.endc
+.end

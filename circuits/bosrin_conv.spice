@@ -2,8 +2,9 @@
 
 * level shift
 * about 97 kOhm, so about 10 uA with the sources near 0.95 V
-xfolp vdd inp shiftp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfoln vdd inn shiftn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 um^2 followers, so that their offset stays under 3 mV sigma
+xfolp vdd inp shiftp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfoln vdd inn shiftn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkp shiftp sinkp vss sky130_fd_pr__res_high_po w=0.35 l=97
 xsinkn shiftn sinkn vss sky130_fd_pr__res_high_po w=0.35 l=97
 xsinkswp sinkp en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -13,8 +14,9 @@ xsinkswn sinkn en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * long pairs for gain, because with short ones the duty cycle drifts past 55% at ff, 70 C and 1.62 V
 xpairnp bias shiftp tailn vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.5 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xpairnn ampout shiftn tailn vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.5 ad=1.247 as=1.247 pd=9.18 ps=9.18
-xpairpp bias shiftp tailp vdd sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.5 ad=1.073 as=1.073 pd=7.98 ps=7.98
-xpairpn ampout shiftn tailp vdd sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.5 ad=1.073 as=1.073 pd=7.98 ps=7.98
+* low-vt pmos matches at 10.9 mV um, so this half has four times the area of the nmos one
+xpairpp bias shiftp tailp vdd sky130_fd_pr__pfet_01v8_lvt w=7.4 l=1 ad=2.146 as=2.146 pd=15.38 ps=15.38
+xpairpn ampout shiftn tailp vdd sky130_fd_pr__pfet_01v8_lvt w=7.4 l=1 ad=2.146 as=2.146 pd=15.38 ps=15.38
 xtailn tailn bias foot vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xtailp tailp bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=10.98 ps=10.98
 

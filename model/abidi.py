@@ -19,18 +19,36 @@ def positive(**values):
             raise ValueError(f"{name} must be positive, not {value}")
 
 
-def bracket(gamma, v_eff_pair, v_eff_tail, v_swing):
-    positive(gamma=gamma, v_eff_pair=v_eff_pair, v_eff_tail=v_eff_tail, v_swing=v_swing)
-    return gamma * (0.75 / v_eff_pair + 1.0 / v_eff_tail) + 1.0 / v_swing
+def bracket(gamma, v_eff_pair, v_eff_tail, v_swing, gamma_tail=None):
+    """Noise of pair, tail and load as a sum of conductance ratios; the tail may have its own gamma."""
+    gamma_tail = gamma if gamma_tail is None else gamma_tail
+    positive(gamma=gamma, gamma_tail=gamma_tail, v_eff_pair=v_eff_pair, v_eff_tail=v_eff_tail,
+             v_swing=v_swing)
+    return gamma * 0.75 / v_eff_pair + gamma_tail / v_eff_tail + 1.0 / v_swing
 
 
-def phase_noise(current, gamma, v_eff_pair, v_eff_tail, v_swing, f0, offset, temp_c=27.0):
+def phase_noise(current, gamma, v_eff_pair, v_eff_tail, v_swing, f0, offset, temp_c=27.0,
+                gamma_tail=None):
     """L(offset) as a power ratio (eq. 3); current is the tail current of one stage."""
     positive(current=current, f0=f0, offset=offset)
     kt = BOLTZMANN * (temp_c + KELVIN)
     return (2.0 * kt / (current * math.log(2.0))
-            * bracket(gamma, v_eff_pair, v_eff_tail, v_swing)
+            * bracket(gamma, v_eff_pair, v_eff_tail, v_swing, gamma_tail)
             * (f0 / offset) ** 2)
+
+
+def frequency_modulation(density, offset):
+    """L(offset) as a power ratio from a frequency noise density in Hz/rtHz (narrowband FM)."""
+    positive(offset=offset)
+    if not density >= 0:
+        raise ValueError(f"density must not be negative, not {density}")
+    return density ** 2 / (2.0 * offset ** 2)
+
+
+def channel_noise_factor(density, gm, temp_c):
+    """gamma of S_id = 4 k T gamma gm, from a drain current noise density in A/rtHz."""
+    positive(density=density, gm=gm)
+    return density ** 2 / (4.0 * BOLTZMANN * (temp_c + KELVIN) * gm)
 
 
 def phase_noise_dbc(*args, **kwargs):

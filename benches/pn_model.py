@@ -1,0 +1,277 @@
+"""Phase noise at 1 MHz: Abidi's ring term from .noise of one stage, plus the bias path as FM.
+
+The figure is an estimate from .noise, because ngspice has no periodic noise
+analysis.  The ring term takes the channel-noise factors and overdrives of the
+pair and tail of stage 1 at the macro's balanced operating point.  The bias
+term is the .noise density of f = f0 + s_n vbn + s_p vbp at that point, with
+the sensitivities s_n and s_p measured on the transistors of the core with the
+other bias held, so that the correlation of vbn and vbp is kept.  vswref
+reaches the ring only through the replica and vbp, so its term is printed
+beside the others and is already inside the bias term.
+"""
+
+import math
+import os
+import re
+
+import numpy as np
+
+from benches import measure, open_loop
+from model import abidi
+
+OFFSET = 1e6
+SETTLE = 4e-6
+STEP_VBN = 5e-3
+STEP_VBP = 10e-3
+RUN = 1.2e-6
+WINDOW = 0.6e-6
+CODE = 32
+STAGE = "xtop.xcore.xstage1"
+DAC = "xtop.xcore.xdac1"
+NFET = "msky130_fd_pr__nfet_01v8"
+SOURCE = "v.xtop.vinjectref"
+
+SENSITIVITY = """pn_model ring sensitivities with the biases held
+{header}
+.include {netlist}
+.include {root}/circuits/bosrin_core.spice
+.param nbias={vbn:.6f} pbias={vbp:.6f}
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vnbias vbn 0 {{nbias}}
+vpbias vbp 0 {{pbias}}
+venable en 0 {{vdd}}
+{trims}
+xcore outp outn vbp vbn d0 d1 d2 d3 d4 d5 vdd vss bosrin_core
+xconv outp outn en clk vdd vss bosrin_conv
+cload clk vss 0.5p
+cwireoutp outp vss 20f
+cwireoutn outn vss 20f
+.ic v(xcore.out1p)={kick:.4f}
+.control
+set wr_singlescale
+set wr_vecnames
+{cases}
+.endc
+.end
+"""
+
+CASE = """alterparam nbias={vbn:.6f}
+alterparam pbias={vbp:.6f}
+reset
+save v(outp) v(outn)
+tran 0.1n {run} 0 0.2n
+wrdata sensitivity_{index}.data v(outp) v(outn)
+"""
+
+NOISE = """
+ebiasn proben 0 xtop.vbn 0 {sn:.6e}
+ebiasp probe proben xtop.vbp 0 {sp:.6e}
+.option itl1=1000 itl6=500
+{nodesets}
+.control
+op
+{prints}
+noise v(probe) {source} lin 1 {offset} {offset}
+print noise1.onoise_spectrum
+noise v(xtop.vbn) {source} lin 1 {offset} {offset}
+print noise2.onoise_spectrum
+noise v(xtop.vbp) {source} lin 1 {offset} {offset}
+print noise3.onoise_spectrum
+noise v(xtop.vswref) {source} lin 1 {offset} {offset}
+print noise4.onoise_spectrum
+ac lin 1 {offset} {offset}
+let probe_ac = mag(v(probe))
+print probe_ac
+.endc
+.end
+"""
+
+DEVICE = """pn_model channel noise of {name}
+{header}
+vdrain drain 0 {vds:.6f}
+vmeasure drain inner 0
+hcurrent current 0 vmeasure 1
+vgate gate 0 {vgs:.6f} ac 1
+vsource source 0 0
+vbulk bulk 0 {vbs:.6f}
+xdevice inner gate source bulk {device}
+.control
+op
+print @m.xdevice.{model}[gm]
+noise v(current) vgate lin 1 {offset} {offset} 1
+print all
+.endc
+.end
+"""
+
+OPERATING = ("gm", "id", "vgs", "vth", "vds", "vbs")
+
+
+def trim_sources(code, node="d"):
+    return "\n".join(f"v{node}{bit} {node}{bit} 0 {'{vdd}' if (code >> bit) & 1 else 0}"
+                     for bit in range(6))
+
+
+def value(text, name):
+    """The number that ngspice printed as 'name = number'."""
+    found = re.findall(r"^\s*" + re.escape(name) + r"\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if not found:
+        raise measure.MeasureError(f"ngspice printed no {name}")
+    return float(found[-1])
+
+
+def injected(text):
+    """bosrin with a 0 V source between the bias block's vswref and its loads."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == "xbias":
+            if "vswref" not in words:
+                raise measure.MeasureError("xbias drives no vswref")
+            words[words.index("vswref")] = "vswrefbias"
+            lines[number] = " ".join(words)
+            lines.insert(number + 1, "vinjectref vswrefbias vswref dc 0 ac 1")
+            return "\n".join(lines) + "\n"
+    raise measure.MeasureError("bosrin has no xbias")
+
+
+def ring_frequency(path):
+    wave = measure.read_columns(path, ["time", "v(outp)", "v(outn)"])
+    edges = measure.crossings(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0, "rise")
+    return measure.frequency(edges, WINDOW)
+
+
+def slope(high, low, step):
+    if step <= 0:
+        raise measure.MeasureError("a sensitivity needs a positive step")
+    return (high - low) / (2.0 * step)
+
+
+def device_line(netlist, cell, instance):
+    """Model and parameters of one device of a subcircuit, as the netlist gives them."""
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif inside and words[0] == instance:
+            return " ".join(words[5:]), words[5]
+    raise measure.MeasureError(f"no {instance} in {cell}")
+
+
+def gamma(folder, header, netlist, instance, point, temp_c):
+    device, model = device_line(netlist, "bosrin_delay", instance)
+    text = open_loop.ngspice(folder, f"gamma_{instance}.sp", DEVICE.format(
+        name=instance, header=header, device=device, model="m" + model, offset=OFFSET,
+        vds=point["vds"], vgs=point["vgs"], vbs=point["vbs"]))
+    gm = value(text, f"@m.xdevice.m{model}[gm]")
+    thermal = value(text, f"onoise.m.xdevice.m{model}.id")
+    return abidi.channel_noise_factor(thermal, gm, temp_c)
+
+
+def dbc(ratio):
+    return abidi.DB * math.log(ratio)
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    vctrl = float(os.environ.get("SIGNOFF_VCTRL", "0.3"))
+    header = f".include {os.environ['SIGNOFF_HEADER']}"
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    with open(netlist_path) as handle:
+        netlist = handle.read()
+    root = os.getcwd()
+    settings = os.path.join(folder, ".spiceinit")
+    if not os.path.exists(settings):
+        with open(settings, "w") as handle:
+            handle.write(open_loop.SETTINGS)
+
+    # balanced state from a settling transient
+    macro = open_loop.MACRO.format(vctrl=vctrl, root=root, enable="pwl(0 0 100n 0 101n {vdd})")
+    open_loop.ngspice(folder, "settling.sp", f"pn_model settling from enable\n{header}\n"
+                      f".include {netlist_path}\n{macro}"
+                      + open_loop.SETTLING.format(stop=SETTLE, last=SETTLE - 10e-9))
+    state = open_loop.final_voltages(os.path.join(folder, "state.raw"))
+    seeds = open_loop.nodesets(state)
+    vbn, vbp = state["xtop.vbn"], state["xtop.vbp"]
+
+    # sensitivities on the core's transistors
+    points = [(vbn, vbp), (vbn + STEP_VBN, vbp), (vbn - STEP_VBN, vbp),
+              (vbn, vbp + STEP_VBP), (vbn, vbp - STEP_VBP)]
+    cases = "".join(CASE.format(vbn=n, vbp=p, run=RUN, index=k) for k, (n, p) in enumerate(points))
+    open_loop.ngspice(folder, "sensitivity.sp", SENSITIVITY.format(
+        header=header, netlist=netlist_path, root=root, vbn=vbn, vbp=vbp, kick=vdd - 0.05,
+        trims=trim_sources(CODE), cases=cases))
+    freq = [ring_frequency(os.path.join(folder, f"sensitivity_{k}.data")) for k in range(len(points))]
+    f0 = freq[0]
+    s_n = slope(freq[1], freq[2], STEP_VBN)
+    s_p = slope(freq[3], freq[4], STEP_VBP)
+
+    # noise of the bias path at the balanced point
+    with open(os.path.join(root, "circuits/bosrin.spice")) as handle:
+        top = injected(handle.read())
+    top_path = os.path.join(folder, "bosrin_injected.spice")
+    with open(top_path, "w") as handle:
+        handle.write(top)
+    macro = open_loop.MACRO.format(vctrl=vctrl, root=root, enable="{vdd}").replace(
+        f".include {root}/circuits/bosrin.spice", f".include {top_path}")
+    devices = {"pair": f"{STAGE}.xpair1", "tail": f"{STAGE}.xtail"}
+    prints = ["print v(vdd) v(xtop.vswref)"]
+    for path in devices.values():
+        prints += [f"print @m.{path}.{NFET}[{key}]" for key in OPERATING]
+    segments = [f"{DAC}.xseg{bit}" for bit in range(6) if (CODE >> bit) & 1]
+    prints += [f"print @m.{path}.{NFET}[id]" for path in segments]
+    text = open_loop.ngspice(folder, "noise.sp", f"pn_model bias-path noise\n{header}\n"
+                             f".include {netlist_path}\n{macro}" + NOISE.format(
+                                 sn=s_n / 1e6, sp=s_p / 1e6, nodesets=seeds, offset=OFFSET, source=SOURCE,
+                                 prints="\n".join(prints)))
+    point = {name: {key: value(text, f"@m.{path}.{NFET}[{key}]") for key in OPERATING}
+             for name, path in devices.items()}
+    densities = re.findall(r"^\s*noise\d\.onoise_spectrum\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if len(densities) != 4:
+        raise measure.MeasureError(f"{len(densities)} of 4 noise densities were printed")
+    probe, noise_vbn, noise_vbp, noise_vswref = (float(d) for d in densities)
+    s_ref = value(text, "probe_ac") * 1e6
+    swing = value(text, "v(vdd)") - value(text, "v(xtop.vswref)")
+    current = point["tail"]["id"] + sum(value(text, f"@m.{path}.{NFET}[id]") for path in segments)
+
+    # ring term, with gamma from .noise of the stage's own devices
+    gamma_pair = gamma(folder, header, netlist, "xpair1", point["pair"], temp_c)
+    gamma_tail = gamma(folder, header, netlist, "xtail", point["tail"], temp_c)
+    v_eff_pair = point["pair"]["vgs"] - point["pair"]["vth"]
+    v_eff_tail = point["tail"]["vgs"] - point["tail"]["vth"]
+    ring = abidi.phase_noise(current, gamma_pair, v_eff_pair, v_eff_tail, swing, f0, OFFSET,
+                             temp_c, gamma_tail=gamma_tail)
+    bias = abidi.frequency_modulation(probe * 1e6, OFFSET)
+    total = ring + bias
+
+    print(f"f0_mhz = {f0 / 1e6:.4f}")
+    print(f"tail_ua = {current / 1e-6:.3f}")
+    print(f"swing_v = {swing:.4f}")
+    print(f"gamma_pair = {gamma_pair:.3f}")
+    print(f"gamma_tail = {gamma_tail:.3f}")
+    print(f"veff_pair_v = {v_eff_pair:.4f}")
+    print(f"veff_tail_v = {v_eff_tail:.4f}")
+    print(f"dfdvbn_mhz_per_v = {s_n / 1e6:.3f}")
+    print(f"dfdvbp_mhz_per_v = {s_p / 1e6:.3f}")
+    print(f"dfdvswref_1mhz_mhz_per_v = {s_ref / 1e6:.3f}")
+    print(f"vbn_nv_rthz = {noise_vbn / 1e-9:.3f}")
+    print(f"vbp_nv_rthz = {noise_vbp / 1e-9:.3f}")
+    print(f"vswref_nv_rthz = {noise_vswref / 1e-9:.3f}")
+    print(f"vbn_term_dbc = {dbc(abidi.frequency_modulation(abs(s_n) * noise_vbn, OFFSET)):.2f}")
+    print(f"vbp_term_dbc = {dbc(abidi.frequency_modulation(abs(s_p) * noise_vbp, OFFSET)):.2f}")
+    print(f"vswref_term_dbc = {dbc(abidi.frequency_modulation(abs(s_ref) * noise_vswref, OFFSET)):.2f}")
+    print(f"ring_dbc = {dbc(ring):.2f}")
+    print(f"bias_dbc = {dbc(bias):.2f}")
+    print(f"pn_1mhz_dbc = {dbc(total):.2f}")
+    print("pn_1mhz_dbc is an estimate from .noise at the balanced operating point, "
+          "not a periodic noise analysis")
+
+
+if __name__ == "__main__":
+    measure.run(main, "pn_model")

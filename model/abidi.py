@@ -61,7 +61,7 @@ def sigma_vth(a_vt, width, length):
     return a_vt / math.sqrt(width * length)
 
 
-def tail_sensitivity(alpha, gamma, v_eff_pair, v_eff_tail, v_swing, trimmed):
+def tail_sensitivity(alpha, gamma, v_eff_pair, v_eff_tail, v_swing, trimmed, gamma_tail=None):
     """d ln L / d Vth of the tail (eqs. 4 and 5), in 1/V.
 
     At a fixed tail gate voltage a threshold shift moves both the tail current
@@ -69,16 +69,17 @@ def tail_sensitivity(alpha, gamma, v_eff_pair, v_eff_tail, v_swing, trimmed):
     the trim has restored the frequency, the current term is taken out and only
     the overdrive term is left.
     """
-    b = bracket(gamma, v_eff_pair, v_eff_tail, v_swing)
-    overdrive = gamma / (v_eff_tail ** 2 * b)
+    gamma_tail = gamma if gamma_tail is None else gamma_tail
+    b = bracket(gamma, v_eff_pair, v_eff_tail, v_swing, gamma_tail)
+    overdrive = gamma_tail / (v_eff_tail ** 2 * b)
     if trimmed:
         return overdrive
     return alpha / v_eff_tail + overdrive
 
 
-def pair_sensitivity(gamma, v_eff_pair, v_eff_tail, v_swing):
+def pair_sensitivity(gamma, v_eff_pair, v_eff_tail, v_swing, gamma_tail=None):
     """d ln L / d Vth of the pair (eq. 6): only the pair term of the bracket moves."""
-    b = bracket(gamma, v_eff_pair, v_eff_tail, v_swing)
+    b = bracket(gamma, v_eff_pair, v_eff_tail, v_swing, gamma_tail)
     return gamma * 0.75 / (v_eff_pair ** 2 * b)
 
 

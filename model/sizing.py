@@ -25,8 +25,10 @@ UNIT_CURRENT = 20e-6 / 28
 TAIL_CURRENT = UNITS_NOMINAL * UNIT_CURRENT
 VBN_UNITS = 5 * (68 + 63)
 
-# white-noise factor of the kit devices, to be replaced by the .noise figure
-GAMMA = 1.0
+# white-noise factors of the pair and tail at the ring's balanced point, the
+# largest over the three corners in the pn_model bench (ff_hot)
+GAMMA_PAIR = 2.18
+GAMMA_TAIL = 2.23
 
 # threshold matching, sw_mm_vth0 of the kit's models_global.spice, in V*um
 A_VT_NFET = 3.356e-3
@@ -130,8 +132,8 @@ def choose(tail, pair, tt, ss):
     for t in tails:
         t["fits"] = tail_fits(t)
         t["sigma_db"] = ring_sigma(t, best_pair, trimmed=True)
-        t["pn_dbc"] = abidi.phase_noise_dbc(TAIL_CURRENT, GAMMA, best_pair["v_eff"],
-                                            t["v_eff"], V_SWING, F0, OFFSET)
+        t["pn_dbc"] = abidi.phase_noise_dbc(TAIL_CURRENT, GAMMA_PAIR, best_pair["v_eff"],
+                                            t["v_eff"], V_SWING, F0, OFFSET, gamma_tail=GAMMA_TAIL)
     tail_ok = [t for t in tails if t["fits"] and t["sigma_db"] <= SIGMA_SHARE]
     if not tail_ok:
         raise RuntimeError("no tail candidate keeps its headroom and vbn capacitance")
@@ -140,9 +142,10 @@ def choose(tail, pair, tt, ss):
 
 
 def ring_sigma(t, p, trimmed):
-    tail = (abidi.tail_sensitivity(t["alpha"], GAMMA, p["v_eff"], t["v_eff"], V_SWING, trimmed),
-            t["sigma_vth"])
-    pair = (abidi.pair_sensitivity(GAMMA, p["v_eff"], t["v_eff"], V_SWING), p["sigma_vth"])
+    tail = (abidi.tail_sensitivity(t["alpha"], GAMMA_PAIR, p["v_eff"], t["v_eff"], V_SWING, trimmed,
+                                   gamma_tail=GAMMA_TAIL), t["sigma_vth"])
+    pair = (abidi.pair_sensitivity(GAMMA_PAIR, p["v_eff"], t["v_eff"], V_SWING, gamma_tail=GAMMA_TAIL),
+            p["sigma_vth"])
     return abidi.sigma_db(STAGES, tail, pair)
 
 
@@ -156,8 +159,8 @@ def report(best_tail, best_pair, tails, out):
               f"{t['sigma_db']:9.4f} {'yes' if t['fits'] else 'no'}", file=out)
     untrimmed = ring_sigma(best_tail, best_pair, trimmed=False)
     trimmed = ring_sigma(best_tail, best_pair, trimmed=True)
-    pn = abidi.phase_noise_dbc(TAIL_CURRENT, GAMMA, best_pair["v_eff"], best_tail["v_eff"],
-                               V_SWING, F0, OFFSET)
+    pn = abidi.phase_noise_dbc(TAIL_CURRENT, GAMMA_PAIR, best_pair["v_eff"], best_tail["v_eff"],
+                               V_SWING, F0, OFFSET, gamma_tail=GAMMA_TAIL)
     print("", file=out)
     print(f"tail_unit_w_um = {best_tail['width']}", file=out)
     print(f"tail_unit_l_um = {best_tail['length']}", file=out)

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/bosrin.toml
 
-.PHONY: typical test unit signoff sizing headroom plots corners blocks clean
+.PHONY: typical test unit signoff sizing headroom plots corners blocks crossings clean
 
 typical:
 	signoff sim $(CONFIG) osc --corner tt
@@ -32,6 +32,19 @@ blocks:
 	signoff sim $(CONFIG) bias_block --corner tt
 	signoff sim $(CONFIG) v2i_block --corner tt --at vctrl=0.3
 	signoff sim $(CONFIG) conv_block --corner tt
+
+# each block's shortest bench once at the crossings of crossings/crossings.toml
+CROSSINGS = ss_cold_high_supply ff_hot_low_supply ss_low_passives ff_high_passives fs sf
+CROSSING_BENCHES = bias_block v2i_block conv_block fixed_code osc
+
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%:
+	mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1
+	signoff sim crossings/crossings.toml v2i_loop replica_loop --corner $* --at vctrl=0.1,0.6 \
+	  --samples 0 -j 1 --out build/crossings/$*_loops > build/crossings/$*_loops.log 2>&1
 
 clean:
 	rm -rf build

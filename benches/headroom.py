@@ -1,16 +1,20 @@
-"""Headroom of every conducting device of the macro at the two extreme cases.
+"""Headroom of every conducting device of the macro at the tuning crossings and the extremes.
 
 The margin is the distance of |Vds| from |Vdsat|, on either side, so that a
 saturated device and a triode one are both judged by how far they are from
 the edge between the two regions.  Devices that are off, MOS capacitors
 with drain and source joined, and closed switches (under 50 mV across them)
-are left out.
+are left out.  The macro's own DC solution falls back to a transient snapshot
+of the oscillating ring, so each case first settles from enable and seeds the
+operating point with its final voltages, the ring's nodes at their mean.
 """
 
 import os
 import re
 import sys
+import tempfile
 
+from benches import measure, open_loop
 from model import kit
 
 # the plan's two extremes, then the 48 and 16 MHz crossings of the tuning
@@ -72,7 +76,7 @@ def devices(cells, cell="bosrin", path="xtop", block=""):
     return found
 
 
-def deck(case, listing):
+def deck(case, enable, control):
     corner, vctrl, code = case
     bits = [(code >> k) & 1 for k in range(6)]
     lines = [f"* headroom at {corner}", kit.header(corner)]
@@ -80,24 +84,39 @@ def deck(case, listing):
               [f"circuits/bosrin_{leaf}.spice" for leaf in LEAVES] + list(LEVELS)]
     lines += [
         "vsupply vdd 0 {vdd}",
-        "venable enable 0 {vdd}",
+        "vground vss 0 0",
+        f"venable enable 0 {enable}",
         "renable enable en 1k",
         f"vcontrol ctrlsource 0 {vctrl}",
         "rcontrol ctrlsource vctrl 10k",
     ]
     for k, bit in enumerate(bits):
         lines.append(f"vtrim{k} trim{k} 0 {'{vdd}' if bit else 0}")
-    lines += ["xtop vdd 0 en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin",
-              "cload clk 0 0.5p", ".control", "op"]
-    for _, path, model in listing:
-        name = f"@m.{path}.m{model}"
-        lines += [f"print {name}[{key}]" for key in KEYS]
-    lines += [".endc", ".end", ""]
+    lines += ["xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin",
+              "cload clk 0 0.5p", control, ".end", ""]
     return "\n".join(lines)
 
 
+def balanced(case, listing):
+    """Device operating points of one case, the DC solution seeded from a settling transient."""
+    prints = [".control", "op"]
+    for _, path, model in listing:
+        name = f"@m.{path}.m{model}"
+        prints += [f"print {name}[{key}]" for key in KEYS]
+    prints.append(".endc")
+    with tempfile.TemporaryDirectory() as folder:
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(open_loop.SETTINGS)
+        settling = open_loop.SETTLING.format(stop=open_loop.SETTLE, last=open_loop.SETTLE - 10e-9)
+        open_loop.ngspice(folder, "settling.sp", deck(case, "pwl(0 0 100n 0 101n {vdd})",
+                                                     settling.replace(".end\n", "")))
+        seeds = open_loop.nodesets(open_loop.final_voltages(os.path.join(folder, "state.raw")))
+        control = ".option itl1=1000 itl6=500\n" + seeds + "\n" + "\n".join(prints)
+        return open_loop.ngspice(folder, "balanced.sp", deck(case, "{vdd}", control))
+
+
 def margins(case, listing):
-    text = kit.run(deck(case, listing))
+    text = balanced(case, listing)
     rows = []
     for block, path, model in listing:
         values = {}
@@ -139,6 +158,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, OSError, KeyError) as error:
+    except (RuntimeError, OSError, KeyError, measure.MeasureError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/bosrin.toml
 
-.PHONY: typical test unit signoff sizing headroom plots corners blocks crossings clean
+.PHONY: typical test unit signoff sizing headroom plots corners blocks crossings drift clean
 
 typical:
 	signoff sim $(CONFIG) osc --corner tt
@@ -45,6 +45,18 @@ crossing-%:
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1
 	signoff sim crossings/crossings.toml v2i_loop replica_loop --corner $* --at vctrl=0.1,0.6 \
 	  --samples 0 -j 1 --out build/crossings/$*_loops > build/crossings/$*_loops.log 2>&1
+
+# frequency at code 32 against 27 C and 1.8 V of the same process, fixed_code bench
+DRIFT_PROCESSES = tt ss_cold ff_hot fs sf
+
+drift: $(addprefix drift-,$(DRIFT_PROCESSES))
+
+drift-%:
+	mkdir -p build/drift
+	signoff sim crossings/crossings.toml fixed_code --corner $* --at vdd=1.8 --at temp=27 \
+	  --samples 0 -j 1 --out build/drift/$*_reference > build/drift/$*_reference.log 2>&1
+	signoff sim crossings/crossings.toml fixed_code --corner $* --at vdd=1.62,1.98 --at temp=0,70 \
+	  --samples 0 -j 1 --out build/drift/$* > build/drift/$*.log 2>&1
 
 clean:
 	rm -rf build

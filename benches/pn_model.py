@@ -20,11 +20,11 @@ from benches import measure, open_loop
 from model import abidi
 
 OFFSET = 1e6
-SETTLE = 4e-6
+SETTLE = 2.5e-6
 STEP_VBN = 5e-3
 STEP_VBP = 10e-3
-RUN = 1.2e-6
-WINDOW = 0.6e-6
+RUN = 1.0e-6
+WINDOW = 0.5e-6
 CODE = 32
 STAGE = "xtop.xcore.xstage1"
 DAC = "xtop.xcore.xdac1"

@@ -1,18 +1,33 @@
 PYTHON ?= python3
 CONFIG = signoff/bosrin.toml
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typical test unit signoff sizing headroom plots corners blocks clean
+.PHONY: typical test unit signoff layout layout-plot sizing headroom plots corners blocks clean
 
 typical:
 	signoff sim $(CONFIG) osc --corner tt
 
-test: unit signoff
+test: layout unit signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/bosrin_core.toml
+
+# the drawn core, and its schematic less the estimated wire loads that extraction replaces
+layout: build/layout/bosrin_core.gds build/layout/bosrin_core.spice
+
+build/layout/bosrin_core.gds: layout/bosrin_core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bosrin_core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+build/layout/bosrin_core.spice: circuits/bosrin_core.spice
+	mkdir -p build/layout
+	grep -v -e '^cwire' -e '^\* estimated wire loads' circuits/bosrin_core.spice >$@
 
 sizing:
 	$(PYTHON) -m model.sizing

@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG = signoff/bosrin.toml
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: typical test unit signoff layout layout-plot sizing headroom plots corners blocks clean
@@ -24,6 +25,9 @@ build/layout/bosrin_core.gds: layout/bosrin_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bosrin_core.tcl </dev/null >build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@
+
+layout-plot: build/layout/bosrin_core.gds
+	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/bosrin_core.gds doc/layout.png
 
 build/layout/bosrin_core.spice: circuits/bosrin_core.spice
 	mkdir -p build/layout

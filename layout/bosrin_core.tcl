@@ -36,13 +36,13 @@ proc device {name type params} {
 proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
 }
-proc pin {name layer x y {port 0}} {
+proc pin {name layer x y} {
     at $x $y $x $y
     label $name center $layer
-    if {$port} { port make }
 }
 
 # devices from the kit's generators
+load bosrin_core
 set nfet sky130_fd_pr__nfet_01v8
 device bosrin_unit $nfet {w 0.42 l 4 nf 1 guard 0 topc 1 botc 0 viagate 0}
 device bosrin_pair $nfet {w 8 l 1 nf 1 guard 0 topc 0 botc 1}
@@ -379,7 +379,7 @@ place bosrin_stage -$gap -$gap v
 
 # ring wiring, met2 across and met3 along; every wire is 34.2 um long, and the
 # crossed pair from stage 4 swaps its tracks so that both of its wires are too
-proc route {name points {port 0}} {
+proc route {name points} {
     for {set i 0} {$i < [llength $points] - 1} {incr i} {
         lassign [lindex $points $i] x1 y1
         lassign [lindex $points [expr {$i + 1}]] x2 y2
@@ -388,7 +388,7 @@ proc route {name points {port 0}} {
     }
     lassign [lindex $points 1] x1 y1
     lassign [lindex $points 2] x2 y2
-    pin $name m3 $x1 [expr {($y1 + $y2) / 2.0}] $port
+    pin $name m3 $x1 [expr {($y1 + $y2) / 2.0}]
 }
 route out1p {{-4 18.6} {-1.2 18.6} {-1.2 2.0} {11.6 2.0} {11.6 4}}
 route out1n {{-4 17.8} {-2.0 17.8} {-2.0 2.8} {14.0 2.8} {14.0 4}}
@@ -396,8 +396,8 @@ route out2p {{4 18.6} {2.0 18.6} {2.0 -0.4} {11.6 -0.4} {11.6 -4}}
 route out2n {{4 17.8} {2.8 17.8} {2.8 0.4} {14.0 0.4} {14.0 -4}}
 route out3p {{4 -18.6} {1.2 -18.6} {1.2 -2.0} {-11.6 -2.0} {-11.6 -4}}
 route out3n {{4 -17.8} {2.0 -17.8} {2.0 -2.8} {-14.0 -2.8} {-14.0 -4}}
-route outp {{-4 -18.6} {-3.2 -18.6} {-3.2 0.4} {-14.0 0.4} {-14.0 4}} 1
-route outn {{-4 -17.8} {-1.6 -17.8} {-1.6 -0.4} {-11.6 -0.4} {-11.6 4}} 1
+route outp {{-4 -18.6} {-3.2 -18.6} {-3.2 0.4} {-14.0 0.4} {-14.0 4}}
+route outn {{-4 -17.8} {-1.6 -17.8} {-1.6 -0.4} {-11.6 -0.4} {-11.6 4}}
 
 # shared rails: joined across the cross, and top to bottom by straps at both sides
 set width [expr {-$xedge + $gap}]
@@ -414,7 +414,7 @@ foreach {net y} $rails {
         via2 $x $top
         via2 $x -$top
     }
-    pin $net m3 [expr {-($width + 1.0 + 0.8 * $i)}] 0 1
+    pin $net m3 [expr {-($width + 1.0 + 0.8 * $i)}] 0
     incr i
 }
 

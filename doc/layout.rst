@@ -1,0 +1,72 @@
+Ring core layout
+================
+
+The ring core (bosrin_core: four bosrin_delay and four bosrin_dac) is drawn by
+layout/bosrin_core.tcl, a Magic script that places the kit's device generators
+and draws every wire explicitly. ``make layout`` writes
+build/layout/bosrin_core.gds, and signoff/bosrin_core.toml checks it (DRC in
+the kit's KLayout deck and Magic's rules, LVS, extraction with capacitance only
+and the row core_oscillation on the extracted netlist).
+
+.. image:: layout.png
+
+The plot is generated from the built GDS by ``make layout-plot``
+(doc/layout_plot.py).
+
+Floorplan
+---------
+
+Each stage is one cell, placed four times around a routing cross 8 um wide:
+stage 1 top left, stage 2 top right, stage 3 bottom right and stage 4 bottom
+left. Neighbouring stages are mirror images, so every transistor keeps its
+orientation up to a mirror and every stage's own wiring is identical. The
+pair, loads and timing capacitors of a stage sit at the inner corner, next to
+the cross, and its tail and DAC array fills the outer part. The shared rails
+(vss, vbn, d0 to d5, vbp, vdd) run along the outer edges in met2 and are joined
+top to bottom by met3 straps at both sides, where the ports are labelled.
+
+The core measures 426 um by 104 um.
+
+Matching
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Arrangement
+   * - Pair, 2 x 8/1 per side
+     - dummy A B B A dummy, the right half mirrored, one finger a diffusion
+   * - Loads, 3.6/0.5 low-Vt
+     - dummy outp outn dummy, mirrored, in an n-well ring tied to vdd
+   * - Tail and DAC units, 0.42/4
+     - one array of 5 x 27 per stage with a dummy at each row end
+   * - Timing MIM, 2 x 5.8 x 5.8
+     - side by side and mirrored, outp on the top plate of one and outn on the other
+   * - Gate capacitors, 11.4/8
+     - one on each output, mirrored about the MIM pair's axis
+
+In the unit array every slot is paired with its point reflection about the
+array's centre. The 65 pairs are given to the nets in proportion to their unit
+counts, walking the array in row order, so that every net is spread over the
+whole array and has its centroid at the centre. The centre slot holds the
+single seg0 unit, and the four corners are dummies. Each row has its own
+substrate tap under its vss strip, and a substrate ring encloses the array and
+the switches, another the pair and the gate capacitors.
+
+Ring wiring
+-----------
+
+The outputs leave each stage on met2 at its inner edge and the inputs enter on
+met3 from below, at pin positions chosen so that every connection across the
+cross is 34.2 um of centre line (met2 across, met3 along). The crossed pair
+from stage 4 to stage 1 swaps its two tracks where its wires pass each other in
+the cross, and both of its wires are also 34.2 um long. The extracted wiring
+capacitance of the eight output nodes is 33.9 to 34.9 fF each.
+
+Planted fault
+-------------
+
+tests/faults/dac_msb_via.patch leaves out the via that joins the bit-5 segment
+line to its jog, which opens the largest DAC switch from its 32 units in every
+stage. LVS reports it.

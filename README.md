@@ -178,3 +178,4 @@ The rule is missed in three places, which stand in `signoff/pending`:
 
 - `doc/design_review.rst`: findings of the design reviews, with their tests
 - `doc/failures.rst`: design failures met on the way, with cause and fix
+- `doc/layout.rst`: floorplan, matching and wiring of the drawn ring core

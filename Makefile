@@ -17,7 +17,7 @@ signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/bosrin_core.toml
 
-# the drawn core, and its schematic less the estimated wire loads that extraction replaces
+# the drawn core, and its schematic in one file less the estimated wire loads that extraction replaces
 layout: build/layout/bosrin_core.gds build/layout/bosrin_core.spice
 
 build/layout/bosrin_core.gds: layout/bosrin_core.tcl
@@ -29,9 +29,10 @@ build/layout/bosrin_core.gds: layout/bosrin_core.tcl
 layout-plot: build/layout/bosrin_core.gds
 	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/bosrin_core.gds doc/layout.png
 
-build/layout/bosrin_core.spice: circuits/bosrin_core.spice
+build/layout/bosrin_core.spice: circuits/bosrin_delay.spice circuits/bosrin_dac.spice circuits/bosrin_core.spice
 	mkdir -p build/layout
-	grep -v -e '^cwire' -e '^\* estimated wire loads' circuits/bosrin_core.spice >$@
+	cat circuits/bosrin_delay.spice circuits/bosrin_dac.spice >$@
+	grep -v -e '^cwire' -e '^\* estimated wire loads' circuits/bosrin_core.spice >>$@
 
 sizing:
 	$(PYTHON) -m model.sizing

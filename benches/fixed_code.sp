@@ -3,6 +3,13 @@ bosrin frequency at a fixed code from its settled operating point
 .param bit5={floor(code/32)} bit4={floor(code/16)-2*floor(code/32)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+* the leaf blocks, which a configuration that lists them replaces
+.include circuits/bosrin_bias.spice
+.include circuits/bosrin_v2i.spice
+.include circuits/bosrin_replica.spice
+.include circuits/bosrin_delay.spice
+.include circuits/bosrin_dac.spice
+.include circuits/bosrin_conv.spice
 .include circuits/bosrin_core.spice
 .include circuits/bosrin.spice
 

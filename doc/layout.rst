@@ -44,7 +44,7 @@ Matching
    * - Timing MIM, 2 x 5.8 x 5.8
      - side by side and mirrored, outp on the top plate of one and outn on the other
    * - Gate capacitors, 11.4/8
-     - one on each output, mirrored about the MIM pair's axis
+     - one on each output, placed symmetrically about the MIM pair's axis
 
 In the unit array every slot is paired with its point reflection about the
 array's centre. The 65 pairs are given to the nets in proportion to their unit
@@ -57,12 +57,20 @@ the switches, another the pair and the gate capacitors.
 Ring wiring
 -----------
 
-The outputs leave each stage on met2 at its inner edge and the inputs enter on
-met3 from below, at pin positions chosen so that every connection across the
-cross is 34.2 um of centre line (met2 across, met3 along). The crossed pair
+The outputs leave each stage on met2 through its edge along the vertical arm of
+the cross, and the inputs enter on met3 from the horizontal arm. The pins sit
+where every connection across the cross is 34.2 um of centre line (met2
+horizontal, met3 vertical). The crossed pair
 from stage 4 to stage 1 swaps its two tracks where its wires pass each other in
 the cross, and both of its wires are also 34.2 um long. The extracted wiring
 capacitance of the eight output nodes is 33.9 to 34.9 fF each.
+
+The configuration lists only bosrin_core. Its bench (fixed_code, named osc
+there) runs the whole macro, and the deck includes the other blocks as
+schematic, because a listed block without layout that the bench uses would
+hold the row to the schematic. LVS compares the layout with
+build/layout/bosrin_core.spice, which ``make layout`` writes from the delay
+cell, the DAC and the core less the core's estimated wire loads.
 
 Planted fault
 -------------

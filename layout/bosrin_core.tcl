@@ -41,7 +41,9 @@ proc pin {name layer x y} {
     label $name center $layer
 }
 
-# devices from the kit's generators
+# devices from the kit's generators; the offsets used below are theirs: source
+# and drain contacts at l/2 + 0.145 from the gate's centre, and the diffusion
+# 0.155 um (pfet 0.18 um) off the origin on the side away from a single gate contact
 load bosrin_core
 set nfet sky130_fd_pr__nfet_01v8
 device bosrin_unit $nfet {w 0.42 l 4 nf 1 guard 0 topc 1 botc 0 viagate 0}
@@ -49,8 +51,10 @@ device bosrin_pair $nfet {w 8 l 1 nf 1 guard 0 topc 0 botc 1}
 device bosrin_gatecap $nfet {w 11.4 l 8 nf 1 guard 0 topc 1 botc 0}
 device bosrin_load sky130_fd_pr__pfet_01v8_lvt {w 3.6 l 0.5 nf 1 guard 0 topc 1 botc 0 viagate 0}
 device bosrin_mim sky130_fd_pr__cap_mim_m3_1 {w 5.8 l 5.8}
+
+# dac switches as width a finger and fingers
 set switches {{0.5 1} {1 1} {2 1} {2 2} {2 4} {2 8}}
-foreach {bit} {0 1 2 3 4 5} {
+foreach bit {0 1 2 3 4 5} {
     lassign [lindex $switches $bit] width fingers
     if {$fingers == 1} {
         device bosrin_switch$bit $nfet [list w $width l 0.15 nf 1 guard 0 topc 1 botc 0]

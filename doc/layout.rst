@@ -60,10 +60,13 @@ Ring wiring
 The outputs leave each stage on met2 through its edge along the vertical arm of
 the cross, and the inputs enter on met3 from the horizontal arm. The pins sit
 where every connection across the cross is 34.2 um of centre line (met2
-horizontal, met3 vertical). The crossed pair
-from stage 4 to stage 1 swaps its two tracks where its wires pass each other in
-the cross, and both of its wires are also 34.2 um long. The extracted wiring
-capacitance of the eight output nodes is 33.9 to 34.9 fF each.
+horizontal, met3 vertical). The crossed pair from stage 4 to stage 1 swaps its
+two tracks where its wires pass each other in the cross, and both of its wires
+are also 34.2 um long. The extracted wiring capacitance of the eight output
+nodes is 33.9 to 34.9 fF each.
+
+Checks
+------
 
 The configuration lists only bosrin_core. Its bench (fixed_code, named osc
 there) runs the whole macro, and the deck includes the other blocks as
@@ -71,6 +74,32 @@ schematic, because a listed block without layout that the bench uses would
 hold the row to the schematic. LVS compares the layout with
 build/layout/bosrin_core.spice, which ``make layout`` writes from the delay
 cell, the DAC and the core less the core's estimated wire loads.
+
+``signoff run signoff/bosrin_core.toml`` passes: no DRC error in the kit's
+KLayout deck or in Magic's rules, an LVS match, 4.66 pF of extracted wiring
+capacitance in all, and the row core_oscillation at every corner. The fixed_code
+bench (code 32, vctrl 0.30 V) gives these frequencies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted core (MHz)
+     - Schematic core with estimated wire loads (MHz)
+   * - tt
+     - 32.82
+     - 32.82
+   * - ss_cold
+     - 29.98
+     - 29.64
+   * - ff_hot
+     - 36.59
+     - 36.83
+
+The schematic column comes from ``signoff sim signoff/bosrin.toml fixed_code``
+at each corner. The extracted core has about 700 transistors against about 90
+in the schematic, so each run takes four to five times as long (3 min 39 s
+against 55 s at tt).
 
 Planted fault
 -------------

@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/bosrin.toml
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: typical test unit signoff layout layout-plot sizing headroom plots corners blocks clean
@@ -22,7 +23,7 @@ layout: build/layout/bosrin_core.gds build/layout/bosrin_core.spice
 
 build/layout/bosrin_core.gds: layout/bosrin_core.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bosrin_core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/bosrin_core.tcl </dev/null >build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@
 

@@ -97,7 +97,7 @@ bench (code 32, vctrl 0.30 V) gives these frequencies:
      - 36.83
 
 The schematic column comes from ``signoff sim signoff/bosrin.toml fixed_code``
-at each corner. The extracted core has about 700 transistors against about 90
+at each corner. The extracted core has about 700 transistors against about 80
 in the schematic, so each run takes four to five times as long (3 min 39 s
 against 55 s at tt).
 

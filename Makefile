@@ -14,9 +14,12 @@ test: layout unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
+# both configurations run, so that one verdict never hides the other
 signoff: layout
-	signoff run $(CONFIG)
-	signoff run signoff/bosrin_core.toml
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/bosrin_core.toml || status=1; \
+	exit $$status
 
 # the drawn core, and its schematic in one file less the estimated wire loads that extraction replaces
 layout: build/layout/bosrin_core.gds build/layout/bosrin_core.spice

@@ -1,18 +1,42 @@
 PYTHON ?= python3
 CONFIG = signoff/bosrin.toml
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typical test unit signoff sizing headroom plots corners blocks crossings drift clean
+.PHONY: typical test unit signoff layout layout-plot sizing headroom plots corners blocks crossings drift clean
 
 typical:
 	signoff sim $(CONFIG) osc --corner tt
 
-test: unit signoff
+test: layout unit signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations run, so that one verdict never hides the other
+signoff: layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/bosrin_core.toml || status=1; \
+	exit $$status
+
+# the drawn core, and its schematic in one file less the estimated wire loads that extraction replaces
+layout: build/layout/bosrin_core.gds build/layout/bosrin_core.spice
+
+build/layout/bosrin_core.gds: layout/bosrin_core.tcl
+	mkdir -p build/layout
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/bosrin_core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+layout-plot: build/layout/bosrin_core.gds
+	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/bosrin_core.gds doc/layout.png
+
+build/layout/bosrin_core.spice: circuits/bosrin_delay.spice circuits/bosrin_dac.spice circuits/bosrin_core.spice
+	mkdir -p build/layout
+	cat circuits/bosrin_delay.spice circuits/bosrin_dac.spice >$@
+	grep -v -e '^cwire' -e '^\* estimated wire loads' circuits/bosrin_core.spice >>$@
 
 sizing:
 	$(PYTHON) -m model.sizing

@@ -1,0 +1,109 @@
+Ring core layout
+================
+
+The ring core (bosrin_core: four bosrin_delay and four bosrin_dac) is drawn by
+layout/bosrin_core.tcl, a Magic script that places the kit's device generators
+and draws every wire explicitly. ``make layout`` writes
+build/layout/bosrin_core.gds, and signoff/bosrin_core.toml checks it (DRC in
+the kit's KLayout deck and Magic's rules, LVS, extraction with capacitance only
+and the row core_oscillation on the extracted netlist).
+
+.. image:: layout.png
+
+The plot is generated from the built GDS by ``make layout-plot``
+(doc/layout_plot.py).
+
+Floorplan
+---------
+
+Each stage is one cell, placed four times around a routing cross 8 um wide:
+stage 1 top left, stage 2 top right, stage 3 bottom right and stage 4 bottom
+left. Neighbouring stages are mirror images, so every transistor keeps its
+orientation up to a mirror and every stage's own wiring is identical. The
+pair, loads and timing capacitors of a stage sit at the inner corner, next to
+the cross, and its tail and DAC array fills the outer part. The shared rails
+(vss, vbn, d0 to d5, vbp, vdd) run along the outer edges in met2 and are joined
+top to bottom by met3 straps at both sides, where the ports are labelled.
+
+The core measures 426 um by 104 um.
+
+Matching
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Arrangement
+   * - Pair, 2 x 8/1 per side
+     - dummy A B B A dummy, the right half mirrored, one finger a diffusion
+   * - Loads, 3.6/0.5 low-Vt
+     - dummy outp outn dummy, mirrored, in an n-well ring tied to vdd
+   * - Tail and DAC units, 0.42/4
+     - one array of 5 x 27 per stage with a dummy at each row end
+   * - Timing MIM, 2 x 5.8 x 5.8
+     - side by side and mirrored, outp on the top plate of one and outn on the other
+   * - Gate capacitors, 11.4/8
+     - one on each output, placed symmetrically about the MIM pair's axis
+
+In the unit array every slot is paired with its point reflection about the
+array's centre. The 65 pairs are given to the nets in proportion to their unit
+counts, walking the array in row order, so that every net is spread over the
+whole array and has its centroid at the centre. The centre slot holds the
+single seg0 unit, and the four corners are dummies. Each row has its own
+substrate tap under its vss strip, and a substrate ring encloses the array and
+the switches, another the pair and the gate capacitors.
+
+Ring wiring
+-----------
+
+The outputs leave each stage on met2 through its edge along the vertical arm of
+the cross, and the inputs enter on met3 from the horizontal arm. The pins sit
+where every connection across the cross is 34.2 um of centre line (met2
+horizontal, met3 vertical). The crossed pair from stage 4 to stage 1 swaps its
+two tracks where its wires pass each other in the cross, and both of its wires
+are also 34.2 um long. The extracted wiring capacitance of the eight output
+nodes is 33.9 to 34.9 fF each.
+
+Checks
+------
+
+The configuration lists only bosrin_core. Its bench (fixed_code, named osc
+there) runs the whole macro, and the deck includes the other blocks as
+schematic, because a listed block without layout that the bench uses would
+hold the row to the schematic. LVS compares the layout with
+build/layout/bosrin_core.spice, which ``make layout`` writes from the delay
+cell, the DAC and the core less the core's estimated wire loads.
+
+``signoff run signoff/bosrin_core.toml`` passes: no DRC error in the kit's
+KLayout deck or in Magic's rules, an LVS match, 4.66 pF of extracted wiring
+capacitance in all, and the row core_oscillation at every corner. The fixed_code
+bench (code 32, vctrl 0.30 V) gives these frequencies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted core (MHz)
+     - Schematic core with estimated wire loads (MHz)
+   * - tt
+     - 32.82
+     - 32.82
+   * - ss_cold
+     - 29.98
+     - 29.64
+   * - ff_hot
+     - 36.59
+     - 36.83
+
+The schematic column comes from ``signoff sim signoff/bosrin.toml fixed_code``
+at each corner. The extracted core has about 700 transistors against about 80
+in the schematic, so each run takes four to five times as long (3 min 39 s
+against 55 s at tt).
+
+Planted fault
+-------------
+
+tests/faults/dac_msb_via.patch leaves out the via that joins the bit-5 segment
+line to its jog, which opens the largest DAC switch from its 32 units in every
+stage. LVS reports it.

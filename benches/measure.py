@@ -154,6 +154,21 @@ def tuning_nonlinearity(control, freq, low=16e6, high=48e6, full_scale=32e6):
     return 100.0 * np.max(np.abs(deviation)) / full_scale
 
 
+def density_at(freq, density, target):
+    """A noise density at one frequency, interpolated on log scales."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.size < 2 or freq.size != density.size:
+        raise MeasureError("a noise spectrum needs two or more frequencies")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("the frequencies of a noise spectrum must rise from above zero")
+    if np.any(density <= 0):
+        raise MeasureError("a noise density must be positive")
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the spectrum")
+    return float(np.exp(np.interp(np.log(target), np.log(freq), np.log(density))))
+
+
 def phase_margin(freq, loop):
     """180 degrees plus the phase of the loop gain where its magnitude first falls through 1."""
     freq = np.asarray(freq, dtype=float)

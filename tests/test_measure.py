@@ -197,6 +197,32 @@ class PhaseMargin(unittest.TestCase):
             measure.phase_margin(self.freq, self.two_poles(0.5, 1e3, 1e6))
 
 
+class Density(unittest.TestCase):
+
+    def test_flicker_slope_between_points(self):
+        freq = np.array([1e5, 1e7])
+        density = 1e-8 * np.sqrt(1e6 / freq)
+        self.assertAlmostEqual(measure.density_at(freq, density, 1e6) / 1e-8, 1.0, places=6)
+
+    def test_single_pole_reads_the_right_point(self):
+        freq = np.logspace(3, 8, 101)
+        density = 50e-9 / np.sqrt(1 + (freq / 50e3) ** 2)
+        self.assertAlmostEqual(measure.density_at(freq, density, 1e6) / 1e-9, 2.497, places=2)
+        self.assertAlmostEqual(measure.density_at(freq, density, 1e4) / 1e-9, 49.03, places=1)
+
+    def test_offset_outside_the_spectrum_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.density_at([1e3, 1e5], [1e-8, 1e-9], 1e6)
+
+    def test_garbled_spectrum_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.density_at([1e7, 1e5], [1e-8, 1e-9], 1e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.density_at([1e5, 1e7], [1e-8, 0.0], 1e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.density_at([1e6], [1e-8], 1e6)
+
+
 class Run(unittest.TestCase):
 
     def test_a_failed_measurement_exits_non_zero(self):

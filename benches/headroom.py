@@ -25,7 +25,7 @@ MARGIN = 0.1
 SWITCH = 0.05
 TOP = ("bosrin", "circuits/bosrin.spice")
 LEVELS = ("circuits/bosrin_core.spice", "circuits/bosrin.spice")
-LEAVES = ("bias", "v2i", "replica", "delay", "dac", "conv")
+LEAVES = ("bias", "v2i", "replica", "replica_dac", "delay", "dac", "conv")
 KEYS = ("vds", "vgs", "vth", "vdsat", "id")
 
 # logic gates, which sit at a rail or at their trip point

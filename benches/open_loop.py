@@ -18,8 +18,8 @@ import subprocess
 from benches import measure
 
 LOOPS = {
-    "v2i": ("bosrin_v2i", "xfollow"),
-    "replica": ("bosrin_replica", "xload"),
+    "v2i": ("bosrin_v2i", ("xfollow",)),
+    "replica": ("bosrin_replica", ("xloadtop", "xloadbottom")),
 }
 
 GATE = 1
@@ -134,11 +134,17 @@ def ngspice(folder, name, text):
     return run.stdout
 
 
-def open_netlist(text, cell, instance):
-    """The netlist with the instance's gate moved onto the test node."""
+def open_netlist(text, cell, instances):
+    """The netlist with the gates of the named devices moved onto the test node.
+
+    Every named device must have its gate on the same net, as the two halves
+    of the replica's stacked load do.
+    """
+    names = (instances,) if isinstance(instances, str) else tuple(instances)
     lines = text.splitlines()
     inside = False
-    found = None
+    found = []
+    net = None
     for number, line in enumerate(lines):
         words = line.split()
         if not words:
@@ -146,8 +152,9 @@ def open_netlist(text, cell, instance):
         if words[0].lower() == ".subckt" and words[1] == cell:
             inside = True
         elif words[0].lower() == ".ends" and inside:
-            if found is None:
-                raise measure.MeasureError(f"{cell} has no instance {instance}")
+            missing = [name for name in names if name not in found]
+            if missing:
+                raise measure.MeasureError(f"{cell} has no instance {', '.join(missing)}")
             lines[number:number] = [
                 f"lloopbreak {net} loopgate 1e9",
                 "cloopbreak loopgate loopsource 1",
@@ -155,11 +162,14 @@ def open_netlist(text, cell, instance):
                 f"vloopprobe {net} loopprobe dc 0",
             ]
             return "\n".join(lines) + "\n", net
-        elif inside and words[0].lower() == instance:
+        elif inside and words[0].lower() in names:
+            if net is not None and words[1 + GATE] != net:
+                raise measure.MeasureError(
+                    f"{words[0]} has its gate on {words[1 + GATE]}, not on {net}")
             net = words[1 + GATE]
             words[1 + GATE] = "loopgate"
             lines[number] = " ".join(words)
-            found = number
+            found.append(words[0].lower())
     raise measure.MeasureError(f"no subcircuit {cell} in the netlist")
 
 
@@ -167,7 +177,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("loop", choices=sorted(LOOPS))
     args = parser.parse_args()
-    cell, instance = LOOPS[args.loop]
+    cell, instances = LOOPS[args.loop]
     folder = os.environ["SIGNOFF_DIR"]
     vctrl = float(os.environ["SIGNOFF_VCTRL"])
     header = f".include {os.environ['SIGNOFF_HEADER']}\n"
@@ -187,13 +197,13 @@ def main():
             + SETTLING.format(stop=SETTLE, last=SETTLE - 10e-9))
     seeds = nodesets(final_voltages(os.path.join(folder, "state.raw")))
 
-    netlist, _ = open_netlist(text, cell, instance)
+    netlist, _ = open_netlist(text, cell, instances)
     opened = os.path.join(folder, "open.spice")
     with open(opened, "w") as handle:
         handle.write(netlist)
     probe = {"bosrin_v2i": "xtop.xv2i", "bosrin_replica": "xtop.xreplica"}[cell]
     macro = MACRO.format(vctrl=vctrl, root=os.getcwd(), enable="{vdd}")
-    output = ngspice(folder, "loop.sp", f"{args.loop} loop broken at {instance}\n{header}"
+    output = ngspice(folder, "loop.sp", f"{args.loop} loop broken at {' and '.join(instances)}\n{header}"
                      f".include {opened}\n{macro}"
                      + LOOP.format(nodesets=seeds, probe=probe))
 

@@ -2,8 +2,8 @@
 
 xbias en vswref ibv ibr settle vdd vss bosrin_bias
 xv2i vctrl ibv en settle vbn vdd vss bosrin_v2i
-xreplica vswref ibr vbn vbp rtail en vdd vss bosrin_replica
-xrdac rtail vbn trim0 trim1 trim2 trim3 trim4 trim5 vss bosrin_dac
+xreplica vswref ibr vbn vbp rtail en settle vdd vss bosrin_replica
+xrdac rtail vbn trim0 trim1 trim2 trim3 trim4 trim5 vss bosrin_replica_dac
 xcore outp outn vbp vbn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss bosrin_core
 xconv outp outn en clk vdd vss bosrin_conv
 

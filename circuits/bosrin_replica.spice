@@ -1,19 +1,36 @@
-.subckt bosrin_replica vswref ibr vbn vbp tail en vdd vss
+.subckt bosrin_replica vswref ibr vbn vbp tail en settle vdd vss
 
-* replica half-cell, devices as in bosrin_delay
-xload rl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xpair rl vdd tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=28.56 l=4 nf=68 ad=8.28 as=8.28 pd=96.56 ps=96.56
+* half-scale replica half-cell, half as many of the ring's own unit devices
+* two loads in series with their gates tied: twice the ring load's resistance at half its current
+* the lower load sits in its own well at its source. with both wells at vdd the stack needs 10 to 20 mV
+* more gate drive than one ring load at twice the current, which moved the ring's swing by -6% at tt
+xloadtop loadmid vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xloadbottom rl vbpr loadmid loadmid sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xpair rl vdd tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=14.28 l=4 nf=34 ad=4.1412 as=4.1412 pd=48.28 ps=48.28
+
+* settle inverter
+xstinvp settleb settle vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstinvn settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * amplifier biases from the 10 uA at ibr
 xibr ibr ibr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink pbias ibr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half-width diode, so that 2.5 uA sets the 5 uA fold sources
+xsink pbias ibr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode gate: a diode at 16 times the cascodes' density puts the fold nodes 3 overdrives below vdd
 xcsink pcas ibr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* input pair, 5 uA tail; rl on the side of the mirror diode so that vbp rises with rl
+* settle boost, the whole amplifier at 6 times its bias
+* the copies are switched at their gates, so that the amplifier's own devices carry the boosted current
+xsinkboost pbias ibrboost vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
+xcsinkboost pcas ibrboost vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
+xatailboost atail ibrboost vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xboostpass ibr settle ibrboost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xboostoff ibrboost settleb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* input pair, 5 uA tail; rl on the side of the mirror diode so that vbpr rises with rl
 xatail atail ibr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinref folda vswref atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinrl foldb rl atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -21,17 +38,34 @@ xinrl foldb rl atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 * folded cascode, 5 uA sources wide enough to stay saturated at ss_cold, 2.5 uA branches
 xsrca folda pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsrcb foldb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcasa vbp pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcasa vbpr pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasb mirror pcas foldb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* simple nmos mirror, so that vbp reaches down to one saturation voltage
-xmirrora vbp mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirrorb mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* uncascoded mirror, wide enough that vbpr reaches down to about 0.1 V
+xmirrora vbpr mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirrorb mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* dominant pole at vbp, 2.5 pF for 74 degrees at vctrl 0.10 V, ss_cold, where the loop is fastest
-* it goes to vdd so that the loads follow supply steps
-xcomp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* dominant pole at vbpr, to vdd so that the loads follow supply steps
+xcomp vbpr vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* vbp low-pass outside the loop, 300 kOhm into 15 pF of low-Vt pmos gate to vdd
+xfilter vbpr vbp vss sky130_fd_pr__res_high_po w=0.35 l=323
+xfiltcap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=225 l=8 nf=45 ad=65.25 as=65.25 pd=476.1 ps=476.1
+
+* filter bypass, released a delay after settle falls
+* the amplifier alone then settles the capacitor with the resistor still shorted, so that no boost error is left to decay through the filter
+xreleasesrc ramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreleasecap ramp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xreleasereset ramp settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrel1p bypass ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
+xrel1n bypass ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
+xrel2p bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrel2n bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbypassn vbpr bypass vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypassp vbpr bypassb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loads off while disabled
-xoff vbp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* standard pfets, because a low-vt one leaks about 0.15 uA at ff_hot, 45 mV across the filter resistor
+xoff vbpr en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffring vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

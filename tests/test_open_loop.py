@@ -5,6 +5,11 @@ from benches import measure, open_loop
 NETLIST = """.subckt bosrin_other a b
 xfollow a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 .ends
+.subckt bosrin_replica vswref ibr vbn vbp tail en settle vdd vss
+xloadtop loadmid vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5
+xloadbottom rl vbpr loadmid vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5
+xother rl mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1
+.ends
 .subckt bosrin_v2i vctrl ibv en settle vbn vdd vss
 xfollow dp ota vr vss sky130_fd_pr__nfet_05v0_nvt w=96 l=1
 xres vr vss vss sky130_fd_pr__res_high_po w=0.35 l=15.2
@@ -28,13 +33,28 @@ class OpenNetlist(unittest.TestCase):
                         lines.index("lloopbreak ota loopgate 1e9"))
         self.assertEqual(lines[lines.index("vloopprobe ota loopprobe dc 0") + 1], ".ends")
 
+    def test_both_halves_of_a_stacked_load_move(self):
+        text, net = open_loop.open_netlist(NETLIST, "bosrin_replica", ("xloadtop", "xloadbottom"))
+        self.assertEqual(net, "vbpr")
+        self.assertIn("xloadtop loadmid loopgate vdd vdd", text)
+        self.assertIn("xloadbottom rl loopgate loadmid vdd", text)
+        self.assertEqual(text.count("lloopbreak vbpr loopgate 1e9"), 1)
+
+    def test_devices_on_different_gates_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            open_loop.open_netlist(NETLIST, "bosrin_replica", ("xloadtop", "xother"))
+
+    def test_one_missing_device_of_several_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            open_loop.open_netlist(NETLIST, "bosrin_replica", ("xloadtop", "xload"))
+
     def test_missing_subcircuit_fails(self):
         with self.assertRaises(measure.MeasureError):
-            open_loop.open_netlist(NETLIST, "bosrin_replica", "xload")
+            open_loop.open_netlist(NETLIST, "bosrin_other2", "xload")
 
     def test_missing_device_fails(self):
         with self.assertRaises(measure.MeasureError):
-            open_loop.open_netlist(NETLIST, "bosrin_v2i", "xload")
+            open_loop.open_netlist(NETLIST, "bosrin_v2i", "xloadtop")
 
 
 if __name__ == "__main__":

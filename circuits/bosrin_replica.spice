@@ -2,9 +2,9 @@
 
 * half-scale replica half-cell, half as many of the ring's own unit devices
 * two loads in series with their gates tied: twice the ring load's resistance at half its current
-* the lower load sits in its own well at its source. with both wells at vdd the stack needs 10 to 20 mV
-* more gate drive than one ring load at twice the current, which moved the ring's swing by -6% at tt
-xloadtop loadmid vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+* both sit in one well at their middle node. with the well at vdd the 0.5 um stack needs 10 to 20 mV
+* more gate drive than one ring load at twice the current, which put the ring 4% fast at 16 MHz, ff_hot
+xloadtop loadmid vbpr vdd loadmid sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xloadbottom rl vbpr loadmid loadmid sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xpair rl vdd tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=14.28 l=4 nf=34 ad=4.1412 as=4.1412 pd=48.28 ps=48.28

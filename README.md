@@ -30,7 +30,8 @@ expected -116.2 dBc/Hz at 1 MHz from the ring alone and a trimmed spread of
 |---|---|---|
 | bosrin_bias | circuits/bosrin_bias.spice | threshold-referenced current (Vgs across res_high_po), start-up, vswref = vdd - V_sw through a 100 kHz filter, amplifier biases, settle pulse and its boost |
 | bosrin_v2i | circuits/bosrin_v2i.spice | low-Vt five-transistor OTA, native follower across 15.6 kOhm, low-Vt mirror into the vbn diode, 100 kHz vbn filter shorted and boosted during settle |
-| bosrin_replica | circuits/bosrin_replica.spice | replica half-cell and a folded-cascode amplifier that holds its low level at vswref through vbp |
+| bosrin_replica | circuits/bosrin_replica.spice | half-scale replica half-cell from the ring's unit devices, a folded-cascode amplifier that holds its low level at vswref, and a 300 kOhm, 15 pF low-pass to vbp, precharged with the amplifier boosted during settle |
+| bosrin_replica_dac | circuits/bosrin_replica_dac.spice | 0.5 to 16 unit tail segments behind trim switches, the replica's half-scale DAC |
 | bosrin_delay | circuits/bosrin_delay.spice | NMOS pair, low-Vt triode loads, 68-unit tail, opposed MIM halves and NMOS gate capacitance |
 | bosrin_dac | circuits/bosrin_dac.spice | 1 to 32 unit tail segments behind trim switches |
 | bosrin_conv | circuits/bosrin_conv.spice | two NMOS followers, Bazes amplifier with a low-Vt PMOS half, inverters into 0.5 pF |

@@ -2,8 +2,9 @@
 
 * half-scale replica half-cell, half as many of the ring's own unit devices
 * two loads in series with their gates tied: twice the ring load's resistance at half its current
-* both sit in one well at their middle node. with the well at vdd the 0.5 um stack needs 10 to 20 mV
-* more gate drive than one ring load at twice the current, which put the ring 4% fast at 16 MHz, ff_hot
+* both sit in one well at their middle node. with the well at vdd the stack needs 10 to 20 mV more
+* gate drive than one ring load at twice the current, from the short-channel effects of 0.5 um, and
+* the ring ran 3.5% fast at tt. with the well at the middle node the two agree within 3 mV below 70 uA
 xloadtop loadmid vbpr vdd loadmid sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xloadbottom rl vbpr loadmid loadmid sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xpair rl vdd tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -28,6 +28,12 @@ corners:
 	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $$bench --corner $$corner; done; \
 	done
 
+.PHONY: replica-noise
+replica-noise:
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) replica_noise --corner $$corner --at vctrl=0.3; \
+	done
+
 blocks:
 	signoff sim $(CONFIG) bias_block --corner tt
 	signoff sim $(CONFIG) v2i_block --corner tt --at vctrl=0.3

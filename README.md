@@ -84,8 +84,10 @@ in `signoff/pending`.
 Other targets: `make sizing` (the sizing model), `make headroom` (the table
 below), `make plots` (the two plots above, from the last `make signoff`),
 `make corners` (osc, tuning and supply_ramp at each corner through
-`signoff sim`) and `make blocks` (the bias, V2I and converter block benches at
-tt, which no row of the specification reads).
+`signoff sim`), `make replica-noise` (the noise density that the replica path
+puts on the ring loads' gate at 1 MHz, from .noise at each corner) and
+`make blocks` (the bias, V2I and converter block benches at tt, which no row
+of the specification reads).
 
 ## Ports
 

@@ -32,6 +32,7 @@ KEYS = ("vds", "vgs", "vth", "vdsat", "id")
 LOGIC = {
     "bosrin_bias": r"xeninv|xs\d",
     "bosrin_v2i": r"xeninv|xstinv",
+    "bosrin_replica": r"xstinv|xrel\d",
     "bosrin_conv": r"xgate|xbuf",
 }
 

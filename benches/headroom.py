@@ -29,13 +29,14 @@ MARGIN = 0.1
 SWITCH = 0.05
 TOP = ("bosrin", "circuits/bosrin.spice")
 LEVELS = ("circuits/bosrin_core.spice", "circuits/bosrin.spice")
-LEAVES = ("bias", "v2i", "replica", "delay", "dac", "conv")
+LEAVES = ("bias", "v2i", "replica", "replica_dac", "delay", "dac", "conv")
 KEYS = ("vds", "vgs", "vth", "vdsat", "id")
 
 # logic gates, which sit at a rail or at their trip point
 LOGIC = {
     "bosrin_bias": r"xeninv|xs\d",
     "bosrin_v2i": r"xeninv|xstinv",
+    "bosrin_replica": r"xstinv|xrel\d",
     "bosrin_conv": r"xgate|xbuf",
 }
 

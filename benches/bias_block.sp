@@ -12,7 +12,7 @@ vload load 0 {vdd}
 ven ensrc 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
 ren ensrc en 1k
 
-xbias en vswref ibv ibr settle vdd vss bosrin_bias
+xbias en vswref ibv ibr settle boost vdd vss bosrin_bias
 
 * v2i input diode
 vmeasibv vdiode ibv 0
@@ -45,10 +45,15 @@ xrecp4 out4 settle load load sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1
 xrecn4 out4 settle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire settle vss 0.1p
 
+* boost receivers and wire
+xbrecp boostout boost load load sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbrecn boostout boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cwireboost boost vss 40f
+
 .control
-save v(en) v(vswref) v(settle) i(vmeasibv) i(vmeasibr) i(vsupply)
+save v(en) v(vswref) v(settle) v(boost) i(vmeasibv) i(vmeasibr) i(vsupply)
 tran 1n $&tstop
-linearize v(en) v(vswref) v(settle) i(vmeasibv) i(vmeasibr) i(vsupply)
+linearize v(en) v(vswref) v(settle) v(boost) i(vmeasibv) i(vmeasibr) i(vsupply)
 
 let n = length(time)
 let index = vector(n)
@@ -77,6 +82,9 @@ let first_high = vecmin(index + n * (high eq 0))
 let last_high = vecmax(index * high)
 let settle_width_us = 1e6 * (time[last_high] - time[first_high])
 echo "settle_width_us = $&settle_width_us"
+let boost_high = v(boost) gt half
+let boost_width_us = 1e6 * (time[vecmax(index * boost_high)] - time[vecmin(index + n * (boost_high eq 0))])
+echo "boost_width_us = $&boost_width_us"
 
 let ibv_final = mean(ibv[tail,last])
 let ibv_off = abs(ibv - ibv_final) gt 0.01 * abs(ibv_final)

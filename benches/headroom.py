@@ -30,8 +30,8 @@ KEYS = ("vds", "vgs", "vth", "vdsat", "id")
 
 # logic gates, which sit at a rail or at their trip point
 LOGIC = {
-    "bosrin_bias": r"xeninv|xs\d",
-    "bosrin_v2i": r"xeninv|xstinv",
+    "bosrin_bias": r"xeninv|xs\d|xb\d",
+    "bosrin_v2i": r"xeninv|xstinv|xbsinv",
     "bosrin_conv": r"xgate|xbuf",
 }
 

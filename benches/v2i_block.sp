@@ -10,11 +10,13 @@ vground vss 0 0
 vctrlsrc ctrlsrc 0 {vctrl}
 rctrl ctrlsrc vctrl 10k
 
-* the dc values hold en high and settle low for the linearity sweep
+* the dc values hold en high and settle and boost low for the linearity sweep
 ven ensrc 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
 ren ensrc en 1k
 vsettle settlesrc 0 dc 0 pwl(0 0 150n 0 151n {vdd} 1.15u {vdd} 1.151u 0)
 rsettle settlesrc settle 1k
+vboost boostsrc 0 dc 0 pwl(0 0 150n 0 151n {vdd} 0.85u {vdd} 0.851u 0)
+rboost boostsrc boost 1k
 
 * bias block stand-in, 10 uA sink at ibv while en is high
 vrefsupply refsupply 0 {vdd}
@@ -23,7 +25,7 @@ xrefdiode refdiode refdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1
 xsink sinkdrain refdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkswitch ibv en sinkdrain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xv2i vctrl ibv en settle vbn vdd vss bosrin_v2i
+xv2i vctrl ibv en settle boost vbn vdd vss bosrin_v2i
 
 * gates of five ring tails
 vtailsupply tailsupply 0 1

@@ -1,7 +1,7 @@
 .subckt bosrin vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk
 
-xbias en vswref ibv ibr settle vdd vss bosrin_bias
-xv2i vctrl ibv en settle vbn vdd vss bosrin_v2i
+xbias en vswref ibv ibr settle boost vdd vss bosrin_bias
+xv2i vctrl ibv en settle boost vbn vdd vss bosrin_v2i
 xreplica vswref ibr vbn vbp rtail en vdd vss bosrin_replica
 xrdac rtail vbn trim0 trim1 trim2 trim3 trim4 trim5 vss bosrin_dac
 xcore outp outn vbp vbn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss bosrin_core
@@ -14,6 +14,7 @@ cwirevswref vswref vss 30f
 cwireibv ibv vss 30f
 cwireibr ibr vss 30f
 cwiresettle settle vss 40f
+cwireboost boost vss 40f
 cwireoutp outp vss 20f
 cwireoutn outn vss 20f
 

@@ -1,14 +1,18 @@
-.subckt bosrin_v2i vctrl ibv en settle vbn vdd vss
+.subckt bosrin_v2i vctrl ibv en settle boost vbn vdd vss
 
-* enable and settle inverters
+* enable, settle and boost inverters
 xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xstinvp settleb settle vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstinvn settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbsinvp boostb boost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsinvn boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ota tail, 5 uA from the 10 uA at ibv
-xbias ibv ibv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
-xtail tail ibv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* the drop on xrcas puts ibv near 0.3 V below pbias, where it biases the mirror cascodes
+xbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xrcas pbias ibv vss sky130_fd_pr__res_high_po w=0.35 l=32
+xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 
 * ota pair and mirror
 * the pair wells go to vdd rather than to tail. their body effect lifts the tail far enough that xinp stays saturated at vctrl 0.10 V
@@ -24,36 +28,37 @@ xcomp ota vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * the native follower conducts at zero gate voltage, so its source is cut while en is low. the switch sits inside the loop and adds no error
 xfollow dp ota source vss sky130_fd_pr__nfet_05v0_nvt w=24 l=1 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xfollowsw source en vr vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* 15.6 kOhm: 19.2 uA at vctrl 0.30 V, so that the vbn diode, 3.9% above the follower through the mirror, carries 20 uA
-xres vr vss vss sky130_fd_pr__res_high_po w=0.35 l=14.65
+* 15.0 kOhm: 20 uA at vctrl 0.30 V, which the cascoded mirror copies into the vbn diode
+xres vr vss vss sky130_fd_pr__res_high_po w=0.35 l=14.09
 
-* control mirror
+* control mirror, cascoded on both sides so that xdiode and xcopy see one drain voltage at any supply and control voltage
 * wide for 0.1 V of follower headroom at ss, 1.62 V and vctrl 0.60 V
-xdiode dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
-xcopy dn dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+xdiode dmid dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+xdiodec dp ibv dmid vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xcopy cmid dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+xcopyc dn ibv cmid vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
 xvbndiode dn dn vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=4 nf=28 ad=3.4104 as=3.4104 pd=39.76 ps=39.76
 
-* settle boost, four times the control current into four times the diode
+* boost, four times the control current into four times the diode while boost is high
 * the boost devices are switched at their gates, so that their drains sit at the same voltages as xcopy and xvbndiode
-xboost dn boostgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=2 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84
+xboost bmid boostgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=2 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84
+xboostc dn ibv bmid vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=32 ad=74.24 as=74.24 pd=530.56 ps=530.56
 xboostdiode dn diodegate vss vss sky130_fd_pr__nfet_01v8 w=47.04 l=4 nf=112 ad=13.6416 as=13.6416 pd=159.04 ps=159.04
-xboostsw boostgate settleb dp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xboostoff boostgate settle vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdiodeswn diodegate settle dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiodeswp diodegate settleb dn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiodeoff diodegate settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xboostsw boostgate boostb dp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboostoff boostgate boost vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiodeswn diodegate boost dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiodeswp diodegate boostb dn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiodeoff diodegate boostb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vbn filter, pole 60 to 90 kHz with the tail gates
-xfilter dn vbn vss sky130_fd_pr__res_high_po w=0.35 l=84
+* vbn filter, pole near 50 kHz with the tail gates, shorted while settle is high
+xfilter dn vbn vss sky130_fd_pr__res_high_po w=0.35 l=168
 xbypassn dn settle vbn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbypassp dn settleb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfiltcap0 vbn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xfiltcap1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xfiltcap2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xfiltcap3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * disable
-xoffbias ibv en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffbias pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffdiode dp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffota ota enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffdn dn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

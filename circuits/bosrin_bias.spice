@@ -24,10 +24,10 @@ xccas follow pcas cmid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=
 
 * start-up
 * xkickdn must outpull xkickup at the lowest reference current (ff, high R, 70 C, 1.98 V)
-xkickup kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.68 ps=1.68
-xkickdn kick nref vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=24 ad=20.88 as=20.88 pd=157.92 ps=157.92
+xkickup kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.68 ps=1.68
+xkickdn kick nref vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
 xkickoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68
-xkick pbias kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.68 ps=1.68
 
 * disable
 xoffp pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

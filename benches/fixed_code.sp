@@ -7,6 +7,7 @@ bosrin frequency at a fixed code from its settled operating point
 .include circuits/bosrin_bias.spice
 .include circuits/bosrin_v2i.spice
 .include circuits/bosrin_replica.spice
+.include circuits/bosrin_replica_dac.spice
 .include circuits/bosrin_delay.spice
 .include circuits/bosrin_dac.spice
 .include circuits/bosrin_conv.spice

@@ -63,11 +63,13 @@ def deck(header, netlist, code, vctrl, root):
     if found != 1:
         raise measure.MeasureError(f"{DECK} has no line setting vctrl and code")
     with open(netlist) as handle:
-        drawn = re.search(r"^\.subckt\s+bosrin_core\s", handle.read(), re.M | re.I)
+        defined = {name.lower() for name in
+                   re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I)}
     lines = []
     for line in body.splitlines():
         if line.startswith(".include circuits/"):
-            if drawn and line.endswith("bosrin_core.spice"):
+            # a cell that the signoff netlist defines (a listed or drawn one) is not included twice
+            if os.path.splitext(os.path.basename(line.split()[1]))[0].lower() in defined:
                 continue
             line = line.replace(".include circuits/", f".include {root}/circuits/")
         lines.append(line)

@@ -62,7 +62,7 @@ class Decks(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             trim.reference_header(HEADER + ".temp 70\n")
 
-    def test_deck_sets_the_code_and_keeps_a_drawn_core(self):
+    def test_deck_sets_the_code_and_includes_each_cell_once(self):
         root = os.getcwd()
         with tempfile.TemporaryDirectory() as folder:
             plain = os.path.join(folder, "plain.spice")
@@ -74,6 +74,8 @@ class Decks(unittest.TestCase):
             text = trim.deck(HEADER, plain, 14, 0.3, root)
             self.assertIn(".param vctrl=0.3 code=14", text)
             self.assertIn(f".include {root}/circuits/bosrin_core.spice", text)
+            self.assertNotIn("bosrin_delay.spice", text)
+            self.assertIn(f".include {root}/circuits/bosrin_dac.spice", text)
             text = trim.deck(HEADER, drawn, 14, 0.3, root)
             self.assertNotIn("bosrin_core.spice", text)
             self.assertIn(f".include {root}/circuits/bosrin.spice", text)

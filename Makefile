@@ -22,7 +22,7 @@ signoff: layout
 	exit $$status
 
 # the drawn core, and its schematic in one file less the estimated wire loads that extraction replaces
-layout: build/layout/bosrin_core.gds build/layout/bosrin_core.spice
+layout: build/layout/bosrin_core.gds build/layout/bosrin_core.spice build/extracted/bosrin_core_merged.spice
 
 build/layout/bosrin_core.gds: layout/bosrin_core.tcl
 	mkdir -p build/layout
@@ -35,8 +35,12 @@ layout-plot: build/layout/bosrin_core.gds
 
 build/layout/bosrin_core.spice: circuits/bosrin_delay.spice circuits/bosrin_dac.spice circuits/bosrin_core.spice
 	mkdir -p build/layout
-	cat circuits/bosrin_delay.spice circuits/bosrin_dac.spice >$@
-	grep -v -e '^cwire' -e '^\* estimated wire loads' circuits/bosrin_core.spice >>$@
+	cat circuits/bosrin_delay.spice circuits/bosrin_dac.spice circuits/bosrin_core.spice >$@
+
+# the core's extraction (signoff extract) with its parallel fingers merged, which the macro's benches simulate
+build/extracted/bosrin_core_merged.spice: build/layout/bosrin_core.gds build/layout/bosrin_core.spice layout/merge_parallel.py
+	signoff extract signoff/bosrin_core.toml bosrin_core
+	$(PYTHON) -m layout.merge_parallel build/extracted/bosrin_core.spice $@
 
 sizing:
 	$(PYTHON) -m model.sizing

@@ -35,8 +35,7 @@ set ngbehavior=hsa
 
 MACRO = """
 .param vctrl={vctrl}
-.include {root}/circuits/bosrin_core.spice
-.include {root}/circuits/bosrin.spice
+{core}.include {root}/circuits/bosrin.spice
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 venable enable 0 {enable}
@@ -53,6 +52,15 @@ rtrim0 vss trim0 1k
 xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin
 cload clk vss 0.5p
 """
+
+
+
+def macro(netlist, vctrl, root, enable):
+    """The macro around the netlist, with the schematic core unless the netlist holds a drawn one."""
+    drawn = re.search(r"^\.subckt\s+bosrin_core\s", netlist, re.M | re.I)
+    core = "" if drawn else f".include {root}/circuits/bosrin_core.spice\n"
+    return MACRO.format(vctrl=vctrl, root=root, enable=enable, core=core)
+
 
 SETTLING = """
 .control
@@ -191,9 +199,9 @@ def main():
     closed = os.path.join(folder, "closed.spice")
     with open(closed, "w") as handle:
         handle.write(text)
-    macro = MACRO.format(vctrl=vctrl, root=os.getcwd(), enable="pwl(0 0 100n 0 101n {vdd})")
+    macro_text = macro(text, vctrl, os.getcwd(), "pwl(0 0 100n 0 101n {vdd})")
     ngspice(folder, "settling.sp", f"{args.loop} loop settling from enable\n{header}"
-            f".include {closed}\n{macro}"
+            f".include {closed}\n{macro_text}"
             + SETTLING.format(stop=SETTLE, last=SETTLE - 10e-9))
     seeds = nodesets(final_voltages(os.path.join(folder, "state.raw")))
 
@@ -202,9 +210,9 @@ def main():
     with open(opened, "w") as handle:
         handle.write(netlist)
     probe = {"bosrin_v2i": "xtop.xv2i", "bosrin_replica": "xtop.xreplica"}[cell]
-    macro = MACRO.format(vctrl=vctrl, root=os.getcwd(), enable="{vdd}")
+    macro_text = macro(text, vctrl, os.getcwd(), "{vdd}")
     output = ngspice(folder, "loop.sp", f"{args.loop} loop broken at {' and '.join(instances)}\n{header}"
-                     f".include {opened}\n{macro}"
+                     f".include {opened}\n{macro_text}"
                      + LOOP.format(nodesets=seeds, probe=probe))
 
     data = measure.read_columns(os.path.join(folder, "loop.data"), ["frequency", "loopre", "loopim"])

@@ -192,7 +192,7 @@ def main():
             handle.write(open_loop.SETTINGS)
 
     # balanced state from a settling transient
-    macro = open_loop.MACRO.format(vctrl=vctrl, root=root, enable="pwl(0 0 100n 0 101n {vdd})")
+    macro = open_loop.macro(netlist, vctrl, root, "pwl(0 0 100n 0 101n {vdd})")
     open_loop.ngspice(folder, "settling.sp", f"pn_model settling from enable\n{header}\n"
                       f".include {netlist_path}\n{macro}"
                       + open_loop.SETTLING.format(stop=SETTLE, last=SETTLE - 10e-9))
@@ -218,7 +218,7 @@ def main():
     top_path = os.path.join(folder, "bosrin_injected.spice")
     with open(top_path, "w") as handle:
         handle.write(top)
-    macro = open_loop.MACRO.format(vctrl=vctrl, root=root, enable="{vdd}").replace(
+    macro = open_loop.macro(netlist, vctrl, root, "{vdd}").replace(
         f".include {root}/circuits/bosrin.spice", f".include {top_path}")
     devices = {"pair": f"{STAGE}.xpair1", "tail": f"{STAGE}.xtail"}
     prints = ["print v(vdd) v(xtop.vswref)"]

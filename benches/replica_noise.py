@@ -39,20 +39,21 @@ def main():
     vctrl = float(os.environ.get("SIGNOFF_VCTRL", "0.3"))
     header = f".include {os.environ['SIGNOFF_HEADER']}\n"
     netlist = os.environ["SIGNOFF_NETLIST"]
+    with open(netlist) as handle:
+        text = handle.read()
     settings = os.path.join(folder, ".spiceinit")
     if not os.path.exists(settings):
         with open(settings, "w") as handle:
             handle.write(open_loop.SETTINGS)
 
-    macro = open_loop.MACRO.format(vctrl=vctrl, root=os.getcwd(),
-                                   enable="pwl(0 0 100n 0 101n {vdd})")
+    macro = open_loop.macro(text, vctrl, os.getcwd(), "pwl(0 0 100n 0 101n {vdd})")
     open_loop.ngspice(folder, "settling.sp", f"vbp noise settling from enable\n{header}"
                       f".include {netlist}\n{macro}"
                       + open_loop.SETTLING.format(stop=open_loop.SETTLE,
                                                   last=open_loop.SETTLE - 10e-9))
     seeds = open_loop.nodesets(open_loop.final_voltages(os.path.join(folder, "state.raw")))
 
-    macro = open_loop.MACRO.format(vctrl=vctrl, root=os.getcwd(), enable="{vdd}")
+    macro = open_loop.macro(text, vctrl, os.getcwd(), "{vdd}")
     open_loop.ngspice(folder, "noise.sp", f"vbp noise at balance\n{header}"
                       f".include {netlist}\n{macro}" + NOISE.format(nodesets=seeds))
 

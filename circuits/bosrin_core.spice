@@ -11,16 +11,4 @@ xdac2 tail2 vbn d0 d1 d2 d3 d4 d5 vss bosrin_dac
 xdac3 tail3 vbn d0 d1 d2 d3 d4 d5 vss bosrin_dac
 xdac4 tail4 vbn d0 d1 d2 d3 d4 d5 vss bosrin_dac
 
-* estimated wire loads, about 60 um of met2 a stage node, 200 um on the shared rails
-cwire1p out1p vss 8f
-cwire1n out1n vss 8f
-cwire2p out2p vss 8f
-cwire2n out2n vss 8f
-cwire3p out3p vss 8f
-cwire3n out3n vss 8f
-cwire4p outp vss 16f
-cwire4n outn vss 16f
-cwirevbp vbp vss 30f
-cwirevbn vbn vss 30f
-
 .ends

@@ -57,5 +57,16 @@ class OpenNetlist(unittest.TestCase):
             open_loop.open_netlist(NETLIST, "bosrin_v2i", "xloadtop")
 
 
+class Macro(unittest.TestCase):
+    def test_schematic_core_only_without_a_drawn_one(self):
+        plain = open_loop.macro(".subckt bosrin_delay a b\n.ends\n", 0.3, "/r", "{vdd}")
+        self.assertIn(".include /r/circuits/bosrin_core.spice", plain)
+        self.assertIn(".include /r/circuits/bosrin.spice", plain)
+        self.assertIn(".param vctrl=0.3", plain)
+        drawn = open_loop.macro(".subckt bosrin_core outp outn\n.ends\n", 0.3, "/r", "{vdd}")
+        self.assertNotIn("bosrin_core.spice", drawn)
+        self.assertIn(".include /r/circuits/bosrin.spice", drawn)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -5,12 +5,13 @@ xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 xeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reference
-* xref runs in weak inversion, so nref and the swing fall near 0.19%/K and cancel the ring's own drift over temperature
-xref rdrain nref vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=24 ad=20.88 as=20.88 pd=157.92 ps=157.92
+* xref runs near weak inversion, so nref and the swing fall about 0.15%/K (0.366 to 0.328 V from 0 to 70 C at tt) and cancel
+* the ring's own drift over temperature. 72 um (0.17%/K) left the ring 2% fast at 70 C at ff, fs and sf, 24 um 1.5% fast at 0 C
+xref rdrain nref vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
 * xrcas and xcas hold xref and xsink at one drain voltage
 xrcas follow follow rdrain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfollow pcas follow nref vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xr1 nref vss vss sky130_fd_pr__res_high_po w=0.35 l=114
+xr1 nref vss vss sky130_fd_pr__res_high_po w=0.35 l=117.5
 * follow must carry more capacitance than nref, or the mirror path rings
 xcomp vss follow vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
@@ -36,16 +37,17 @@ xofff follow enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xoffsw vswref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outputs
-xibv ibv nref vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=48 ad=41.76 as=41.76 pd=315.84 ps=315.84
+* xibv and xsink are twice xref, 10 uA at tt
+xibv ibv nref vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=32 ad=27.84 as=27.84 pd=210.56 ps=210.56
 xibr ibr pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=16 ad=37.12 as=37.12 pd=265.28 ps=265.28
 
 * swing
-xrsw vdd swing vss sky130_fd_pr__res_high_po w=0.35 l=33.7
-* xrsupply raises the swing about 2% from 1.62 to 1.98 V, which cancels the rise of the ring's tail current with supply
-xrsupply swing supplyfoot vss sky130_fd_pr__res_high_po w=0.35 l=1980
+xrsw vdd swing vss sky130_fd_pr__res_high_po w=0.35 l=33.6
+* xrsupply raises the swing about 2.4% from 1.62 to 1.98 V, which cancels most of the rise of the ring's tail current with supply at 0 C
+xrsupply swing supplyfoot vss sky130_fd_pr__res_high_po w=0.35 l=1650
 xsupplysw supplyfoot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcas swing follow sink vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink sink nref vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=48 ad=41.76 as=41.76 pd=315.84 ps=315.84
+xsink sink nref vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=32 ad=27.84 as=27.84 pd=210.56 ps=210.56
 
 * swing filter, pole near 75 kHz
 xcswing swing vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16

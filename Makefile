@@ -67,17 +67,20 @@ blocks:
 	signoff sim $(CONFIG) v2i_block --corner tt --at vctrl=0.3
 	signoff sim $(CONFIG) conv_block --corner tt
 
-# each block's shortest bench once at the crossings of crossings/crossings.toml
+# each block's shortest bench once at the crossings of crossings/crossings.toml; every
+# step runs even when one fails, and each log says what failed
 CROSSINGS = ss_cold_high_supply ff_hot_low_supply ss_low_passives ff_high_passives fs sf
-CROSSING_BENCHES = bias_block v2i_block conv_block fixed_code osc
+CROSSING_BENCHES = bias_block conv_block fixed_code osc
 
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%:
 	mkdir -p build/crossings
-	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
+	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1
-	signoff sim crossings/crossings.toml v2i_loop replica_loop --corner $* --at vctrl=0.1,0.6 \
+	-signoff sim crossings/crossings.toml v2i_block --corner $* --at vctrl=0.3 --samples 0 -j 1 \
+	  --out build/crossings/$*_v2i > build/crossings/$*_v2i.log 2>&1
+	-signoff sim crossings/crossings.toml v2i_loop replica_loop --corner $* --at vctrl=0.1,0.6 \
 	  --samples 0 -j 1 --out build/crossings/$*_loops > build/crossings/$*_loops.log 2>&1
 
 # frequency at code 32 against 27 C and 1.8 V of the same process, fixed_code bench

@@ -127,3 +127,65 @@ Open failures
   share is 0.5%.
 - The swing falls by 276 ppm/K between 0 and 70 C at tt, against the
   600 ppm/K that would hold the frequency flat.
+
+Converter offset against the duty window
+----------------------------------------
+
+20 fixed-seed mismatch samples of conv_block at tt gave a duty cycle of 45.7
+to 53.5% (sigma 2.07%), against a window of 45 to 55% that the lock now holds
+in every one of 10 samples. The offset came from the followers and the
+low-Vt PMOS half of the amplifier, whose A_VT in the kit is 5.5 and
+10.9 mV um. The followers are now nfet_01v8_lvt 4/1 and the PMOS pair
+pfet_01v8_lvt 7.4/1, about four times the area, and the same 20 samples give
+47.4 to 52.5% (sigma 1.29%).
+
+Replica stack with its well at vdd
+----------------------------------
+
+The half-scale replica's load is two of the ring's 3.6/0.5 loads in series.
+With both wells at vdd the upper device's body effect and the short-channel
+behaviour of 0.5 um made the stack need 10 to 20 mV more gate drive than one
+ring load at twice the current, and the ring ran 3.5% fast at tt. Both loads
+now sit in one well tied to their middle node, and the two agree within 3 mV
+below 70 uA.
+
+Start-up kick too strong
+------------------------
+
+A stronger start-up kick in the bias block, meant to shorten the reference's
+start, made the reference ring before it settled. The kick is back to its weak
+pull-up (0.42/20), with a wide pull-down (48/0.5) that outpulls it at the
+lowest reference current.
+
+Drift over-compensated at the fast and skewed processes
+-------------------------------------------------------
+
+The first repair of the fixed-code drift put the reference device (72/0.5) in
+weak inversion, so that the swing fell about 0.17%/K. fixed_code at code 32
+then held tt and ss_cold within 1.3%, but ran 1.95% fast at ff, 1.93% at fs
+and 2.12% at sf at 70 C and 1.62 V against 27 C and 1.8 V (make drift,
+extracted core). A 24/0.5 device over-corrected to 1.52% fast at 0 C, 1.98 V
+at tt. The device is now 48/0.5 (swing falling about 0.15%/K) and the swing's
+supply term is 20% stronger; the worst point is +1.34% at ss_cold, 0 C,
+1.98 V.
+
+Layout: ideal wire loads and spacing rules
+------------------------------------------
+
+LVS of the first drawn core refused the schematic's estimated wire loads
+(ideal capacitors); the layout's schematic is now the delay cell, the DAC and
+the core without them. DRC found MIM spacing (capm.2b_a, capm.11) between the
+opposed halves, local-interconnect spacing (li.3) and met1 stubs and a notch
+(m1.2) at the array ends; the generator calls were respaced. A configuration
+that listed the other blocks without layout held the core's row to the
+schematic, so signoff/bosrin_core.toml lists the core alone.
+
+Extracted core too slow to simulate
+-----------------------------------
+
+Magic extracts each finger of the core as its own device, 704 in all, and
+the macro's benches ran four to six times slower than on the schematic (3 min
+39 s against 55 s for fixed_code at tt). layout/merge_parallel.py merges the
+parallel fingers back into multi-finger devices and drops the 72 dummies with
+all four terminals on one net, keeping every capacitor; fixed_code at tt then
+takes 28 s and gives 32.889 MHz against 32.89 MHz on the schematic core.

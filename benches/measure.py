@@ -187,4 +187,9 @@ def phase_margin(freq, loop):
         raise MeasureError("the loop gain is not positive at the lowest frequency")
     share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
     crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    # a phase that has risen above zero (a second path, a pole in the right half-plane) or fallen
+    # past -360 degrees before the gain reaches one gives no margin to read
+    if not -2 * math.pi < crossing <= 0.0:
+        raise MeasureError(f"the loop's phase is {math.degrees(crossing):.1f} degrees at its crossing, "
+                           "outside -360 to 0, where no phase margin reads")
     return 180.0 + math.degrees(crossing), freq[k - 1] * (freq[k] / freq[k - 1]) ** share

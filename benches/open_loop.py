@@ -19,7 +19,10 @@ from benches import measure
 
 LOOPS = {
     "v2i": ("bosrin_v2i", ("xfollow",)),
-    "replica": ("bosrin_replica", ("xloadtop", "xloadbottom")),
+    # at the amplifier's input, which every path from vbpr back to rl passes: the ring's common
+    # mode also reaches rl through vbn and the replica's tail, and a break at the replica's loads
+    # leaves that path closed, with a right half-plane pole in the broken loop at fs and sf
+    "replica": ("bosrin_replica", ("xinrl",)),
 }
 
 GATE = 1

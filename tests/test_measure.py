@@ -192,6 +192,19 @@ class PhaseMargin(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.phase_margin(self.freq, -self.two_poles(1000, 1e3, 1e6))
 
+    def test_phase_risen_above_zero_fails(self):
+        # two right half-plane poles lead the phase to about +128 degrees at the crossing
+        s = 1j * self.freq
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(self.freq, 1000 / ((1 - s / 1e3) * (1 - s / 1e6)))
+
+    def test_phase_past_minus_360_fails(self):
+        # six poles between 1 and 40 kHz turn the phase to about -518 degrees at the crossing
+        s = 1j * self.freq
+        loop = 1e9 / ((1 + s / 1e3) * (1 + s / 2e3) * (1 + s / 4e3) * (1 + s / 1e4) * (1 + s / 2e4) * (1 + s / 4e4))
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(self.freq, loop)
+
     def test_gain_below_one_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.phase_margin(self.freq, self.two_poles(0.5, 1e3, 1e6))

@@ -61,13 +61,16 @@ xfdummy vswref shold vswref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 a
 * timers
 * each threshold is an nfet against a weak pull-up, near one vgs of the reference, so that both delays follow
 * R1 times the timer capacitors and not the supply. boost ends at about three quarters of settle, which
-* leaves the filters time to follow their own unboosted branches before their resistors switch in
+* leaves the filters time to follow their own unboosted branches before their resistors switch in.
+* the vbp slew ends only after vbn is up, and the ring tails leave triode then and give their channel
+* charge to vbn: boost must outlast that slew, which ends near 1.1 us at ss with low R and C. 19.5 um ended
+* boost at 0.99 us there and left vbn 10 mV high when settle fell (start-up 10 us); 21.8 um ends it at 1.11 us
 xtimer ramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xtcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
 xtreset ramp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xthold ramp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbtimer bramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbtcap bramp vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xbtcap bramp vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 xbtreset bramp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbthold bramp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

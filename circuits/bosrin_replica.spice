@@ -23,11 +23,12 @@ xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 
 xcsink pcas ibr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* settle boost, the whole amplifier at 6 times its bias
+* settle boost, the whole amplifier at 12 times its bias, so that vbp slews its 1.2 V onto the filter
+* capacitor and the ring loads' gates within about 0.3 us at ss
 * the copies are switched at their gates, so that the amplifier's own devices carry the boosted current
-xsinkboost pbias ibrboost vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xcsinkboost pcas ibrboost vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xatailboost atail ibrboost vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xsinkboost pbias ibrboost vss vss sky130_fd_pr__nfet_01v8 w=11 l=2 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38
+xcsinkboost pcas ibrboost vss vss sky130_fd_pr__nfet_01v8 w=11 l=2 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38
+xatailboost atail ibrboost vss vss sky130_fd_pr__nfet_01v8 w=22 l=2 nf=11 ad=6.38 as=6.38 pd=50.38 ps=50.38
 xboostpass ibr settle ibrboost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xboostoff ibrboost settleb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

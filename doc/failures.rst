@@ -189,3 +189,37 @@ the macro's benches ran four to six times slower than on the schematic (3 min
 parallel fingers back into multi-finger devices and drops the 72 dummies with
 all four terminals on one net, keeping every capacitor; fixed_code at tt then
 takes 28 s and gives 32.889 MHz against 32.89 MHz on the schematic core.
+
+Start-up at ss with low R and C
+-------------------------------
+
+With the first two-phase settle, osc at the crossing of ss transistors with
+low R and C (0 C, 1.62 V) took 10.04 us to start against 2 us (make
+crossings, commit 488e409, extracted core). Debug runs of the osc deck that
+also wrote vbn, dn, vbp and the timer outputs showed the cause. The replica
+can only slew vbp down once vbn is up, and this slew ended near 1.15 us, after
+the V2I boost (0.99 us). As the ring's loads came on, its tails left triode,
+and the channel charge they gave up lifted vbn by 20 mV, which the unboosted
+diode (tau 0.37 us at that crossing) had cut only to 10 mV when settle fell
+at 1.23 us. vbn then decayed through its filter (tau about 2.4 us), and vbp,
+which follows it, through its own, so the clock ran 5% fast for several
+microseconds. The MIM timer capacitors are low at that crossing while the
+slew charges MOS gates, so the timers shortened where the slew did not. A boost copy of 480/2 in place of 240/1
+(its ratio to the 120/2 main copy then holds over process) alone gave
+10.38 us, and with a 12 times replica boost 9.30 us. Boost and settle timers 12%
+longer on each side (about 25% in time) give 1.08 us there, 0.82 us at tt and
+0.78 to 1.31 us over the 10 mismatch samples of osc at tt.
+
+Replica loop broken at its loads
+--------------------------------
+
+replica_loop at the fs, sf, ss_cold_high_supply and ss_low_passives
+crossings, vctrl 0.10 V, gave margins of 404 to 431 degrees: the broken
+loop's phase rose to about +250 degrees before its gain fell to one. The loop
+was broken at the replica loads' gates, which left a second loop closed: vbpr
+moves the ring's loads through vbp, the ring's common mode reaches vbn through
+its tails, and vbn moves the replica's tail and so rl. That loop has a right
+half-plane pole at those crossings. The loop is now broken at the amplifier's
+input (xinrl), which every path back to rl passes, and measure.phase_margin
+refuses a phase at the crossing outside -360 to 0 degrees, with tests of a loop
+with two right half-plane poles and one of six poles.

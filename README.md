@@ -13,24 +13,27 @@ variability model (`model/`): Abidi's white-noise expression for the
 differential ring and its derivatives with respect to the tail and pair
 thresholds, with sigma Vth = A_VT/sqrt(WL) from the kit's mismatch
 coefficients, together with a stage-gain bound that keeps the ring starting
-from noise at the top of its tuning range. `make sizing` prints the choice:
-a tail unit of 0.42/4 (68 units a stage plus the DAC), a pair of 16/1, an
-expected -116.2 dBc/Hz at 1 MHz from the ring alone and a trimmed spread of
-0.007 dB. These are model figures with a white-noise factor of 1 until the
-.noise parameters are in.
+from noise at the top of its tuning range. The channel-noise factors are the
+largest that the pn_model bench measures by .noise of one stage at the ring's
+balanced point over the three corners (2.18 for the pair and 2.23 for the
+tail, at ff_hot). `make sizing` prints the choice, which these factors leave
+as it was with a factor of 1: a tail unit of 0.42/4 (68 units a stage plus the
+DAC), a pair of 16/1, an expected -113.3 dBc/Hz at 1 MHz from the ring alone
+and a trimmed spread of 0.007 dB (model figures).
 
 ## Block diagram
 
     vctrl -> [V2I] --vbn--> [core: 4 x (delay + DAC), crossed feedback] --outp/outn--> [conv] -> clk (0.5 pF)
-                             ^ vbp                       ^ trim[5:0]
-    [bias] --vswref, ibv, ibr, settle--> [replica half-cell + DAC + amplifier] --vbp--^
+                      |        ^ vbp                        ^ trim[5:0]
+                      +-vbn-> [half-scale replica + DAC + amplifier] --vbpr--> [300 kOhm, 15 pF] --> vbp
+    [bias] --ibv, settle, boost--> V2I;  --vswref, ibr, settle--> replica
     en -> bias, V2I, replica, conv
 
 | Block | File | Contents |
 |---|---|---|
-| bosrin_bias | circuits/bosrin_bias.spice | threshold-referenced current (Vgs across res_high_po), start-up, vswref = vdd - V_sw through a 100 kHz filter, amplifier biases, settle pulse and its boost |
-| bosrin_v2i | circuits/bosrin_v2i.spice | low-Vt five-transistor OTA, native follower across 15.6 kOhm, low-Vt mirror into the vbn diode, 100 kHz vbn filter shorted and boosted during settle |
-| bosrin_replica | circuits/bosrin_replica.spice | half-scale replica half-cell from the ring's unit devices, a folded-cascode amplifier that holds its low level at vswref, and a 300 kOhm, 15 pF low-pass to vbp, precharged with the amplifier boosted during settle |
+| bosrin_bias | circuits/bosrin_bias.spice | reference current from a device near weak inversion across res_high_po, so that the swing falls about 0.15%/K and cancels the ring's own drift; cascoded low-Vt mirrors; start-up; vswref = vdd - V_sw with a small supply term, through a 75 kHz filter; amplifier biases; settle and boost pulses from two timers |
+| bosrin_v2i | circuits/bosrin_v2i.spice | low-Vt five-transistor OTA, native follower across 15.0 kOhm, cascoded low-Vt mirror into the vbn diode, vbn filter shorted during settle and driven by a four times larger copy and diode while boost is high |
+| bosrin_replica | circuits/bosrin_replica.spice | half-scale replica half-cell from the ring's own unit devices (two 3.6/0.5 loads in series in one well, an 8/1 pair, 34 tail units), a folded-cascode amplifier whose output reaches about 0.1 V, and a 300 kOhm, 15 pF low-pass to vbp, shorted during settle and for a delay after it, with the amplifier at 12 times its bias during settle |
 | bosrin_replica_dac | circuits/bosrin_replica_dac.spice | 0.5 to 16 unit tail segments behind trim switches, the replica's half-scale DAC |
 | bosrin_delay | circuits/bosrin_delay.spice | NMOS pair, low-Vt triode loads, 68-unit tail, opposed MIM halves and NMOS gate capacitance |
 | bosrin_dac | circuits/bosrin_dac.spice | 1 to 32 unit tail segments behind trim switches |

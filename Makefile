@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typical test unit signoff layout layout-plot sizing headroom plots corners blocks crossings drift clean
+.PHONY: typical test unit signoff gds layout layout-plot sizing headroom plots corners blocks crossings drift clean
 
 typical:
 	signoff sim $(CONFIG) osc --corner tt
@@ -22,7 +22,9 @@ signoff: layout
 	exit $$status
 
 # the drawn core, and its schematic in one file less the estimated wire loads that extraction replaces
-layout: build/layout/bosrin_core.gds build/layout/bosrin_core.spice build/extracted/bosrin_core_merged.spice
+gds: build/layout/bosrin_core.gds build/layout/bosrin_core.spice
+
+layout: gds build/extracted/bosrin_core_merged.spice
 
 build/layout/bosrin_core.gds: layout/bosrin_core.tcl
 	mkdir -p build/layout

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only
 the specification and the plan, and again later by reading the plan and the
-specification alone. Each finding below names its failing case, its severity,
+specification alone. The first circuit was then reviewed on its schematic
+runs (commit 02ca0aa, the same benches and corners), and the plan revised from
+those measurements was reviewed once more. Each finding below names its failing case, its severity,
 the fix, and the test or run that covers it now. Rows whose cover is still to
 come are listed in ``signoff/pending``.
 
@@ -58,8 +60,8 @@ First review
      - serious
      - Typical centred at 33.0 MHz, half of the node capacitance from NMOS
        gates, which do not follow the MIM corner.
-     - osc at every corner (oscillation, and oscillation_typical at tt). The
-       trim bench, which shows the code found at ss, is pending.
+     - osc at every corner (oscillation, and oscillation_typical at tt); the
+       trim bench at every corner, which prints the code it finds.
    * - 6
      - The trim search truncates, so its error at ff_hot reaches a whole step
        and -3.17% in all.
@@ -75,9 +77,8 @@ First review
      - Filter poles at 100 kHz or below with capacitors near 20 pF, vbp
        band-limited by the replica loop, and the model's bias-path term from
        .noise.
-     - Pending with pn_model. The filters are built, with 20 pF on vbn
-       (85 kOhm) and on vswref (100 kOhm); an AC run of the V2I with the
-       tails' gates, outside the benches, put the vbn pole at 60 to 86 kHz.
+     - pn_model at every corner, which prints the bias-path terms (vbn, vbp
+       and vswref) beside the ring's; make replica-noise for the vbp path.
    * - 8
      - The start-up budget counts the filter's time constant instead of its
        settling, so 100 kHz filters would take about 10 us.
@@ -106,7 +107,13 @@ Second review
      - bosrin_core gets a configuration of kind analog once it is drawn, and
        the trim, tuning and model benches include its extracted netlist and
        fail when it is missing or older than the layout.
-     - Not built yet; listed in ``signoff/pending`` with the drawn core.
+     - signoff/bosrin_core.toml (DRC, LVS, extraction, core_oscillation)
+       and its planted fault, a missing via in the DAC's bit-5 line, which
+       LVS reports; in signoff/bosrin.toml the core's layout key makes osc,
+       tuning, fixed_code, supply_ramp, trim and the loop benches run on its
+       extraction with the parallel fingers merged, which signoff matches
+       against the schematic and against its own extraction's capacitance
+       in every run.
    * - 2
      - 20 uA cannot charge 20 pF by 0.9 V within a 0.7 us settle pulse, so
        start-up would take about 9 us, and a short osc run would take a
@@ -145,3 +152,135 @@ Second review
        no figure when the sweep misses either frequency.
      - tuning at every corner; tests/test_measure.py (a sweep that misses
        either end fails, the divisor is 32 MHz).
+
+Review of the first circuit
+---------------------------
+
+Figures under "Covered by" name their run: CI is ``signoff run
+signoff/bosrin.toml`` as ``.ci/run`` ran it (the README gives the commit),
+crossings and drift are ``make crossings`` and ``make drift`` (doc/crossings.rst).
+Frequency, tuning and start-up figures come from the extracted ring core with
+the other blocks as schematic; pn_model and the headroom table use the
+schematic core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At a fixed code the frequency fell about 840 ppm/K: osc at code 32,
+       vctrl 0.30 V gave +2.3 to +3.1% at 0 C and -3.5% at 70 C, 1.62 V
+       against 27 C, 1.8 V at tt, and +3.4% and -3.8% at ss. The V2I
+       current follows 1/R while the swing fell only 276 ppm/K.
+     - serious
+     - The bias reference device runs near weak inversion (48/0.5), so that
+       the swing falls about 0.15%/K and the ring's drift cancels; a
+       res_high_po term from the swing node to vss lifts the swing with the
+       supply.
+     - make drift at five processes: worst +1.34% (ss, 0 C, 1.98 V), all
+       within ±1.5%; the frequency row (trim) at every corner in CI.
+   * - 2
+     - The replica loop wrote 53 nV/rtHz onto vbp at 1 MHz, about
+       -109.5 dBc/Hz from that path alone.
+     - serious
+     - A 300 kOhm, 15 pF low-pass between the replica amplifier and the
+       ring's loads, shorted during settle and for a delay after it, with
+       the amplifier at 12 times its bias while settle is high.
+     - make replica-noise (.noise at vctrl 0.30 V, resistor included):
+       -133.5, -135.1 and -130.6 dBc/Hz at tt, ss_cold and ff_hot;
+       pn_model's vbp term; replica_loop, osc and supply_ramp in CI.
+   * - 3
+     - The sizing model used a white-noise factor of 1 against about 2.2
+       from .noise of the kit's pair and tail.
+     - moderate
+     - pn_model takes the factors from .noise of one stage at each corner;
+       the sizing uses the largest (2.18 pair, 2.23 tail, ff_hot) and keeps
+       the 0.42/4 tail unit and the 16/1 pair (-113.3 dBc/Hz from the ring,
+       model).
+     - make sizing; pn_model at every corner in CI.
+   * - 4
+     - Converter offset: 20 samples of conv_block at tt gave a duty cycle of
+       45.7 to 53.5%.
+     - serious
+     - Followers nfet_01v8_lvt 4/1 and PMOS pair pfet_01v8_lvt 7.4/1, about
+       four times the area.
+     - duty_cycle_mismatch: 10 fixed-seed samples of osc at tt in CI.
+   * - 5
+     - The DC operating point fell back to a snapshot with the ring off
+       balance, so the headroom table read unbalanced points; the replica
+       cascode kept 0.08 V at 16 MHz, ff_hot.
+     - moderate
+     - The headroom script seeds a .nodeset from a first pass with the ring
+       at balance and adds the 16 and 48 MHz crossings; the replica's output
+       leg is an uncascoded mirror that reaches about 0.1 V.
+     - make headroom (README); the replica cascode keeps 0.112 V at 16 MHz,
+       ff_hot. What is still short is listed in ``signoff/pending``
+       (headroom).
+   * - 6
+     - Start-up rested on matching: 10 samples at tt gave 0.93 to 2.70 us,
+       and ss with low R and C 5.27 us.
+     - serious
+     - The boost copy of the V2I has its main copy's length (480/2 against
+       120/2), so that the ratio holds over process; a phase at one times
+       the bias follows the boost before settle ends; boost and settle
+       outlast the replica's vbp slew at every crossing, so that the charge
+       that the ring's tails give up as they leave triode lands while the
+       diode is boosted.
+     - startup_mismatch in CI; osc at ss with low R and C: 1.08 us
+       (make crossings).
+   * - 7
+     - Supply current 0.583 mA at tt against 0.6 mA, 0.629 mA at 1.98 V.
+     - moderate
+     - Half-scale replica and half-scale DAC from half as many of the
+       ring's unit devices.
+     - supply_current in CI; osc at every crossing (at most 0.577 mA).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The vbp low-pass switches in before the replica loop has settled:
+       with the amplifier's 10 uA leg, start-up near 3.6 us at ss_cold.
+     - serious
+     - The amplifier runs at 12 times its bias during settle with the filter
+       shorted, the short is released only a delay after settle, and the
+       resistor's noise is in replica_noise and pn_model.
+     - osc (startup_us) and startup_mismatch in CI; make replica-noise.
+   * - 2
+     - No load width keeps 0.1 V at both tuning crossings while the
+       replica's output stops at 0.2 V.
+     - serious
+     - Loads 3.6/0.5 and an uncascoded pull-down in the amplifier's output
+       leg, so that vbp reaches about 0.1 V.
+     - make headroom: the 48 MHz crossing at ss_cold keeps 0.1 V in every
+       device; tuning in CI.
+   * - 3
+     - A 2/0.5 low-Vt PMOS falls into another model bin than 4/0.5 and would
+       move the ring's swing by -1.3 to +12.6% against the replica's.
+     - serious
+     - The replica is two of the ring's own 3.6/0.5 loads in series, in one
+       well at their middle node, with an 8/1 pair and 34 tail units.
+     - trim and tuning in CI; make drift.
+   * - 4
+     - A frequency law linear in the tail current picks code 11 at ff
+       (+3.0%).
+     - serious
+     - The trim bench fits f = k I^a to two codes of its own 27 C run and
+       picks the code from it; the model check at the trimmed code comes
+       with the model.
+     - trim at every corner in CI; model_agreement is pending with the
+       model.

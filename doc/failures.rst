@@ -117,16 +117,46 @@ copy holds the settle timer at zero while vdd rises faster than about
 then within 1% at the end of the ramp at every corner (0.04 to 0.06 us, one
 period). A step or ramp of the supply while running also restarts settle.
 
-Open failures
--------------
+Swing over supply and temperature
+---------------------------------
 
-- The swing moves 5.3% between 1.62 and 1.98 V at tt in the bias block's
-  bench, through channel-length modulation of the low-Vt mirror copies.
-  Mirrors of L = 4 cut this to 2.8% but slowed the bias start-up past the
-  settle timing at ff_hot, so they were not kept. The frequency row's supply
-  share is 0.5%.
-- The swing falls by 276 ppm/K between 0 and 70 C at tt, against the
-  600 ppm/K that would hold the frequency flat.
+The first bias block's swing moved 5.3% between 1.62 and 1.98 V at tt in its
+own bench, through channel-length modulation of the low-Vt mirror copies
+(mirrors of L = 4 cut this to 2.8% but slowed the bias start-up past the
+settle timing at ff_hot), and it fell by only 276 ppm/K between 0 and 70 C
+against the 600 ppm/K that would hold the frequency flat. The mirrors are
+now cascoded, with one drain voltage on the diode and the copy at any supply,
+and the reference's temperature slope comes from a device near weak inversion
+(see the drift entry below).
+
+Fixed-code drift of the first circuit
+-------------------------------------
+
+osc at code 32 and vctrl 0.30 V (schematic, commit 02ca0aa) fell about
+840 ppm/K: +2.3 to +3.1% at 0 C and -3.5% at 70 C, 1.62 V against 27 C,
+1.8 V at tt. The V2I current follows 1/R of res_high_po while the swing fell
+only 276 ppm/K, and the frequency goes about as V_sw^-0.56. The swing now
+falls about 0.15%/K with a reference device near weak inversion, and a
+supply term lifts it with vdd; make drift holds every process within 1.34%.
+
+Replica noise on the ring's loads
+---------------------------------
+
+.noise of the whole first circuit at tt put 53 nV/rtHz on vbp at 1 MHz, two
+thirds from the replica amplifier, which with -89 MHz/V of vbp gave about
+-109.5 dBc/Hz from that path alone. A 300 kOhm, 15 pF low-pass now sits between
+the amplifier and the ring's loads: make replica-noise gives -133.5 dBc/Hz at
+tt with the resistor's own noise.
+
+Start-up resting on matching
+----------------------------
+
+10 mismatch samples of osc at tt started in 0.93 to 2.70 us on the first
+circuit, because the offset that the settle boosts left on the filtered biases
+decayed through the filters (about 2 us) after settle. A phase at one times
+the bias between the boost and the end of settle lets each filter follow its
+own branch before its resistor switches in (see also the entry on ss with low
+R and C below).
 
 Converter offset against the duty window
 ----------------------------------------
@@ -223,3 +253,13 @@ half-plane pole at those crossings. The loop is now broken at the amplifier's
 input (xinrl), which every path back to rl passes, and measure.phase_margin
 refuses a phase at the crossing outside -360 to 0 degrees, with tests of a loop
 with two right half-plane poles and one of six poles.
+
+Open failures
+-------------
+
+- At vctrl 0.60 V with low R (ff, 70 C, 1.62 V and ss, 0 C, 1.62 V) the
+  replica amplifier's output rests at its floor, the replica loop has no
+  gain, and start-up at ss takes 5.23 us; the ring runs at 62 MHz there,
+  beyond the tuning span (doc/crossings.rst).
+- The plan's 0.1 V headroom rule is still missed by the devices that
+  ``signoff/pending`` lists under headroom.

@@ -76,11 +76,13 @@ xbthold bramp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * supply ramp hold
 * while vdd still rises faster than about 0.04 V/us, 2 pF pushes its current into a diode whose
-* 8 times copies outpull the timers, so settle and boost last until the ramp has ended
+* 8 times copy outpulls the settle timer, so settle lasts until the ramp has ended. boost is not held:
+* it ends during a slow ramp, and the unboosted branches follow the rest of the ramp with the filters
+* still shorted. a boost held to the ramp's end switched off 1.85 us after it at ff_hot, and its
+* switching step on vbn (3 mV) moved the clock 1% past 2 us
 xrcap vdd rising sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xrdiode rising rising vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrhold ramp rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbrhold bramp rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * settle threshold and logic
 xs1p count ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

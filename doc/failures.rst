@@ -254,6 +254,23 @@ input (xinrl), which every path back to rl passes, and measure.phase_margin
 refuses a phase at the crossing outside -360 to 0 degrees, with tests of a loop
 with two right half-plane poles and one of six poles.
 
+Boost held to the end of a supply ramp
+--------------------------------------
+
+With the longer timers, supply_ramp at ff_hot settled the clock 2.08 us after
+the end of a 20 us ramp against 2 us (CI run of commit d62775f). The ramp
+hold kept boost high until the ramp ended, so boost fell 1.85 us after it;
+switching the boost copy and diode off stepped dn and vbn up by 3 to 4 mV
+within 5 ns (the 480/2 copy's gate takes a few nanoseconds to turn off while
+the diode leaves at once), and the replica's answer on vbp moved the clock 1%
+for about 0.3 us. Two tries failed: a diode that leaves 0.1 us after the copy
+pulled vbn 140 mV down at ss_cold (1x current into 5x diode), and a faster
+copy turn-off with an NMOS-only diode switch left 2.5 mV and made start-up at
+ss with low R and C 3.8 us. The hold now keeps settle alone: boost ends
+during a slow ramp, and the unboosted branches follow the rest of it with the
+filters still shorted. supply_ramp then settles in 0.036, 0.052 and 0.035 us
+at ff_hot, ss_cold and tt (debug runs of that bench).
+
 Open failures
 -------------
 

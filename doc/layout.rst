@@ -68,38 +68,63 @@ nodes is 33.9 to 34.9 fF each.
 Checks
 ------
 
-The configuration lists only bosrin_core. Its bench (fixed_code, named osc
-there) runs the whole macro, and the deck includes the other blocks as
-schematic, because a listed block without layout that the bench uses would
-hold the row to the schematic. LVS compares the layout with
-build/layout/bosrin_core.spice, which ``make layout`` writes from the delay
-cell, the DAC and the core less the core's estimated wire loads.
+Two configurations read the drawn core.
 
-``signoff run signoff/bosrin_core.toml`` passes: no DRC error in the kit's
-KLayout deck or in Magic's rules, an LVS match, 4.66 pF of extracted wiring
-capacitance in all, and the row core_oscillation at every corner. The fixed_code
-bench (code 32, vctrl 0.30 V) gives these frequencies:
+signoff/bosrin_core.toml lists only bosrin_core. Its bench (fixed_code, named
+osc there) runs the whole macro on signoff's own extraction of the core, and
+the deck includes the other blocks as schematic, because a listed block
+without layout that the bench uses would hold the row to the schematic. LVS
+compares the layout with build/layout/bosrin_core.spice, which ``make layout``
+writes from the delay cell, the DAC and the core (the schematic core has no
+estimated wire loads any more: the extraction replaces them).
+
+signoff/bosrin.toml gives bosrin_core its layout and, as its extracted
+netlist, build/extracted/bosrin_core_merged.spice, so that osc, tuning,
+fixed_code, supply_ramp, trim and the two loop benches run on the drawn core.
+Magic extracts each finger as its own device, 704 in all, and the macro's
+benches ran four to six times slower on that netlist than on the schematic.
+``make layout`` therefore runs ``signoff extract`` and then
+layout/merge_parallel.py, which merges parallel fingers (same model, length and
+nets) back into multi-finger devices and drops the 72 dummies whose four
+terminals sit on one net; it keeps every capacitor. The merged netlist has 84
+devices. signoff matches it against the schematic and checks that it holds
+at least half of its own extraction's capacitance in every run, so a stale
+or damaged file fails. pn_model alone still runs on the schematic core,
+because it reads the operating point of stage 1's pair and tail by name.
+
+``signoff run signoff/bosrin_core.toml`` in the clean-clone run of commit
+d62775f passed DRC (the kit's KLayout deck and Magic's rules), LVS,
+extraction (4.66 pF of wiring capacitance in all, 44357 um2 of area) and the
+row core_oscillation. The table sets its figures beside fixed_code of the
+macro on the merged netlist (``make drift``, commit f67ac98), both at code 32
+and vctrl 0.30 V with the other blocks as schematic:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Extracted core (MHz)
-     - Schematic core with estimated wire loads (MHz)
+     - signoff's extraction, one device a finger (MHz)
+     - merged netlist (MHz)
    * - tt
-     - 32.82
-     - 32.82
+     - 32.64
+     - 32.64
    * - ss_cold
-     - 29.98
-     - 29.64
+     - 29.02
+     - 28.68
    * - ff_hot
-     - 36.59
-     - 36.83
+     - 38.28
+     - 38.30
 
-The schematic column comes from ``signoff sim signoff/bosrin.toml fixed_code``
-at each corner. The extracted core has about 700 transistors against about 80
-in the schematic, so each run takes four to five times as long (3 min 39 s
-against 55 s at tt).
+The two agree at tt and ff_hot and differ by 1.2% at ss_cold, because the
+kit's continuous models scale a corner's threshold shift by
+(0.035 * 7 / w + 0.965) of the instance's w: for a finger of Magic's
+extraction w is 0.42 um, for a merged device (and for every multi-finger
+device of the schematic blocks) it is the total width. At ss a 0.42 um finger
+thus shifts 1.59 times as far as a 28.56 um device of 68 fingers, while the
+V2I's vbn diode, drawn as 11.76/4 in 28 fingers on the schematic, shifts as a
+wide device. The merged netlist keeps the convention of the schematic blocks,
+so the mirror from the vbn diode to the tails keeps its ratio at every
+corner; which of the two is nearer silicon at ss is not settled here.
 
 Planted fault
 -------------

@@ -6,7 +6,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: typical test unit signoff gds layout layout-plot sizing headroom plots corners blocks crossings drift clean
 
-typical:
+typical: layout
 	signoff sim $(CONFIG) osc --corner tt
 
 test: layout unit signoff

@@ -48,7 +48,10 @@ includes signoff/bosrin.toml and adds these corners:
 Every figure below comes from ``make crossings`` and ``make drift`` on the
 sources of commit f67ac98, with the ring core extracted from its layout
 (``make layout``) and the other blocks as schematic. The logs are in
-build/crossings/ and build/drift/, which are not committed.
+build/crossings/ and build/drift/, which are not committed. The circuits
+changed after that commit only in the supply-ramp hold of the bias block,
+which none of these benches exercises (their supply is constant), and they
+were not rerun.
 
 Macro and blocks
 ----------------

@@ -209,7 +209,8 @@ schematic core.
      - serious
      - Followers nfet_01v8_lvt 4/1 and PMOS pair pfet_01v8_lvt 7.4/1, about
        four times the area.
-     - duty_cycle_mismatch: 10 fixed-seed samples of osc at tt in CI.
+     - duty_cycle_mismatch: 10 fixed-seed samples of osc at tt in CI, 48.87
+       to 51.37% (commit 2b2c67a).
    * - 5
      - The DC operating point fell back to a snapshot with the ring off
        balance, so the headroom table read unbalanced points; the replica
@@ -230,15 +231,18 @@ schematic core.
        the bias follows the boost before settle ends; boost and settle
        outlast the replica's vbp slew at every crossing, so that the charge
        that the ring's tails give up as they leave triode lands while the
-       diode is boosted.
-     - startup_mismatch in CI; osc at ss with low R and C: 1.08 us
-       (make crossings).
+       diode is boosted. After a supply ramp only settle is held to the
+       ramp's end, so that no boost switches off after it.
+     - startup_mismatch in CI (0.82 to 1.32 us over 10 samples, commit
+       2b2c67a); osc at ss with low R and C: 1.08 us (make crossings);
+       supply_ramp in CI (at most 0.05 us after the ramp).
    * - 7
      - Supply current 0.583 mA at tt against 0.6 mA, 0.629 mA at 1.98 V.
      - moderate
      - Half-scale replica and half-scale DAC from half as many of the
        ring's unit devices.
-     - supply_current in CI; osc at every crossing (at most 0.577 mA).
+     - supply_current in CI (0.534 mA at tt, commit 2b2c67a); osc at every
+       crossing (at most 0.577 mA).
 
 Review of the revised plan
 --------------------------

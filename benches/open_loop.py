@@ -21,7 +21,7 @@ LOOPS = {
     "v2i": ("bosrin_v2i", ("xfollow",)),
     # at the amplifier's input, which every path from vbpr back to rl passes: the ring's common
     # mode also reaches rl through vbn and the replica's tail, and a break at the replica's loads
-    # leaves that path closed, with a right half-plane pole in the broken loop at fs and sf
+    # leaves that path closed, with a right half-plane pole in the broken loop at four crossings
     "replica": ("bosrin_replica", ("xinrl",)),
 }
 
@@ -55,7 +55,6 @@ rtrim0 vss trim0 1k
 xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin
 cload clk vss 0.5p
 """
-
 
 
 def macro(netlist, vctrl, root, enable):

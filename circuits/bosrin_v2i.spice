@@ -42,7 +42,7 @@ xvbndiode dn dn vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=4 nf=28 ad=3.4104 as=3
 * boost, four times the control current into four times the diode while boost is high
 * the boost devices are switched at their gates, so that their drains sit at the same voltages as xcopy and xvbndiode
 * xboost has xcopy's length, so that the four-to-one ratio holds over process: at 1 um against 2 um it
-* carried about a quarter more, and vbn sat 20 mV high until the boost ended
+* carried more than four times, and vbn sat 16 to 20 mV high until the boost ended
 xboost bmid boostgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=2 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84
 xboostc dn ibv bmid vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=32 ad=74.24 as=74.24 pd=530.56 ps=530.56
 xboostdiode dn diodegate vss vss sky130_fd_pr__nfet_01v8 w=47.04 l=4 nf=112 ad=13.6416 as=13.6416 pd=159.04 ps=159.04

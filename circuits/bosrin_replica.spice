@@ -54,7 +54,8 @@ xfilter vbpr vbp vss sky130_fd_pr__res_high_po w=0.35 l=323
 xfiltcap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=225 l=8 nf=45 ad=65.25 as=65.25 pd=476.1 ps=476.1
 
 * filter bypass, released a delay after settle falls
-* the amplifier alone then settles the capacitor with the resistor still shorted, so that no boost error is left to decay through the filter
+* the amplifier alone then settles the capacitor with the resistor still shorted, so that only a small part of the boost's error
+* (about 2 mV at ff_hot) is left to decay through the filter
 xreleasesrc ramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreleasecap ramp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xreleasereset ramp settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

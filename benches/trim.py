@@ -10,9 +10,8 @@ is the fixed_code deck, from its settled operating point.
 import math
 import os
 import re
-import subprocess
 
-from benches import measure
+from benches import measure, open_loop
 
 TARGET = 32e6
 UNITS = 68
@@ -21,7 +20,6 @@ FIRST = 32
 BELOW, ABOVE = 16, 48
 WINDOW = 0.8e-6
 DECK = "benches/fixed_code.sp"
-SETTINGS = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
 def exponent(code_a, freq_a, code_b, freq_b):
@@ -80,14 +78,8 @@ def frequency(folder, name, text, vdd):
     run_folder = os.path.join(folder, name)
     os.makedirs(run_folder, exist_ok=True)
     with open(os.path.join(run_folder, ".spiceinit"), "w") as handle:
-        handle.write(SETTINGS)
-    with open(os.path.join(run_folder, "run.sp"), "w") as handle:
-        handle.write(text)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, capture_output=True, text=True)
-    with open(os.path.join(run_folder, "run.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^Error|singular matrix|aborted", run.stdout, re.M | re.I):
-        raise measure.MeasureError(f"ngspice failed in {run_folder}")
+        handle.write(open_loop.SETTINGS)
+    open_loop.ngspice(run_folder, "run.sp", text)
     wave = measure.read_columns(os.path.join(run_folder, "fixed_code.data"), ["time", "v(clk)"])
     edges = measure.crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
     return measure.frequency(edges, WINDOW)

@@ -48,10 +48,10 @@ and a trimmed spread of 0.007 dB (model figures).
 ## Results
 
 Figures from `signoff run signoff/bosrin.toml` as `.ci/run` ran it on a clean
-clone of commit a393d58 with an empty HOME (18 minutes 8 seconds on 8 cores,
-both configurations, ending SIGNOFF OPEN for the macro and SIGNOFF PASS for the
-drawn core; the run of commit 2b2c67a, with the same circuits, gave the same
-figures). The commits after a393d58 change comments and documents only. osc, tuning, supply_ramp, trim and the loop benches run on the
+clone of commit 50cb0b1 with an empty HOME (20 minutes on 8 cores, both
+configurations, ending SIGNOFF OPEN for the macro and SIGNOFF PASS for the
+drawn core; the runs of commits 2b2c67a and a393d58, with the same circuits,
+gave the same figures in 18 to 19 minutes). osc, tuning, supply_ramp, trim and the loop benches run on the
 ring core extracted from its layout (the merged netlist of `make layout`) with
 the other blocks as schematic; signoff labels these runs "on the schematic",
 because not every block is drawn. pn_model runs on the schematic core. The

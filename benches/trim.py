@@ -1,47 +1,21 @@
 """Frequency error after a one-time trim at 27 C and 1.8 V, at the row's supply and temperature.
 
-At the row's process the macro runs at 27 C and 1.8 V at code 32 and at a
-second code on the side of the target, and a law f = k I^a with I in tail
-units (68 + code) is fitted to the two points.  The code that the law puts
-nearest 32 MHz is then run at the row's supply and temperature.  Every run
-is the fixed_code deck, from its settled operating point.
+The frequency model takes its parameters from block runs at the row's process,
+27 C and 1.8 V, and the trim search (rtl/bosrin_trim.sv) runs in Icarus on the
+model's frequencies.  The whole macro then runs at the code found, at the
+row's supply and temperature, from its settled operating point.
 """
 
-import math
 import os
 import re
 
-from benches import measure, open_loop
+from benches import logic_bench, measure, model_parameters, open_loop
+from model import frequency as model
 
 TARGET = 32e6
-UNITS = 68
-CODES = (0, 63)
-FIRST = 32
-BELOW, ABOVE = 16, 48
 WINDOW = 0.8e-6
 DECK = "benches/fixed_code.sp"
-
-
-def exponent(code_a, freq_a, code_b, freq_b):
-    """a of f = k (68 + code)^a through two points."""
-    if code_a == code_b or not (freq_a > 0 and freq_b > 0):
-        raise measure.MeasureError("the law needs two codes and two positive frequencies")
-    power = math.log(freq_b / freq_a) / math.log((UNITS + code_b) / (UNITS + code_a))
-    if not power > 0:
-        raise measure.MeasureError(f"the frequency does not rise with the code (a = {power:.3f})")
-    return power
-
-
-def predicted(code, code_a, freq_a, power):
-    return freq_a * ((UNITS + code) / (UNITS + code_a)) ** power
-
-
-def nearest_code(code_a, freq_a, power, target=TARGET):
-    """The code whose predicted frequency lies nearest the target, within the DAC's range."""
-    exact = (UNITS + code_a) * (target / freq_a) ** (1.0 / power) - UNITS
-    low = min(max(math.floor(exact), CODES[0]), CODES[1])
-    high = min(max(math.ceil(exact), CODES[0]), CODES[1])
-    return min((low, high), key=lambda c: (abs(predicted(c, code_a, freq_a, power) / target - 1), c))
+REFERENCE_VDD = 1.8
 
 
 def reference_header(text):
@@ -71,10 +45,11 @@ def deck(header, netlist, code, vctrl, root):
                 continue
             line = line.replace(".include circuits/", f".include {root}/circuits/")
         lines.append(line)
-    return f"trim run at code {code}\n{header}\n.include {netlist}\n" + "\n".join(lines) + "\n"
+    return f"whole macro at code {code}\n{header}\n.include {netlist}\n" + "\n".join(lines) + "\n"
 
 
 def frequency(folder, name, text, vdd):
+    """Frequency of the whole macro's clock output."""
     run_folder = os.path.join(folder, name)
     os.makedirs(run_folder, exist_ok=True)
     with open(os.path.join(run_folder, ".spiceinit"), "w") as handle:
@@ -85,6 +60,20 @@ def frequency(folder, name, text, vdd):
     return measure.frequency(edges, WINDOW)
 
 
+def trimmed_code(folder, header_text, netlist, vctrl, root):
+    """The code that the search finds on the model at this process, 27 C and 1.8 V."""
+    reference = os.path.join(folder, "reference")
+    os.makedirs(reference, exist_ok=True)
+    header = os.path.join(reference, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(reference_header(header_text))
+    blocks = model_parameters.Blocks(reference, f".include {header}", netlist, vctrl, root)
+    parameters, _ = model_parameters.parameters(blocks, REFERENCE_VDD)
+    table = model.table(parameters)
+    code = logic_bench.search(os.path.join(folder, "search"), table)
+    return code, parameters, table
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -93,19 +82,12 @@ def main():
     root = os.getcwd()
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
-    reference = reference_header(header)
 
-    first = frequency(folder, f"reference_{FIRST}", deck(reference, netlist, FIRST, vctrl, root), 1.8)
-    second_code = BELOW if first > TARGET else ABOVE
-    second = frequency(folder, f"reference_{second_code}",
-                       deck(reference, netlist, second_code, vctrl, root), 1.8)
-    power = exponent(FIRST, first, second_code, second)
-    code = nearest_code(FIRST, first, power)
+    code, parameters, table = trimmed_code(folder, header, netlist, vctrl, root)
     point = frequency(folder, "point", deck(header, netlist, code, vctrl, root), vdd)
 
-    print(f"reference_{FIRST}_mhz = {first / 1e6:.4f}")
-    print(f"reference_{second_code}_mhz = {second / 1e6:.4f}")
-    print(f"law_exponent = {power:.4f}")
+    print(model_parameters.describe(parameters, "reference_"))
+    print(f"model_mhz = {table[code] / 1e6:.4f}")
     print(f"code = {code}")
     print(f"freq_mhz = {point / 1e6:.4f}")
     print(f"freq_error_pct = {100 * (point / TARGET - 1):.4f}")

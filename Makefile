@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typical test unit signoff gds layout layout-plot sizing headroom plots corners blocks crossings drift clean
+.PHONY: typical test unit signoff gds layout layout-plot sizing model-reference headroom plots corners blocks crossings drift clean
 
 typical: layout
 	signoff sim $(CONFIG) osc --corner tt
@@ -46,6 +46,16 @@ build/extracted/bosrin_core_merged.spice: build/layout/bosrin_core.gds build/lay
 
 sizing:
 	$(PYTHON) -m model.sizing
+
+# the model's tables at 27 C and 1.8 V for the logic bench (tests/cases/model_reference.csv)
+MODEL_CORNERS = tt ss_cold ff_hot
+model-reference: layout
+	rm -rf build/model_reference
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model_table --corner $$corner --at vdd=1.8 --at temp=27 \
+	    --out build/model_reference/$$corner || exit 1; \
+	done
+	$(PYTHON) -m benches.model_reference build/model_reference tests/cases/model_reference.csv
 
 headroom:
 	$(PYTHON) -m benches.headroom

@@ -188,7 +188,7 @@ def run(folder, frequencies, name=None):
     name = name or f"search_{next(_serial)}"
     table = os.path.join(os.path.abspath(folder), f"{name}.txt")
     with open(table, "w") as handle:
-        handle.write("".join(f"{frequency!r}\n" for frequency in frequencies))
+        handle.write("".join(f"{float(frequency)!r}\n" for frequency in frequencies))
     try:
         completed = subprocess.run(["vvp", "-n", program, f"+table={table}"],
                                    capture_output=True, text=True)

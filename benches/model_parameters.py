@@ -172,7 +172,7 @@ class Blocks:
             kick=vdd - 0.05, run=RING_RUN))
         wave = measure.read_columns(os.path.join(run_folder, "ring.data"), ["time", "v(outp)", "v(outn)"])
         edges = measure.crossings(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0, "rise")
-        return measure.frequency(edges, RING_WINDOW)
+        return float(measure.frequency(edges, RING_WINDOW))
 
 
 def parameters(blocks, vdd, reference_code=32):

@@ -86,7 +86,7 @@ def main():
     code, parameters, table = trimmed_code(folder, header, netlist, vctrl, root)
     point = frequency(folder, "point", deck(header, netlist, code, vctrl, root), vdd)
 
-    print(model_parameters.describe(parameters, "reference_"))
+    print(model_parameters.describe(parameters, "model_"))
     print(f"model_mhz = {table[code] / 1e6:.4f}")
     print(f"code = {code}")
     print(f"freq_mhz = {point / 1e6:.4f}")

@@ -46,22 +46,25 @@ renable enable en 1k
 vcontrol ctrlsource 0 {{vctrl}}
 rcontrol ctrlsource vctrl 10k
 vhigh trimhigh 0 {{vdd}}
-rtrim5 trimhigh trim5 1k
-rtrim4 vss trim4 1k
-rtrim3 vss trim3 1k
-rtrim2 vss trim2 1k
-rtrim1 vss trim1 1k
-rtrim0 vss trim0 1k
+{trims}
 xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin
 cload clk vss 0.5p
 """
 
 
-def macro(netlist, vctrl, root, enable):
+def trim_pins(code):
+    """Trim pins through 1 kOhm to vdd or vss, most significant first."""
+    if not 0 <= code <= 63:
+        raise measure.MeasureError(f"trim code {code} is outside 0 to 63")
+    return "\n".join(f"rtrim{bit} {'trimhigh' if (code >> bit) & 1 else 'vss'} trim{bit} 1k"
+                     for bit in range(5, -1, -1))
+
+
+def macro(netlist, vctrl, root, enable, code=32):
     """The macro around the netlist, with the schematic core unless the netlist holds a drawn one."""
     drawn = re.search(r"^\.subckt\s+bosrin_core\s", netlist, re.M | re.I)
     core = "" if drawn else f".include {root}/circuits/bosrin_core.spice\n"
-    return MACRO.format(vctrl=vctrl, root=root, enable=enable, core=core)
+    return MACRO.format(vctrl=vctrl, root=root, enable=enable, core=core, trims=trim_pins(code))
 
 
 SETTLING = """

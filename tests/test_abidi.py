@@ -65,6 +65,16 @@ class Sensitivity(unittest.TestCase):
         four = abidi.sigma_db(4, (2.0, 1e-3), (1.0, 2e-3))
         self.assertAlmostEqual(one / four, 2.0, places=9)
 
+    def test_ring_sigma_known_value_and_the_pair_share(self):
+        # 4 stages, tail 1.2/V at 0.25 mV, pair 5.6/V at 0.85 mV per device
+        expected = 10 / math.log(10) * math.sqrt((1.2 * 0.25e-3) ** 2
+                                                 + (5.6 * 0.85e-3) ** 2 / 2) / 2
+        self.assertAlmostEqual(abidi.sigma_db(4, (1.2, 0.25e-3), (5.6, 0.85e-3)), expected, places=12)
+        self.assertAlmostEqual(abidi.sigma_db(1, (1.0, 1e-3), (0.0, 1e-3)), 10 / math.log(10) * 1e-3,
+                               places=12)
+        self.assertAlmostEqual(abidi.sigma_db(1, (0.0, 1e-3), (1.0, 1e-3)),
+                               10 / math.log(10) * 1e-3 / math.sqrt(2), places=12)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -93,10 +93,36 @@ overdrives from .noise of one stage at balance (pair 2.08, 2.02 and 2.18, tail
 2.19, 2.17 and 2.23 at tt, ss_cold and ff_hot), plus the bias path as
 frequency modulation (-133.4, -132.9 and -132.8 dBc/Hz; the ring alone gives
 -113.18, -114.03 and -112.07). The sigma row reads pn_model on 30 fixed-seed
-mismatch samples at tt, each at code 32: the trim of each sample and the
-derivative model that the row describes come with the frequency model. signoff
-counts the row as met and refuses a pending row under which nothing fails, so
-it is not listed in `signoff/pending`.
+mismatch samples at tt, each at code 32 until the frequency model supplies the
+trimmed code (`trim_code` in benches/pn_model.py). signoff counts the row as
+met and refuses a pending row under which nothing fails, so it is not listed in
+`signoff/pending`.
+
+Each mismatch sample also prints the variability model of Khalek, Mostafa and
+Anis (section 3.1, eq. 8 for a trimmed ring): the derivatives of Abidi's
+expression with respect to the pair and tail thresholds at the sample's own
+operating point, with A_VT measured in the same run from 64 copies of stage 1's
+pair and tail devices at their balanced bias. Three samples at tt gave A_VT of
+3.27 to 3.74 mV um for the pair and 3.30 to 3.59 mV um for the tail (the kit's
+models_global.spice gives 3.356 mV um before its geometry factors), 5.5 and
+1.2 per volt for the two derivatives, and a model sigma of 0.007 to 0.008 dB.
+The spread that the row measures at code 32 (0.23 dB over those three samples)
+follows the untrimmed frequency, 30.8 to 33.2 MHz over the same samples, and is
+far larger than what the stage's own thresholds account for. A corner run has
+no mismatch and says so in place of these figures.
+
+pn_model also writes pn_spectrum.csv in its run folder, from 10 kHz to
+10 MHz: the ring term falls as 1/offset^2, and the bias term comes from a .noise
+sweep of the same path. At tt the bias path, with its flicker noise, takes over
+below about 150 kHz (-88.3 dBc/Hz against -93.2 from the ring at 100 kHz), and
+at 10 kHz nearly all of it comes through vbp, below the 35 kHz pole of its
+filter.
+
+The planted fault tests/faults/vbp_filter_cap_off.patch swaps the drain and
+gate of the vbp filter capacitor, which leaves the replica's noise on the loads
+almost unfiltered. On a patched copy, `signoff sim` gave -105.59, -105.68 and
+-104.57 dBc/Hz at tt, ss_cold and ff_hot, so phase_noise fails at every
+corner.
 
 The fixed-code drift that the frequency row allows for (finding 1 of the
 first circuit's review) is within ±1.5% at every process, worst +1.34% at ss,

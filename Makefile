@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typical test unit signoff gds layout layout-plot sizing model-reference headroom plots corners blocks crossings drift clean
+.PHONY: typical test unit signoff gds layout layout-plot sizing model-reference trim-sweep headroom plots corners blocks crossings drift clean
 
 typical: layout
 	signoff sim $(CONFIG) osc --corner tt
@@ -46,6 +46,15 @@ build/extracted/bosrin_core_merged.spice: build/layout/bosrin_core.gds build/lay
 
 sizing:
 	$(PYTHON) -m model.sizing
+
+# frequency after the trim against temperature at three supplies, for the datasheet
+SWEEP_TEMPS = 0,20,45,70
+SWEEP_SUPPLIES = 1.62,1.8,1.98
+trim-sweep: layout
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) trim --corner $$corner --at vdd=$(SWEEP_SUPPLIES) --at temp=$(SWEEP_TEMPS) \
+	    --out build/trim_sweep/$$corner || exit 1; \
+	done
 
 # the model's tables at 27 C and 1.8 V for the logic bench (tests/cases/model_reference.csv)
 MODEL_CORNERS = tt ss_cold ff_hot

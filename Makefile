@@ -44,6 +44,11 @@ build/extracted/bosrin_core_merged.spice: build/layout/bosrin_core.gds build/lay
 	signoff extract signoff/bosrin_core.toml bosrin_core
 	$(PYTHON) -m layout.merge_parallel build/extracted/bosrin_core.spice $@
 
+# the trim search through the stock OpenROAD flow, in build/flow/ (the logic_flow bench runs it afresh)
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
 sizing:
 	$(PYTHON) -m model.sizing
 

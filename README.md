@@ -130,6 +130,11 @@ Other targets:
   fingers into build/extracted/bosrin_core_merged.spice, which the macro's
   benches simulate (`make gds` draws it alone; `make layout-plot` redraws
   doc/layout.png).
+- `make flow` takes the trim search (rtl/bosrin_trim.sv) through the stock
+  OpenROAD flow under `$FLOW_HOME` (flow/config.mk, flow/constraint.sdc) into
+  build/flow/. The logic_flow bench runs the same script in its own folder
+  and prints the routing and antenna violations and the worst setup and hold
+  slack of the slow and fast corners, with the SDC's 5% derate.
 - `make sizing` prints the sizing model's choice.
 - `make headroom` prints the headroom table below.
 - `make plots` draws the two plots above from the last `make signoff`.

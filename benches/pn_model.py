@@ -1,7 +1,9 @@
 """Phase noise at 1 MHz: Abidi's ring term from .noise of one stage, plus the bias path as FM.
 
-The figure is an estimate from .noise, because ngspice has no periodic noise
-analysis.  The ring term takes the channel-noise factors and overdrives of the
+The ring is first trimmed to 32 MHz: the trim search runs in Icarus on the
+frequency model of this run (its own process and mismatch sample) at 27 C and
+1.8 V, and every run below uses the code found.  The figure is an estimate
+from .noise, because ngspice has no periodic noise analysis.  The ring term takes the channel-noise factors and overdrives of the
 pair and tail of stage 1 at the macro's balanced operating point.  The bias
 term is the .noise density of f = f0 + s_n vbn + s_p vbp at that point, with
 the sensitivities s_n and s_p measured on the transistors of the core with the
@@ -29,7 +31,7 @@ import re
 
 import numpy as np
 
-from benches import measure, open_loop
+from benches import measure, open_loop, trim
 from model import abidi
 
 OFFSET = 1e6
@@ -38,7 +40,6 @@ STEP_VBN = 5e-3
 STEP_VBP = 10e-3
 RUN = 1.0e-6
 WINDOW = 0.5e-6
-CODE = 32
 STAGES = 4
 COPIES = 64
 NO_SPREAD = 1e-6
@@ -142,11 +143,6 @@ op
 """
 
 OPERATING = ("gm", "id", "vgs", "vth", "vds", "vbs")
-
-
-def trim_code(process):
-    """Code at which the ring runs: the nominal code until the frequency model supplies the trimmed one."""
-    return CODE
 
 
 def trim_sources(code, node="d"):
@@ -355,10 +351,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     vctrl = float(os.environ.get("SIGNOFF_VCTRL", "0.3"))
-    code = trim_code(os.environ["SIGNOFF_PROCESS"])
     header_path = os.environ["SIGNOFF_HEADER"]
     with open(header_path) as handle:
-        mismatch = mismatch_enabled(handle.read())
+        header_text = handle.read()
+    mismatch = mismatch_enabled(header_text)
     header = f".include {header_path}"
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     with open(netlist_path) as handle:
@@ -368,6 +364,9 @@ def main():
     if not os.path.exists(settings):
         with open(settings, "w") as handle:
             handle.write(open_loop.SETTINGS)
+
+    # trimmed to 32 MHz by the search on this run's own model at 27 C and 1.8 V
+    code, _, table = trim.trimmed_code(folder, header_text, netlist_path, vctrl, root)
 
     # balanced state from a settling transient
     macro = open_loop.macro(netlist, vctrl, root, "pwl(0 0 100n 0 101n {vdd})", code)
@@ -454,6 +453,7 @@ def main():
                                               gamma_tail=gamma_tail)
 
     print(f"code = {code}")
+    print(f"model_mhz = {table[code] / 1e6:.4f}")
     print(f"f0_mhz = {f0 / 1e6:.4f}")
     print(f"tail_ua = {current / 1e-6:.3f}")
     print(f"swing_v = {swing:.4f}")

@@ -1,9 +1,13 @@
-"""Datasheet plots from the runs of `signoff run signoff/bosrin.toml`.
+"""Datasheet plots from the runs of `signoff run signoff/bosrin.toml` and `make trim-sweep`.
 
-Writes doc/tuning.png (frequency against vctrl at code 32, each corner) and
-doc/startup.png (clk frequency after enable at tt).
+Writes doc/tuning.png (frequency against vctrl at code 32, each corner),
+doc/startup.png (clk frequency after enable at tt), doc/trim_temperature.png
+(error after the trim against temperature at three supplies, each process)
+and doc/phase_noise.png (the model's phase noise against offset at tt, with
+its ring and bias-path terms).
 """
 
+import csv
 import glob
 import os
 import re
@@ -18,6 +22,7 @@ import numpy as np  # noqa: E402
 from benches import measure  # noqa: E402
 
 RUNS = "build/signoff/bosrin/spec"
+SWEEP = "build/trim_sweep"
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 
 
@@ -60,10 +65,66 @@ def startup(out):
     figure.savefig(out)
 
 
+def sweep_points(path):
+    """(vdd, temp, error %) of each frequency row in a values.csv of the trim sweep."""
+    points = []
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] != "frequency":
+                continue
+            found = re.search(r"temp=([-0-9.]+) vdd=([0-9.]+)", row["where"])
+            if not found:
+                raise measure.MeasureError(f"{path}: no temp and vdd in {row['where']!r}")
+            points.append((float(found.group(2)), float(found.group(1)), float(row["value"])))
+    if not points:
+        raise measure.MeasureError(f"{path} holds no frequency row")
+    return points
+
+
+def trim_temperature(out):
+    figure, panels = plt.subplots(1, 3, figsize=(8, 3.0), dpi=100, sharey=True)
+    for axes, corner in zip(panels, CORNERS):
+        points = sweep_points(os.path.join(SWEEP, corner, "spec", "values.csv"))
+        for vdd in sorted({p[0] for p in points}):
+            temp, error = np.array(sorted((p[1], p[2]) for p in points if p[0] == vdd)).T
+            axes.plot(temp, error, "o-", markersize=3, label=f"{vdd:.2f} V")
+        axes.axhspan(-2.5, 2.5, color="0.92", zorder=0)
+        axes.set_title(f"{corner.split('_')[0]} process", fontsize=9)
+        axes.set_xlabel("temperature (C)")
+        axes.grid(True, linewidth=0.3)
+    panels[0].set_ylabel("error from 32 MHz (%)")
+    panels[0].legend(fontsize=7)
+    figure.suptitle("After the trim at 27 C, 1.8 V, extracted core", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def phase_noise(out):
+    path = os.path.join(RUNS, "pn_model", "tt", "pn_spectrum.csv")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise measure.MeasureError(f"{path} is empty")
+    offset = np.array([float(r["offset_hz"]) for r in rows])
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for key, label in (("total_dbc", "total"), ("ring_dbc", "ring (Abidi)"), ("bias_dbc", "bias path")):
+        axes.semilogx(offset, [float(r[key]) for r in rows], label=label,
+                      linewidth=1.2 if key == "total_dbc" else 0.8)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title("Phase noise at tt after the trim, estimate from .noise (model)", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 if __name__ == "__main__":
     try:
         tuning("doc/tuning.png")
         startup("doc/startup.png")
-    except (measure.MeasureError, OSError, IndexError) as error:
+        trim_temperature("doc/trim_temperature.png")
+        phase_noise("doc/phase_noise.png")
+    except (measure.MeasureError, OSError, IndexError, KeyError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

@@ -126,8 +126,7 @@ class Noise(unittest.TestCase):
 
 class TrimCode(unittest.TestCase):
 
-    def test_runs_default_to_code_32(self):
-        self.assertEqual(pn_model.trim_code("tt"), 32)
+    def test_macro_defaults_to_code_32(self):
         text = open_loop.macro("", 0.3, "/r", "{vdd}")
         self.assertIn("rtrim5 trimhigh trim5 1k", text)
         for bit in range(5):

@@ -158,9 +158,9 @@ class Blocks:
         segments = tuple(echoed(text, f"stage_current_bit{bit}") - tail for bit in range(frequency.BITS))
         return tail, segments
 
-    def ring(self, vbn, vbp, code, vdd):
+    def ring(self, vbn, vbp, code, vdd, name=None):
         """1 / (2 N t_d) of the core at held biases."""
-        name = f"ring_{code}"
+        name = name or f"ring_{code}"
         run_folder = os.path.join(self.folder, name)
         os.makedirs(run_folder, exist_ok=True)
         with open(os.path.join(run_folder, ".spiceinit"), "w") as handle:

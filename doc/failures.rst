@@ -271,6 +271,22 @@ during a slow ramp, and the unboosted branches follow the rest of it with the
 filters still shorted. supply_ramp then settles in 0.036, 0.052 and 0.035 us
 at ff_hot, ss_cold and tt (debug runs of that bench).
 
+Frequency model's power law
+---------------------------
+
+The model first carried the ring's frequency from its measured stage delay at
+code 32 to other codes as f ~ I_tail^a, with a from core runs at codes 16 and
+48 (a = 0.844 at tt). Against core runs at every eighth code (extracted core,
+biases from the bias path's own runs at each code, tt, vctrl 0.30 V) it was
+0.11% high at codes 16 and 48 but 1.67% high at code 0, outside the 1% that
+the model must hold, and an exponent from codes 0 and 32 left code 16 0.63%
+low. The exponent is 0.89 between codes 0 and 32 and 0.83 between codes 32
+and 63, because the stage switches less fully as its current rises. The law now takes an
+exponent that changes linearly with ln I_tail, from runs at codes 0, 32 and 63,
+and is within -0.38 to +0.09% at every eighth code. What is left follows the
+code's bits rather than the current (code 24 sits 0.2% above its neighbours),
+so no smooth law removes it.
+
 Open failures
 -------------
 

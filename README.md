@@ -8,7 +8,11 @@ one-time production trim of about 1% a step, and a self-biased amplifier with
 inverters turns the ring into a CMOS clock that drives 0.5 pF. The supply is
 1.62 to 1.98 V and the temperature 0 to 70 C. The ring core is drawn from the
 kit's device generators by a Magic script (layout/bosrin_core.tcl), and the
-macro's frequency and tuning rows run on its extraction.
+macro's frequency and tuning rows run on its extraction. A SystemVerilog block
+beside the macro (rtl/bosrin_trim.sv) finds the trim code by successive
+approximation against a 32.768 kHz reference, and a Python model (`model/`)
+gives the frequency against the code and the phase noise with its spread.
+doc/datasheet.rst is the reference manual.
 
 ![Ring core layout](doc/layout.png)
 
@@ -44,6 +48,7 @@ and a trimmed spread of 0.007 dB (model figures).
 | bosrin_conv | circuits/bosrin_conv.spice | two NMOS followers, Bazes amplifier with a low-Vt PMOS half, inverters into 0.5 pF |
 | bosrin_core | circuits/bosrin_core.spice, layout/bosrin_core.tcl | four delay cells and four DACs, stage 4 crossed into stage 1; drawn from the kit's device generators (doc/layout.rst) |
 | bosrin | circuits/bosrin.spice | the macro |
+| bosrin_trim | rtl/bosrin_trim.sv, flow/ | trim search: six successive-approximation counts of clk over 32 reference periods against 31250, then the nearer of code and code + 1 |
 
 ## Results
 

@@ -77,6 +77,26 @@ def frequency(edges, window):
     return 1.0 / final_period(edges, window)
 
 
+def live_frequency(time, signal, level, window, swing):
+    """Frequency over the last window of a signal that still toggles, with at least swing, at the run's end.
+
+    A clock that stopped or a ring that died out still leaves edges inside a
+    window counted back from its last edge, so both are refused.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    period = final_period(crossings(time, signal, level, "rise"), window)
+    last = crossings(time, signal, level, "rise")[-1]
+    if time[-1] - last > 2 * period:
+        raise MeasureError(f"the last rising edge is {(time[-1] - last) * 1e9:.1f} ns before the end "
+                           f"of the run, more than two periods")
+    tail = signal[time >= time[-1] - window]
+    if tail.max() - tail.min() < swing:
+        raise MeasureError(f"the signal swings {tail.max() - tail.min():.4g} in the last window, "
+                           f"less than {swing:g}")
+    return 1.0 / period
+
+
 def duty_cycle(time, signal, level, window):
     """Share of whole cycles in the last window that signal spends above level."""
     rises = crossings(time, signal, level, "rise")

@@ -2,8 +2,9 @@
 
 The model's parameters come from block runs at the corner (model_parameters);
 the whole macro, with the drawn core, runs at code 32 and at the code that the
-trim search finds on the model at this process, 27 C and 1.8 V.  The figure is
-the worse of the two errors.  With the argument table, the bench writes the
+trim search finds on the model at this process, 27 C and 1.8 V, and at points
+between those that the law is measured at: codes 16 and 48, and vctrl 0.20 and
+0.45 V at code 32.  The figure is the worst of these errors.  With the argument table, the bench writes the
 model's 64 frequencies at the run's own conditions instead (make
 model-reference).
 """
@@ -16,6 +17,7 @@ from benches import measure, model_parameters, trim
 from model import frequency as model
 
 CODE = 32
+BETWEEN = ((16, None), (48, None), (CODE, 0.20), (CODE, 0.45))
 
 
 def error_pct(predicted, measured):
@@ -66,13 +68,17 @@ def main():
 
     # whole macro at code 32 and at the trimmed code
     code, _, _ = trim.trimmed_code(folder, header, netlist, vctrl, root)
+    points = [("code32", CODE, vctrl), ("trimmed", code, vctrl)]
+    points += [(f"code{c}" if v is None else f"vctrl{round(v * 100):03d}", c, vctrl if v is None else v)
+               for c, v in BETWEEN]
     errors = []
-    for name, value in (("code32", CODE), ("trimmed", code)):
-        measured = trim.frequency(folder, f"macro_{value}",
-                                  trim.deck(header, netlist, value, vctrl, root), vdd)
-        predicted = model.frequency(parameters, value)
+    for name, value, control in points:
+        measured = trim.frequency(folder, f"macro_{name}",
+                                  trim.deck(header, netlist, value, control, root), vdd)
+        predicted = model.frequency(parameters, value, control)
         errors.append(error_pct(predicted, measured))
-        print(f"{name}_code = {value}")
+        if name == "trimmed":
+            print(f"trimmed_code = {value}")
         print(f"{name}_model_mhz = {predicted / 1e6:.4f}")
         print(f"{name}_macro_mhz = {measured / 1e6:.4f}")
         print(f"{name}_error_pct = {errors[-1]:.4f}")

@@ -1,9 +1,11 @@
 """Block simulations that give model/frequency.py its parameters at one corner.
 
-The bias path (bias, V2I, replica and its DAC, without the ring) settles from
-enable and gives vbn, vbp and the swing.  The ring core, with vbn and vbp from
-sources at those values and the converter as its load, gives its tail and DAC
-currents at balance and its stage delay.  Nothing here runs the whole macro.
+The bias path (bias, V2I, replica and its DAC, without the ring) gives vbn,
+vbp and the swing at its operating point with en high, at three codes and
+along vctrl.  The ring core, with vbn and vbp from sources at those values and
+the converter as its load, gives its tail and DAC currents at balance, the V2I
+transfer as its tail current along vctrl, and its stage delay at the reference
+point and at the ends of both axes.  Nothing here runs the whole macro.
 """
 
 import os
@@ -12,17 +14,20 @@ import re
 from benches import measure, open_loop
 from model import frequency
 
-SETTLE = 5e-6
 RING_RUN = 1.2e-6
 RING_WINDOW = 0.6e-6
+RING_SWING = 0.1
 SLOPE_CODES = (0, 63)
+REFERENCE_CODE = 32
+TUNING = (0.10, 0.60, 0.05)
 
-BIAS_PATH = """model block: bias path at code {code}
+# the operating point with en high, as the macro's own benches start from it
+BIAS_PATH = """model block: bias path
 {header}
 .include {netlist}
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
-venable enable 0 pwl(0 0 100n 0 101n {{vdd}})
+venable enable 0 {{vdd}}
 renable enable en 1k
 vcontrol ctrlsource 0 {vctrl}
 rcontrol ctrlsource vctrl 10k
@@ -34,23 +39,26 @@ xrdac rtail vbn trim0 trim1 trim2 trim3 trim4 trim5 vss bosrin_replica_dac
 cwirevbn vbn vss 60f
 cwirevbp vbp vss 40f
 cwirevswref vswref vss 30f
-cwireibv ibv vss 30f
-cwireibr ibr vss 30f
-cwiresettle settle vss 40f
-cwireboost boost vss 40f
+.option itl1=1000
 .control
-save v(vbn) v(vbp) v(vswref) v(vdd)
-tran 1n {stop} {last}
-let vbnend = v(vbn)[length(v(vbn)) - 1]
-let vbpend = v(vbp)[length(v(vbp)) - 1]
-let vswrefend = v(vswref)[length(v(vswref)) - 1]
-let vddend = v(vdd)[length(v(vdd)) - 1]
-echo "vbn = $&vbnend"
-echo "vbp = $&vbpend"
-echo "vswref = $&vswrefend"
-echo "vdd = $&vddend"
+set wr_singlescale
+set wr_vecnames
+{cases}
+{reference_trims}
+dc vcontrol {start} {stop} {step}
+wrdata transfer.data v(vbn) v(vbp)
 .endc
 .end
+"""
+
+BIAS_CASE = """{alters}
+op
+let vbnop = v(vbn)
+let vbpop = v(vbp)
+let swingop = v(vdd) - v(vswref)
+echo "vbn_{code} = $&vbnop"
+echo "vbp_{code} = $&vbpop"
+echo "swing_{code} = $&swingop"
 """
 
 CORE_HEAD = """model block: ring core {what}
@@ -61,6 +69,11 @@ vground vss 0 0
 vnbias vbn 0 {vbn:.6f}
 vpbias vbp 0 {vbp:.6f}
 {trims}
+* the bias path unpowered ahead of the core, so that a mismatch sample draws the core's devices as the macro does
+xbias vss vss vss vss vss vss vss vss bosrin_bias
+xv2i vss vss vss vss vss vss vss vss bosrin_v2i
+xreplica vss vss vss vss vss vss vss vss vss bosrin_replica
+xrdac vss vss vss vss vss vss vss vss vss bosrin_replica_dac
 xcore outp outn vbp vbn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss bosrin_core
 """
 
@@ -132,17 +145,36 @@ class Blocks:
             with open(settings, "w") as handle:
                 handle.write(open_loop.SETTINGS)
 
-    def bias_path(self, code):
-        """vbn, vbp and the swing that the bias path settles to at a code."""
-        text = open_loop.ngspice(self.folder, f"bias_path_{code}.sp", BIAS_PATH.format(
-            code=code, header=self.header, netlist=self.netlist, vctrl=self.vctrl,
-            trims=trim_sources(code), stop=SETTLE, last=SETTLE - 20e-9))
-        vdd = echoed(text, "vdd")
-        return {"vbn": echoed(text, "vbn"), "vbp": echoed(text, "vbp"),
-                "swing": vdd - echoed(text, "vswref")}
+    def bias_path(self, codes, vdd):
+        """vbn, vbp and the swing at each code, and vbn and vbp along vctrl at the reference code."""
+        cases = []
+        for code in codes:
+            alters = "\n".join(f"alter vtrim{bit} dc = {vdd if b else 0}"
+                               for bit, b in enumerate(frequency.bits(code)))
+            cases.append(BIAS_CASE.format(alters=alters, code=code))
+        reference = "\n".join(f"alter vtrim{bit} dc = {vdd if b else 0}"
+                              for bit, b in enumerate(frequency.bits(REFERENCE_CODE)))
+        text = open_loop.ngspice(self.folder, "bias_path.sp", BIAS_PATH.format(
+            header=self.header, netlist=self.netlist, vctrl=self.vctrl, trims=trim_sources(REFERENCE_CODE),
+            cases="".join(cases), reference_trims=reference, start=TUNING[0], stop=TUNING[1],
+            step=TUNING[2]))
+        points = {}
+        for code in codes:
+            point = {name: echoed(text, f"{name}_{code}") for name in ("vbn", "vbp", "swing")}
+            if not (0.3 < point["vbn"] < 1.3 and 0.15 < point["swing"] < 0.6):
+                raise measure.MeasureError(f"the bias path is not running at code {code}: {point}")
+            points[code] = point
+        sweep = measure.read_columns(os.path.join(self.folder, "transfer.data"),
+                                     ["v-sweep", "v(vbn)", "v(vbp)"])
+        tuning = list(zip(sweep["v-sweep"], sweep["v(vbn)"], sweep["v(vbp)"]))
+        expected = round((TUNING[1] - TUNING[0]) / TUNING[2]) + 1
+        if len(tuning) != expected:
+            raise measure.MeasureError(f"the vctrl sweep gave {len(tuning)} points, not {expected}")
+        return points, tuning
 
-    def currents(self, vbn, vbp, vdd):
-        """The 68-unit tail and each DAC segment of one stage, at balance."""
+    def currents(self, vbn, vbp, vdd, tuning=()):
+        """The 68-unit tail and each DAC segment of one stage at balance, and the stage at
+        the reference code at each (vbn, vbp) of tuning."""
         balance = vdd - 0.2
         nodesets = "\n".join(f".nodeset v({node})={balance:.4f}" for node in RING_NODES)
         cases = [CURRENT_CASE.format(alters="", name="tail")]
@@ -150,13 +182,19 @@ class Blocks:
             alters = "\n".join(f"alter vtrim{other} dc = {vdd if other == bit else 0}"
                                for other in range(frequency.BITS))
             cases.append(CURRENT_CASE.format(alters=alters, name=f"bit{bit}"))
+        reference = "\n".join(f"alter vtrim{bit} dc = {vdd if b else 0}"
+                              for bit, b in enumerate(frequency.bits(REFERENCE_CODE)))
+        for index, (n, p) in enumerate(tuning):
+            cases.append(CURRENT_CASE.format(
+                alters=f"{reference}\nalter vnbias dc = {n:.6f}\nalter vpbias dc = {p:.6f}",
+                name=f"tuning{index}"))
         deck = CORE_HEAD.format(what="currents at balance", header=self.header, netlist=self.netlist,
                                 core=self.core, vbn=vbn, vbp=vbp, trims=trim_sources(0))
         text = open_loop.ngspice(self.folder, "currents.sp", deck + CURRENTS.format(
             nodesets=nodesets, cases="".join(cases)))
         tail = echoed(text, "stage_current_tail")
         segments = tuple(echoed(text, f"stage_current_bit{bit}") - tail for bit in range(frequency.BITS))
-        return tail, segments
+        return tail, segments, [echoed(text, f"stage_current_tuning{index}") for index in range(len(tuning))]
 
     def ring(self, vbn, vbp, code, vdd, name=None):
         """1 / (2 N t_d) of the core at held biases."""
@@ -171,27 +209,39 @@ class Blocks:
         open_loop.ngspice(run_folder, "ring.sp", deck + DELAY.format(
             kick=vdd - 0.05, run=RING_RUN))
         wave = measure.read_columns(os.path.join(run_folder, "ring.data"), ["time", "v(outp)", "v(outn)"])
-        edges = measure.crossings(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0, "rise")
-        return float(measure.frequency(edges, RING_WINDOW))
+        return float(measure.live_frequency(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0,
+                                            RING_WINDOW, RING_SWING))
 
 
-def parameters(blocks, vdd, reference_code=32):
+def parameters(blocks, vdd):
     """The model's parameters at the blocks' corner, and what they were taken from."""
-    points = {code: blocks.bias_path(code) for code in (reference_code,) + SLOPE_CODES}
-    reference = points[reference_code]
-    tail, segments = blocks.currents(reference["vbn"], reference["vbp"], vdd)
+    points, tuning = blocks.bias_path((REFERENCE_CODE,) + SLOPE_CODES, vdd)
+    reference = points[REFERENCE_CODE]
+    tail, segments, stage = blocks.currents(reference["vbn"], reference["vbp"], vdd,
+                                            [(n, p) for _, n, p in tuning])
+    transfer = tuple((round(float(v), 4), current) for (v, _, _), current in zip(tuning, stage))
+
     rings = {code: blocks.ring(point["vbn"], point["vbp"], code, vdd) for code, point in points.items()}
-    measured = frequency.Parameters(swing=reference["swing"], tail=tail, segments=segments,
-                                    reference_code=reference_code,
-                                    reference_frequency=rings[reference_code],
-                                    exponent=1.0, curvature=0.0)
+    ends = {}
+    for name, (v, n, p) in (("low", tuning[0]), ("high", tuning[-1])):
+        ends[name] = (v, blocks.ring(n, p, REFERENCE_CODE, vdd, f"ring_vctrl_{v:.2f}"))
+
+    measured = frequency.Parameters(
+        swing=reference["swing"], tail=tail, segments=segments, reference_code=REFERENCE_CODE,
+        reference_vctrl=blocks.vctrl, reference_frequency=rings[REFERENCE_CODE], exponent=1.0,
+        curvature=0.0, transfer=transfer, tuning_exponent=1.0, tuning_curvature=0.0)
+    f_ref = rings[REFERENCE_CODE]
+    i_ref = frequency.tail_current(measured, REFERENCE_CODE)
     low, high = ((frequency.tail_current(measured, code), rings[code]) for code in SLOPE_CODES)
-    exponent, curvature = frequency.slope(
-        (frequency.tail_current(measured, reference_code), rings[reference_code]), low, high)
-    return (frequency.Parameters(swing=reference["swing"], tail=tail, segments=segments,
-                                 reference_code=reference_code, reference_frequency=rings[reference_code],
-                                 exponent=exponent, curvature=curvature),
-            {"points": points, "rings": rings})
+    exponent, curvature = frequency.slope((i_ref, f_ref), low, high)
+    t_ref = frequency.transfer(measured, blocks.vctrl)
+    low, high = ((frequency.transfer(measured, v), f) for v, f in (ends["low"], ends["high"]))
+    tuning_exponent, tuning_curvature = frequency.slope((t_ref, f_ref), low, high)
+    result = frequency.Parameters(
+        swing=reference["swing"], tail=tail, segments=segments, reference_code=REFERENCE_CODE,
+        reference_vctrl=blocks.vctrl, reference_frequency=f_ref, exponent=exponent, curvature=curvature,
+        transfer=transfer, tuning_exponent=tuning_exponent, tuning_curvature=tuning_curvature)
+    return result, {"points": points, "rings": rings, "ends": ends}
 
 
 def describe(parameters, prefix=""):
@@ -203,5 +253,9 @@ def describe(parameters, prefix=""):
     lines += [f"{prefix}reference_mhz = {parameters.reference_frequency / 1e6:.4f}",
               f"{prefix}node_capacitance_pf = {frequency.node_capacitance(parameters) / 1e-12:.4f}",
               f"{prefix}exponent = {parameters.exponent:.4f}",
-              f"{prefix}curvature = {parameters.curvature:.4f}"]
+              f"{prefix}curvature = {parameters.curvature:.4f}",
+              f"{prefix}tuning_exponent = {parameters.tuning_exponent:.4f}",
+              f"{prefix}tuning_curvature = {parameters.tuning_curvature:.4f}"]
+    lines += [f"{prefix}transfer_{round(v * 100):03d}_ua = {current / 1e-6:.3f}"
+              for v, current in parameters.transfer[::2]]
     return "\n".join(lines)

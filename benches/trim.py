@@ -14,6 +14,7 @@ from model import frequency as model
 
 TARGET = 32e6
 WINDOW = 0.8e-6
+CLOCK_SWING = 0.8
 DECK = "benches/fixed_code.sp"
 REFERENCE_VDD = 1.8
 
@@ -56,8 +57,7 @@ def frequency(folder, name, text, vdd):
         handle.write(open_loop.SETTINGS)
     open_loop.ngspice(run_folder, "run.sp", text)
     wave = measure.read_columns(os.path.join(run_folder, "fixed_code.data"), ["time", "v(clk)"])
-    edges = measure.crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
-    return measure.frequency(edges, WINDOW)
+    return float(measure.live_frequency(wave["time"], wave["v(clk)"], vdd / 2, WINDOW, CLOCK_SWING * vdd))
 
 
 def trimmed_code(folder, header_text, netlist, vctrl, root):

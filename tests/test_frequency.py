@@ -7,8 +7,10 @@ SEGMENTS = (0.7e-6, 1.4e-6, 2.8e-6, 5.6e-6, 11.2e-6, 22.4e-6)
 
 
 def parameters(**changes):
-    values = dict(swing=0.35, tail=47.6e-6, segments=SEGMENTS, reference_code=32,
-                  reference_frequency=32e6, exponent=0.87, curvature=-0.08)
+    values = dict(swing=0.35, tail=47.6e-6, segments=SEGMENTS, reference_code=32, reference_vctrl=0.3,
+                  reference_frequency=32e6, exponent=0.87, curvature=-0.08,
+                  transfer=((0.1, 23.0e-6), (0.3, 70.0e-6), (0.6, 140.0e-6)),
+                  tuning_exponent=0.81, tuning_curvature=-0.002)
     values.update(changes)
     return frequency.Parameters(**values)
 
@@ -42,6 +44,23 @@ class Equations(unittest.TestCase):
         self.assertLess(frequency.frequency(p, 63), frequency.frequency(parameters(exponent=1.0), 63))
         self.assertGreater(frequency.frequency(p, 0), frequency.frequency(parameters(exponent=1.0), 0))
 
+    def test_transfer_is_linear_between_its_points(self):
+        p = parameters()
+        self.assertAlmostEqual(frequency.transfer(p, 0.3), 70.0e-6, places=15)
+        self.assertAlmostEqual(frequency.transfer(p, 0.45), 105.0e-6, places=15)
+        self.assertAlmostEqual(frequency.transfer(p, 0.2), 46.5e-6, places=15)
+        with self.assertRaises(ValueError):
+            frequency.transfer(p, 0.65)
+
+    def test_vctrl_follows_its_own_exponent(self):
+        p = parameters(tuning_curvature=0.0)
+        # 140/70 = 2 in tail current along vctrl gives 2^0.81, whatever the code's exponent
+        self.assertAlmostEqual(frequency.frequency(p, 32, 0.6) / 32e6, 2 ** 0.81, places=12)
+        self.assertAlmostEqual(frequency.frequency(p, 32, 0.1) / 32e6, (23 / 70) ** 0.81, places=12)
+        self.assertAlmostEqual(frequency.frequency(p, 32, 0.3), 32e6, places=3)
+        both = frequency.frequency(p, 0, 0.6) / 32e6
+        self.assertAlmostEqual(both, frequency.frequency(p, 0) / 32e6 * 2 ** 0.81, places=12)
+
     def test_table_rises_with_the_code(self):
         table = frequency.table(parameters())
         self.assertEqual(len(table), 64)
@@ -61,7 +80,9 @@ class Equations(unittest.TestCase):
     def test_missing_or_garbled_parameters_fail(self):
         for change in (dict(swing=0.0), dict(tail=-1e-6), dict(reference_frequency=float("nan")),
                        dict(exponent="0.87"), dict(curvature=None), dict(segments=SEGMENTS[:5]),
-                       dict(segments=SEGMENTS[:5] + (0.0,)), dict(reference_code=64)):
+                       dict(segments=SEGMENTS[:5] + (0.0,)), dict(reference_code=64),
+                       dict(transfer=((0.3, 70e-6),)), dict(transfer=((0.3, 70e-6), (0.1, 23e-6))),
+                       dict(reference_vctrl=0.7), dict(tuning_exponent=True)):
             with self.assertRaises(ValueError):
                 parameters(**change)
         with self.assertRaises(TypeError):

@@ -50,6 +50,32 @@ class Frequency(unittest.TestCase):
             measure.frequency(np.array([1e-6, 1.03e-6]), 1e-6)
 
 
+class LiveFrequency(unittest.TestCase):
+
+    def clock(self, freq=32e6, stop=None, amplitude=1.8, end=1.5e-6):
+        time = np.arange(0.0, end, 0.1e-9)
+        wave = amplitude / 2 * (1 + np.sign(np.sin(2 * np.pi * freq * time)))
+        if stop is not None:
+            wave[time > stop] = wave[np.searchsorted(time, stop)]
+        return time, wave
+
+    def test_running_clock_gives_its_frequency(self):
+        time, wave = self.clock(32e6)
+        self.assertAlmostEqual(measure.live_frequency(time, wave, 0.9, 0.8e-6, 1.44) / 32e6, 1.0, places=3)
+        time, wave = self.clock(16e6)
+        self.assertAlmostEqual(measure.live_frequency(time, wave, 0.9, 0.8e-6, 1.44) / 16e6, 1.0, places=3)
+
+    def test_clock_that_stopped_is_refused(self):
+        time, wave = self.clock(32e6, stop=0.69e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.live_frequency(time, wave, 0.9, 0.8e-6, 1.44)
+
+    def test_small_swing_is_refused(self):
+        time, wave = self.clock(32e6, amplitude=1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.live_frequency(time, wave + 0.4, 0.9, 0.8e-6, 1.44)
+
+
 class Duty(unittest.TestCase):
 
     def test_known_duty(self):

@@ -142,7 +142,8 @@ def ngspice(folder, name, text):
     log = os.path.splitext(deck)[0] + ".log"
     with open(log, "w") as handle:
         handle.write(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^Error|singular matrix|aborted", run.stdout, re.M | re.I):
+    # ngspice reports errors of its control section on stderr and still exits 0
+    if run.returncode != 0 or re.search(r"^Error|singular matrix|aborted", run.stdout + run.stderr, re.M | re.I):
         raise measure.MeasureError(f"ngspice failed on {deck}, see {log}")
     return run.stdout
 

@@ -1,3 +1,4 @@
+import tempfile
 import unittest
 
 from benches import measure, open_loop
@@ -70,3 +71,15 @@ class Macro(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Runner(unittest.TestCase):
+
+    DECK = "runner check\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{line}\n.endc\n.end\n"
+
+    def test_control_error_on_stderr_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                open_loop.ngspice(folder, "bad.sp", self.DECK.format(line="let missing = v(nosuch)"))
+            text = open_loop.ngspice(folder, "good.sp", self.DECK.format(line="print v(a)"))
+            self.assertRegex(text, r"v\(a\) = 1\.0+e\+00")

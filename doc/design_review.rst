@@ -283,8 +283,98 @@ Review of the revised plan
      - A frequency law linear in the tail current picks code 11 at ff
        (+3.0%).
      - serious
-     - The trim bench fits f = k I^a to two codes of its own 27 C run and
-       picks the code from it; the model check at the trimmed code comes
-       with the model.
-     - trim at every corner in CI; model_agreement is pending with the
-       model.
+     - The frequency model carries the measured stage delay to other codes
+       with an exponent that changes with ln I_tail, from core runs at codes
+       0, 32 and 63, and the trim search runs on it.
+     - trim at every corner in CI; model_check (model_agreement) at code 32,
+       at the trimmed code and between the measured codes.
+
+Review of the model and the trim search
+---------------------------------------
+
+A reviewer who had no part in them read the specification, the plan, the
+trim search with its testbench and bench, the frequency model with its block
+runs, and the trim and model_check benches, and worked cases with directed
+Icarus runs, ngspice decks and arithmetic. No fault was found in the trim
+search itself: 81 directed searches (reset at 48 points of a search, tables
+from 18 to 58 MHz with 1% ripple, start held high, a one-cycle start, restart
+after done) and the synthesised netlist in Icarus all ended on the right
+code. The findings below are about the checks around it and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The testbench never restarts a search after done, holds start high or
+       sends a one-cycle start: three wrong copies of the search (done not
+       cleared on start, start ignored after done, a level-triggered start)
+       passed all 51 searches.
+     - moderate
+     - Directed sequences in the testbench for each of these.
+     - logic_bench (logic_function) in CI.
+   * - 2
+     - ``$isunknown({trim, done})`` read known values as unknown in Icarus
+       13.0, so an unrelated display block made the clean design fail, and
+       the reset check could skip its value check.
+     - moderate
+     - Each vector is tested on its own, and every unknown output counts as
+       a failure.
+     - logic_bench (logic_function, logic_reset) in CI.
+   * - 3
+     - The frequency of the last window before the last edge accepts a clock
+       that stopped: a 32 MHz clock stopped at 0.69 us of a 1.5 us run gave
+       32.0 MHz, and a dying ring 30.0 MHz.
+     - moderate
+     - The trim bench and the model's ring runs require the last edge within
+       two periods of the run's end and a full swing in the window
+       (measure.live_frequency, with tests).
+     - trim, model_check and pn_model in CI; tests/test_measure.py.
+   * - 4
+     - The model's swing and C_node cancel, it had no vctrl term, and at
+       code 32 model_check compared a held-bias core run with the macro, so
+       it could not test the law.
+     - moderate
+     - The V2I transfer and a law of its own along vctrl (core runs at
+       0.10 and 0.60 V), and model_check also at codes 16 and 48 and at
+       vctrl 0.20 and 0.45 V, between the measured points, taking the worst.
+       C_node is printed as the effective node capacitance that the measured
+       delay gives.
+     - model_check (model_agreement) at every corner in CI.
+   * - 5
+     - Between the fitted codes the law was up to 0.38% off a core run
+       (code 8 at tt), beyond the plan's 0.3% model budget.
+     - minor
+     - Not changed: the residue follows the code's bits rather than the
+       current (doc/failures.rst), and it stays inside the 1% of the
+       model_agreement row.
+     - model_check between the measured points.
+   * - 6
+     - The model's core decks put the core first, the macro the bias path, so
+       a mismatch sample drew other values for the model's core (0.06% in
+       frequency on sample 1).
+     - minor
+     - The core decks instantiate the bias path, unpowered, ahead of the core.
+     - pn_model samples (phase_noise_sigma).
+   * - 7
+     - ngspice reports control-section errors on stderr and exits 0, and the
+       runner read stdout only.
+     - minor
+     - The runner reads both.
+     - tests/test_open_loop.py.
+   * - 8
+     - logic_bench ran four Icarus jobs at once.
+     - minor
+     - Two.
+     - logic_bench.
+
+Checked and found sound: the count over exactly 32 reference periods, the
+16-bit counter's saturation above 67 MHz, ties going to the lower code, every
+register reset with no latch or initial value, a reference edge never
+meeting a code change, the planted fault (a realistic slip, caught in 15 of 51
+searches), and the bias path settled before its values are read.

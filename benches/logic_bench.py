@@ -28,7 +28,15 @@ HIGHEST_HZ = 1e9
 SPREAD_HZ = (20e6, 56e6)
 SPREAD_STEPS = 12
 EDGE_POINTS = ((0, 0.25), (0, 0.75), (62, 0.25), (62, 0.75))
-WORKERS = 4
+
+# the plain process tables also run the testbench's directed sequences, on a scaled copy whose
+# 32 MHz lies a quarter step above an odd code. The search then ends with a rounding count, which
+# one sequence resets, and at least ten codes away from the first search's result.
+SECOND_LOW = 21
+SECOND_HIGH = 41
+SEQUENCE_FIGURES = ("restart_code", "held_code", "pulse_code")
+
+WORKERS = 2
 
 _compiled = {}
 _serial = itertools.count()
@@ -114,6 +122,13 @@ def scaled(frequencies, factor):
     return [factor * frequency for frequency in frequencies]
 
 
+def second_table(frequencies):
+    """The table on which the directed sequences run."""
+    code = SECOND_LOW if min(accepted_codes(frequencies)) >= NOMINAL else SECOND_HIGH
+    between = frequencies[code] + 0.25 * (frequencies[code + 1] - frequencies[code])
+    return scaled(frequencies, TARGET_HZ / between)
+
+
 def cases(tables):
     """(name, frequencies) for each process table as it is, scaled so that its code-32 frequency
     steps from SPREAD_HZ[0] to SPREAD_HZ[1], and scaled to put the target between the two
@@ -181,16 +196,28 @@ def parse(text):
     return figures, failures, unknowns
 
 
-def run(folder, frequencies, name=None):
-    """One search in Icarus on a table of 64 frequencies: what parse reads from the testbench."""
+def write_table(path, frequencies):
+    with open(path, "w") as handle:
+        handle.write("".join(f"{float(frequency)!r}\n" for frequency in frequencies))
+
+
+def run(folder, frequencies, name=None, second=None):
+    """One search in Icarus on a table of 64 frequencies, and the directed sequences on a second
+    table when one is given: what parse reads from the testbench."""
     check_frequencies(frequencies)
+    if second is not None:
+        check_frequencies(second)
     program = compile_bench(folder)
     name = name or f"search_{next(_serial)}"
     table = os.path.join(os.path.abspath(folder), f"{name}.txt")
-    with open(table, "w") as handle:
-        handle.write("".join(f"{float(frequency)!r}\n" for frequency in frequencies))
+    write_table(table, frequencies)
+    arguments = [f"+table={table}"]
+    if second is not None:
+        second_path = os.path.join(os.path.abspath(folder), f"{name}_second.txt")
+        write_table(second_path, second)
+        arguments.append(f"+second={second_path}")
     try:
-        completed = subprocess.run(["vvp", "-n", program, f"+table={table}"],
+        completed = subprocess.run(["vvp", "-n", program, *arguments],
                                    capture_output=True, text=True)
     except OSError as error:
         raise LogicError(f"cannot run vvp: {error}") from error
@@ -215,43 +242,54 @@ def search(folder, frequencies):
 
 # bench
 
-def judge(name, frequencies, figures, failures):
-    """Failed checks of one search, each as a line."""
+def judge_code(name, figure, frequencies, figures):
+    expected = sorted(accepted_codes(frequencies))
+    code = figures.get(figure)
+    if code is None:
+        return [f"{name}: expected {figure} {' or '.join(map(str, expected))}, got none"]
+    if code not in expected:
+        counts = ", ".join(f"{c}: {ideal_count(frequencies[c]):.1f}" for c in sorted({*expected, code}))
+        return [f"{name}: expected {figure} {' or '.join(map(str, expected))}, got {code} "
+                f"(ideal counts {counts})"]
+    return []
+
+
+def judge(name, frequencies, figures, failures, unknowns, second=None):
+    """Failed checks of one run, each as a line: the testbench's failures and unknown outputs,
+    and every code that lies outside those accepted for its table."""
     lines = [f"{name}: {message}" for message in failures]
     lines += [f"{name}: the testbench counted a failure that it did not describe"] * \
         max(0, figures["failures"] - len(failures))
-    expected = sorted(accepted_codes(frequencies))
-    code = figures.get("code")
-    if code is None:
-        lines.append(f"{name}: expected code {' or '.join(map(str, expected))}, got none")
-    elif code not in expected:
-        counts = ", ".join(f"{c}: {ideal_count(frequencies[c]):.1f}" for c in sorted({*expected, code}))
-        lines.append(f"{name}: expected code {' or '.join(map(str, expected))}, got {code} "
-                     f"(ideal counts {counts})")
+    lines += [f"{name}: unknown {message}" for message in unknowns]
+    lines += judge_code(name, "code", frequencies, figures)
+    if second is not None:
+        for figure in SEQUENCE_FIGURES:
+            lines += judge_code(name, figure, second, figures)
     return lines
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic_bench")
     tables = read_table(os.path.join(ROOT, REFERENCE_TABLE))
-    selected = cases(tables)
+    selected = [(name, frequencies, second_table(frequencies) if name in PROCESSES else None)
+                for name, frequencies in cases(tables)]
     compile_bench(folder)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda index: run(folder, selected[index][1], f"case_{index}"),
+        results = list(pool.map(lambda index: run(folder, selected[index][1], f"case_{index}",
+                                                  selected[index][2]),
                                 range(len(selected))))
 
     failed = []
     unknowns = 0
-    for (name, frequencies), (figures, failures, unknown_lines) in zip(selected, results):
-        failed += judge(name, frequencies, figures, failures)
+    for (name, frequencies, second), (figures, failures, unknown_lines) in zip(selected, results):
+        failed += judge(name, frequencies, figures, failures, unknown_lines, second)
         unknowns += figures["reset_unknowns"]
-        for line in unknown_lines:
-            print(f"unknown: {name}: {line}")
 
     for line in failed:
         print(f"failed: {line}")
-    print(f"searches = {len(selected)}")
+    print(f"runs = {len(selected)}")
+    print(f"sequence_runs = {sum(1 for _, _, second in selected if second is not None)}")
     print(f"longest_search_cycles = {max(figures.get('search_cycles', 0) for figures, _, _ in results)}")
     print(f"failures = {len(failed)}")
     print(f"reset_unknowns = {unknowns}")

@@ -147,6 +147,65 @@ class Cases(unittest.TestCase):
             self.assertEqual(codes, expected, name)
 
 
+class SecondTable(unittest.TestCase):
+
+    def test_target_a_quarter_step_above_an_odd_code(self):
+        slow = power_law(28.34e6, 0.820)
+        fast = power_law(38.26e6, 0.849)
+        self.assertGreaterEqual(min(logic_bench.accepted_codes(slow)), 32)
+        self.assertLess(max(logic_bench.accepted_codes(fast)), 32)
+        for table, code in ((slow, 21), (fast, 41)):
+            second = logic_bench.second_table(table)
+            low, high = (logic_bench.ideal_count(second[c]) for c in (code, code + 1))
+            self.assertAlmostEqual((31250 - low) / (high - low), 0.25, places=9)
+            self.assertEqual(logic_bench.accepted_codes(second), {code})
+
+    def test_committed_tables_end_apart(self):
+        tables = logic_bench.read_table(os.path.join(logic_bench.ROOT, logic_bench.REFERENCE_TABLE))
+        for process, table in tables.items():
+            first = logic_bench.accepted_codes(table)
+            second = logic_bench.accepted_codes(logic_bench.second_table(table))
+            self.assertEqual(len(second), 1, process)
+            self.assertGreaterEqual(min(abs(a - b) for a in first for b in second), 10, process)
+
+
+class Judge(unittest.TestCase):
+
+    def setUp(self):
+        counts = [31250 + 100 * (code - 20) for code in range(64)]
+        self.first = ladder(counts)
+        self.second = ladder([count - 1000 for count in counts])
+        self.figures = {"code": 20, "restart_code": 30, "held_code": 30, "pulse_code": 30,
+                        "failures": 0, "reset_unknowns": 0}
+
+    def test_clean_run_passes(self):
+        self.assertEqual(logic_bench.judge("tt", self.first, self.figures, [], [], self.second), [])
+        self.assertEqual(logic_bench.judge("tt", self.first, {"code": 20, "failures": 0}, [], []), [])
+
+    def test_every_unknown_line_is_a_failure(self):
+        unknowns = ["output at power-on reset (trim xxxxxx, done 0)",
+                    "output under reset after done (trim 100000, done x)"]
+        lines = logic_bench.judge("tt", self.first, self.figures, [], unknowns, self.second)
+        self.assertEqual(len(lines), 2)
+        self.assertTrue(all("unknown output" in line for line in lines))
+
+    def test_failures_counted_but_not_described(self):
+        figures = dict(self.figures, failures=3)
+        lines = logic_bench.judge("tt", self.first, figures, ["done still high"], [], self.second)
+        self.assertEqual(len(lines), 3)
+
+    def test_sequence_codes_are_judged_on_the_second_table(self):
+        for figure in logic_bench.SEQUENCE_FIGURES:
+            with self.subTest(figure=figure):
+                wrong = dict(self.figures, **{figure: 20})
+                self.assertEqual(len(logic_bench.judge("tt", self.first, wrong, [], [], self.second)), 1)
+                missing = dict(self.figures)
+                del missing[figure]
+                self.assertEqual(len(logic_bench.judge("tt", self.first, missing, [], [], self.second)), 1)
+        swapped = dict(self.figures, code=30, restart_code=20, held_code=20, pulse_code=20)
+        self.assertEqual(len(logic_bench.judge("tt", self.first, swapped, [], [], self.second)), 4)
+
+
 class Output(unittest.TestCase):
 
     def test_figures_and_messages(self):
@@ -177,12 +236,27 @@ class Icarus(unittest.TestCase):
             counts[20], counts[21] = 31190, 31350
             self.assertEqual(logic_bench.search(folder, ladder(counts)), 20)
 
+    def test_sequences_end_on_the_second_table(self):
+        table = power_law(38.26e6, 0.849)
+        second = logic_bench.second_table(table)
+        with tempfile.TemporaryDirectory() as folder:
+            figures, failures, unknowns = logic_bench.run(folder, table, "sequences", second)
+        self.assertEqual((failures, unknowns), ([], []))
+        self.assertEqual(figures["failures"], 0)
+        self.assertEqual(figures["reset_unknowns"], 0)
+        self.assertEqual(logic_bench.judge("ff", table, figures, failures, unknowns, second), [])
+        self.assertEqual([figures[name] for name in logic_bench.SEQUENCE_FIGURES], [41, 41, 41])
+        self.assertNotEqual(figures["code"], 41)
+
     def test_bad_tables_fail_before_the_simulation(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(logic_bench.LogicError):
                 logic_bench.search(folder, power_law(32e6, 0.84)[:63])
             with self.assertRaises(logic_bench.LogicError):
                 logic_bench.search(folder, [0.0] + power_law(32e6, 0.84)[1:])
+            with self.assertRaises(logic_bench.LogicError):
+                logic_bench.run(folder, power_law(32e6, 0.84), second=power_law(32e6, 0.84)[:63])
+            self.assertEqual(os.listdir(folder), [])
 
 
 if __name__ == "__main__":

@@ -88,46 +88,45 @@ extraction and core_oscillation in the same run: 32.64, 29.01 and 38.28 MHz
 at code 32 on signoff's extraction with one device a finger (doc/layout.rst
 explains the 1.2% between that and the merged netlist at ss_cold).
 
-Until the frequency model and its trim search exist, the trim bench takes its
-code from a one-step law f = k I^a, fitted at the row's process to two
-transistor runs of its own at 27 C and 1.8 V (codes 32 and 16 or 48; a = 0.843,
-0.820 and 0.849 at tt, ss_cold and ff_hot), and then simulates the macro at
-that code at each supply and temperature. The phase-noise figure is Abidi's
-white-noise expression with each corner's channel-noise factors and
-overdrives from .noise of one stage at balance (pair 2.08, 2.02 and 2.18, tail
-2.19, 2.17 and 2.23 at tt, ss_cold and ff_hot), plus the bias path as
-frequency modulation (-133.4, -132.9 and -132.8 dBc/Hz; the ring alone gives
--113.18, -114.03 and -112.07). The sigma row reads pn_model on 30 fixed-seed
-mismatch samples at tt, each at code 32 until the frequency model supplies the
-trimmed code (`trim_code` in benches/pn_model.py). signoff counts the row as
-met and refuses a pending row under which nothing fails, so it is not listed in
-`signoff/pending`.
+The trim bench runs the trim search (rtl/bosrin_trim.sv) in Icarus on the
+frequency model's 64 frequencies at the row's process, 27 C and 1.8 V, and
+then simulates the macro at the code it finds at each supply and temperature.
+The model (model/frequency.py, doc/datasheet.rst) takes every parameter from
+block runs at the same corner (benches/model_parameters.py): the bias path at
+its operating point, the extracted core's tail and DAC currents and V2I
+transfer at balance, and its stage delay at code 32 and at the ends of the
+code and vctrl axes. model_check compares it with the whole macro at code 32,
+at the trimmed code, at codes 16 and 48 and at vctrl 0.20 and 0.45 V, and
+prints the worst error.
 
-Each mismatch sample also prints the variability model of Khalek, Mostafa and
-Anis (section 3.1, eq. 8 for a trimmed ring): the derivatives of Abidi's
-expression with respect to the pair and tail thresholds at the sample's own
-operating point, with A_VT measured in the same run from 64 copies of stage 1's
-pair and tail devices at their balanced bias. Three samples at tt gave A_VT of
-3.27 to 3.74 mV um for the pair and 3.30 to 3.59 mV um for the tail (the kit's
-models_global.spice gives 3.356 mV um before its geometry factors), 5.5 and
-1.2 per volt for the two derivatives, and a model sigma of 0.007 to 0.008 dB.
-The spread that the row measures at code 32 (0.23 dB over those three samples)
-follows the untrimmed frequency, 30.8 to 33.2 MHz over the same samples, and is
-far larger than what the stage's own thresholds account for. A corner run has
-no mismatch and says so in place of these figures.
+The phase-noise figure is Abidi's white-noise expression with each corner's
+channel-noise factors and overdrives from .noise of one stage at balance,
+plus the bias path as frequency modulation, at the code that the search finds
+on the run's own model, so that every corner and every mismatch sample is
+trimmed to 32 MHz first. Each mismatch sample also prints the variability
+model of Khalek, Mostafa and Anis (section 3.1, eq. 8 for a trimmed ring): the
+derivatives of Abidi's expression with respect to the pair and tail
+thresholds at the sample's own operating point, with A_VT measured in the same
+run from 64 copies of stage 1's pair and tail devices at their balanced bias.
+That model covers the stage's own thresholds only. The spread that the row
+measures is larger, because a sample's bias path moves the swing and the tail
+current at which the trimmed ring runs, and the ring term follows both.
 
 pn_model also writes pn_spectrum.csv in its run folder, from 10 kHz to
 10 MHz: the ring term falls as 1/offset^2, and the bias term comes from a .noise
 sweep of the same path. At tt the bias path, with its flicker noise, takes over
-below about 150 kHz (-88.3 dBc/Hz against -93.2 from the ring at 100 kHz), and
-at 10 kHz nearly all of it comes through vbp, below the 35 kHz pole of its
-filter.
+below about 150 kHz, and at 10 kHz nearly all of it comes through vbp, below
+the 35 kHz pole of its filter.
 
-The planted fault tests/faults/vbp_filter_cap_off.patch swaps the drain and
-gate of the vbp filter capacitor, which leaves the replica's noise on the loads
-almost unfiltered. On a patched copy, `signoff sim` gave -105.59, -105.68 and
--104.57 dBc/Hz at tt, ss_cold and ff_hot, so phase_noise fails at every
-corner.
+The planted faults are [[fault]] entries of signoff/bosrin.toml, each a patch
+that signoff applies to a copy: the replica's DAC bits tied to vss instead of
+the trim pins (tests/faults/replica_dac_low.patch, oscillation_typical), the vbp filter
+capacitor with drain and gate swapped, which leaves the replica's noise on the
+loads almost unfiltered (tests/faults/vbp_filter_cap_off.patch, phase_noise
+at every corner), the trim search without its final round-to-nearest count
+(tests/faults/trim_no_round.patch, logic_function), and the drawn core's
+missing bit-5 via (tests/faults/dac_msb_via.patch, LVS of
+signoff/bosrin_core.toml).
 
 The fixed-code drift that the frequency row allows for (finding 1 of the
 first circuit's review) is within ±1.5% at every process, worst +1.34% at ss,
@@ -167,6 +166,11 @@ Other targets:
   and prints the routing and antenna violations and the worst setup and hold
   slack of the slow and fast corners, with the SDC's 5% derate.
 - `make sizing` prints the sizing model's choice.
+- `make model-reference` runs the model_table bench at 27 C and 1.8 V at the
+  three corners and writes tests/cases/model_reference.csv, the frequency
+  tables that logic_bench runs the trim search on.
+- `make trim-sweep` runs the trim bench at 1.62, 1.8 and 1.98 V and 0, 20, 45
+  and 70 C at each corner's process, for the datasheet's plot.
 - `make headroom` prints the headroom table below.
 - `make plots` draws the two plots above from the last `make signoff`.
 - `make corners` runs osc, tuning and supply_ramp at each corner through
@@ -186,6 +190,17 @@ Other targets:
 | vctrl | input | 0.10 to 0.60 V | control voltage, nominal 0.30 V |
 | trim5 to trim0 | input | CMOS | offset-binary trim code, 32 is nominal |
 | clk | output | CMOS | clock into 0.5 pF |
+
+The trim search, bosrin_trim (rtl/bosrin_trim.sv), sits beside the macro:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the macro's clock, which also clocks the search |
+| reference | input | 32.768 kHz reference clock, asynchronous, synchronised inside |
+| reset | input | active high, asserted asynchronously, released in step with clk |
+| start | input | a rising edge starts a search |
+| trim[5:0] | output | the code under test during a search and the result after it, 32 after reset |
+| done | output | high from the end of a search until the next start or reset |
 
 ## Headroom
 

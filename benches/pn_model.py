@@ -31,15 +31,13 @@ import re
 
 import numpy as np
 
-from benches import measure, open_loop, trim
+from benches import measure, model_parameters, open_loop, trim
 from model import abidi
 
 OFFSET = 1e6
 SETTLE = 2.5e-6
 STEP_VBN = 5e-3
 STEP_VBP = 10e-3
-RUN = 1.0e-6
-WINDOW = 0.5e-6
 STAGES = 4
 COPIES = 64
 NO_SPREAD = 1e-6
@@ -51,40 +49,6 @@ DAC = "xtop.xcore.xdac1"
 NFET = "msky130_fd_pr__nfet_01v8"
 SOURCE = "v.xtop.vinjectref"
 
-SENSITIVITY = """pn_model ring sensitivities with the biases held
-{header}
-.include {netlist}
-.include {root}/circuits/bosrin_core.spice
-.param nbias={vbn:.6f} pbias={vbp:.6f}
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-vnbias vbn 0 {{nbias}}
-vpbias vbp 0 {{pbias}}
-venable en 0 {{vdd}}
-{trims}
-xcore outp outn vbp vbn d0 d1 d2 d3 d4 d5 vdd vss bosrin_core
-xconv outp outn en clk vdd vss bosrin_conv
-cload clk vss 0.5p
-cwireoutp outp vss 20f
-cwireoutn outn vss 20f
-.ic v(xcore.out1p)={kick:.4f}
-.control
-set wr_singlescale
-set wr_vecnames
-{cases}
-.endc
-.end
-"""
-
-CASE = """alterparam nbias={vbn:.6f}
-alterparam pbias={vbp:.6f}
-reset
-save v(outp) v(outn)
-tran 0.1n {run} 0 0.2n
-wrdata sensitivity_{index}.data v(outp) v(outn)
-"""
-
-# the sweep is the fifth noise analysis of the deck, so its spectrum is plot noise5
 NOISE = """
 ebiasn proben 0 xtop.vbn 0 {sn:.6e}
 ebiasp probe proben xtop.vbp 0 {sp:.6e}
@@ -145,11 +109,6 @@ op
 OPERATING = ("gm", "id", "vgs", "vth", "vds", "vbs")
 
 
-def trim_sources(code, node="d"):
-    return "\n".join(f"v{node}{bit} {node}{bit} 0 {'{vdd}' if (code >> bit) & 1 else 0}"
-                     for bit in range(6))
-
-
 def value(text, name):
     """The number that ngspice printed as 'name = number'."""
     found = re.findall(r"^\s*" + re.escape(name) + r"\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
@@ -171,12 +130,6 @@ def injected(text):
             lines.insert(number + 1, "vinjectref vswrefbias vswref dc 0 ac 1")
             return "\n".join(lines) + "\n"
     raise measure.MeasureError("bosrin has no xbias")
-
-
-def ring_frequency(path):
-    wave = measure.read_columns(path, ["time", "v(outp)", "v(outn)"])
-    edges = measure.crossings(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0, "rise")
-    return measure.frequency(edges, WINDOW)
 
 
 def slope(high, low, step):
@@ -380,11 +333,8 @@ def main():
     # sensitivities on the core's transistors
     points = [(vbn, vbp), (vbn + STEP_VBN, vbp), (vbn - STEP_VBN, vbp),
               (vbn, vbp + STEP_VBP), (vbn, vbp - STEP_VBP)]
-    cases = "".join(CASE.format(vbn=n, vbp=p, run=RUN, index=k) for k, (n, p) in enumerate(points))
-    open_loop.ngspice(folder, "sensitivity.sp", SENSITIVITY.format(
-        header=header, netlist=netlist_path, root=root, vbn=vbn, vbp=vbp, kick=vdd - 0.05,
-        trims=trim_sources(code), cases=cases))
-    freq = [ring_frequency(os.path.join(folder, f"sensitivity_{k}.data")) for k in range(len(points))]
+    blocks = model_parameters.Blocks(folder, header, netlist_path, vctrl, root)
+    freq = [blocks.ring(n, p, code, vdd, f"sensitivity_{k}") for k, (n, p) in enumerate(points)]
     f0 = freq[0]
     s_n = slope(freq[1], freq[2], STEP_VBN)
     s_p = slope(freq[3], freq[4], STEP_VBP)

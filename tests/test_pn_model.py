@@ -3,7 +3,6 @@ import os
 import tempfile
 import unittest
 
-import numpy as np
 
 from benches import measure, open_loop, pn_model
 from model import abidi
@@ -61,17 +60,6 @@ class Parsing(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             pn_model.device_line(DELAY, "bosrin_delay", "xload")
 
-    def test_trim_sources_follow_the_code(self):
-        text = pn_model.trim_sources(37)
-        self.assertIn("vd0 d0 0 {vdd}", text)
-        self.assertIn("vd1 d1 0 0", text)
-        self.assertIn("vd2 d2 0 {vdd}", text)
-        self.assertIn("vd5 d5 0 {vdd}", text)
-        self.assertIn("vd4 d4 0 0", text)
-
-
-class Sensitivity(unittest.TestCase):
-
     def test_slope_is_a_central_difference_with_its_sign(self):
         self.assertAlmostEqual(pn_model.slope(33.1e6, 32.9e6, 5e-3), 20e6)
         self.assertAlmostEqual(pn_model.slope(32.9e6, 33.1e6, 5e-3), -20e6)
@@ -86,18 +74,6 @@ class Sensitivity(unittest.TestCase):
                 pn_model.check_settled(state, {"xtop.vbn": 0.797, "xtop.vbp": 0.7033 + offset})
         with self.assertRaises(measure.MeasureError):
             pn_model.check_settled(state, {"xtop.vswref": 1.45})
-
-    def test_ring_frequency_of_a_known_differential_wave(self):
-        time = np.arange(0, 1.2e-6, 0.1e-9)
-        phase = 2 * math.pi * 32e6 * time
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "wave.data")
-            with open(path, "w") as handle:
-                handle.write("time v(outp) time v(outn)\n")
-                for t, p in zip(time, phase):
-                    handle.write(f"{t:.6e} {1.6 + 0.1 * math.sin(p):.6e} {t:.6e} "
-                                 f"{1.6 - 0.1 * math.sin(p):.6e}\n")
-            self.assertAlmostEqual(pn_model.ring_frequency(path) / 32e6, 1.0, places=4)
 
 
 class Noise(unittest.TestCase):

@@ -17,14 +17,11 @@ xcomp vss follow vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.5
 
 * cascoded mirror
 * the drop on xrbias biases both cascodes, so that xdiode and xcopy see one drain voltage at any supply
-* the two drain voltages of each side add up to the mirror's gate voltage, which at ff, 70 C is only 0.35 V
-* for a wide 2 um pair. 32/4 raises it to 0.47 V there and the wide short cascodes keep their own gate
-* voltage low, so that both devices keep 0.1 V at ff_hot and xfollow stays saturated at ss, 0 C, 1.62 V
-xdiode dmid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-xdcas pbias pcas dmid vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=265.28 ps=265.28
-xrbias pbias pcas vss sky130_fd_pr__res_high_po w=0.35 l=7
-xcopy cmid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-xccas follow pcas cmid vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=265.28 ps=265.28
+xdiode dmid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xdcas pbias pcas dmid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+xrbias pbias pcas vss sky130_fd_pr__res_high_po w=0.35 l=43
+xcopy cmid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xccas follow pcas cmid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 
 * start-up
 * xkickdn must outpull xkickup at the lowest reference current (ff, high R, 70 C, 1.98 V)
@@ -41,9 +38,8 @@ xoffsw vswref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * outputs
 * xibv and xsink are twice xref, 10 uA at tt
-* xibr, xtimer and xbtimer take the mirror's 4 um length, so that their ratios hold
 xibv ibv nref vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=32 ad=27.84 as=27.84 pd=210.56 ps=210.56
-xibr ibr pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xibr ibr pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=16 ad=37.12 as=37.12 pd=265.28 ps=265.28
 
 * swing
 xrsw vdd swing vss sky130_fd_pr__res_high_po w=0.35 l=33.6
@@ -68,13 +64,12 @@ xfdummy vswref shold vswref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 a
 * leaves the filters time to follow their own unboosted branches before their resistors switch in.
 * the vbp slew ends only after vbn is up, and the ring tails leave triode then and give their channel
 * charge to vbn: boost must outlast that slew, which ends near 1.1 us at ss with low R and C. 19.5 um ended
-* boost at 0.99 us there and left vbn 10 mV high when settle fell (start-up 10 us); 21.8 um ended it at 1.11 us
-* with 8/2 sources. the 4/4 sources carry a little less and end both timers later
-xtimer ramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* boost at 0.99 us there and left vbn 10 mV high when settle fell (start-up 10 us); 21.8 um ends it at 1.11 us
+xtimer ramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
 xtreset ramp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xthold ramp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbtimer bramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbtimer bramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbtcap bramp vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 xbtreset bramp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbthold bramp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -271,40 +271,6 @@ during a slow ramp, and the unboosted branches follow the rest of it with the
 filters still shorted. supply_ramp then settles in 0.036, 0.052 and 0.035 us
 at ff_hot, ss_cold and tt (debug runs of that bench).
 
-Mirror headroom at the ff_hot crossing
---------------------------------------
-
-At the 16 MHz crossing at ff_hot (vctrl 0.1017 V, code 32) the headroom
-table gave the bias block's mirror 0.048 V (xdiode) and 0.059 V (xcopy), and
-the V2I's diode-side cascode xdiodec sat in triode 0.067 V from its edge. On
-the diode side of a low-voltage cascode mirror the drain voltages of the
-mirror device and its cascode add up to the mirror's own gate voltage,
-whatever the cascode bias is. The two margins therefore sum to that gate
-voltage less both saturation voltages, which came to 0.14 V in the bias block
-(a 64/2 low-Vt device at 4.6 uA and 70 C has 0.35 V of gate voltage, close to
-weak inversion) and about 0.15 V in the V2I at 7.8 uA. No drop on xrbias or
-xrcas, fixed or following the current, can give both devices 0.1 V.
-
-The bias mirror is now 32/4, with xibr and the two timer sources at the same
-length, which raises its gate voltage to 0.47 V at ff_hot. Its cascodes are
-128/0.5, whose low gate voltage lets xrbias shrink from 43 to 7 um, so that
-xfollow stays saturated at ss_cold. A first try with 64/1 cascodes and the
-43 um resistor left xfollow 0.08 V across it at ss_cold and the copy-side
-cascode 0.064 V from its edge. The bias mirror now keeps 0.112 V (xdiode) at
-the ff_hot crossing and 0.105 V (xcopy) at the ss_cold crossing. The longer
-timer sources carry a little less current, so start-up at tt went from 0.82 to
-1.04 us.
-
-The V2I's mirror cannot take the same repair, because its gate voltage at
-ss_cold, 1.62 V and vctrl 0.58 V also sets the follower's drain, which had
-0.142 V of margin. A 240/4 mirror with 256/0.5 cascodes kept the follower at
-0.150 V but summed to only 0.18 V at ff_hot, and a 120/4 mirror summed to
-0.20 V at ff_hot but left the follower 0.081 V from its edge at ss_cold. The
-V2I keeps its circuit and stays short at both crossings (xdiodec 0.065 V at
-ff_hot, xcopy and xdiode 0.098 and 0.099 V at ss_cold). A repair needs more
-room between vctrl and the supply at ss_cold, or a mirror whose diode side is
-not a plain diode connection.
-
 Frequency model's power law
 ---------------------------
 

@@ -287,6 +287,46 @@ and is within -0.38 to +0.09% at every eighth code. What is left follows the
 code's bits rather than the current (code 24 sits 0.2% above its neighbours),
 so no smooth law removes it.
 
+Mirror headroom at the ff_hot crossing
+--------------------------------------
+
+At the 16 MHz crossing at ff_hot (vctrl 0.1017 V, code 32) the headroom
+table gives the bias block's mirror 0.048 V (xdiode) and 0.059 V (xcopy), and
+the V2I's diode-side cascode xdiodec sits in triode 0.067 V from its edge. On
+the diode side of a low-voltage cascode mirror the drain voltages of the
+mirror device and its cascode add up to the mirror's own gate voltage,
+whatever the cascode bias is. The two margins therefore sum to that gate
+voltage less both saturation voltages, which comes to 0.14 V in the bias block
+(a 64/2 low-Vt device at 4.6 uA and 70 C has 0.35 V of gate voltage, close to
+weak inversion) and about 0.15 V in the V2I at 7.8 uA. No drop on xrbias or
+xrcas, fixed or following the current, can give both devices 0.1 V, so each
+attempt raised the mirror's gate voltage instead.
+
+- Bias mirror 32/4 with 64/1 cascodes and xrbias unchanged: xdiode, xcopy
+  and xdcas kept 0.115, 0.125 and 0.097 V at ff_hot, but at ss_cold the
+  reference's cascode xfollow was left 0.017 V from its edge and xccas
+  0.064 V.
+- Bias mirror 32/4 with 128/0.5 cascodes, xrbias 7 um in place of 43 um, and
+  xibr and the two timer sources at the mirror's 4 um length: every device
+  of the bias block kept 0.1 V at both crossings, and osc, tuning, trim,
+  supply_ramp and both loops held their rows at the three corners, with
+  start-up at tt 1.04 us in place of 0.82 us. At the ss_low_passives
+  crossing (ss transistors with low R and C, 0 C, 1.62 V) start-up rose from
+  1.08 to 3.49 us, and osc at ff_high_passives ended with a waveform that its
+  post could not read. The longer timer sources move the end of boost and
+  settle against the vbp slew, the hazard of the entry on start-up at ss with
+  low R and C above. The change was taken out again.
+- V2I mirror at 4 um with 256/0.5 cascodes: the mirror's gate voltage at
+  ss_cold, 1.62 V and vctrl 0.58 V also sets the follower's drain, which had
+  0.142 V of margin. At 240/4 the follower kept 0.150 V but the two margins
+  summed to only 0.18 V at ff_hot, and at 120/4 they summed to 0.20 V while
+  the follower fell to 0.081 V at ss_cold.
+
+The circuits are as they were, and both mirrors stay short. A repair needs
+more room between vctrl and the supply at ss_cold, or mirrors whose diode side
+is not a plain diode connection (for example an amplifier that holds its
+drain), with the timers retuned and start-up checked at every crossing.
+
 Open failures
 -------------
 

@@ -205,33 +205,37 @@ The trim search, bosrin_trim (rtl/bosrin_trim.sv), sits beside the macro:
 ## Headroom
 
 The plan asks every device to keep 0.1 V beyond its saturation or triode edge
-at ss_cold (1.62 V, vctrl 0.60 V, code 63) and at ff_hot (1.98 V, vctrl
-0.10 V, code 0). The table below also gives the 48 MHz crossing at ss_cold and
-the 16 MHz crossing at ff_hot at code 32 (vctrl interpolated between the tuning
-bench's points in the signoff run of commit d62775f), where the ring must
-still work. It lists, for each block and case, the two devices nearest their
-edge, with the margin taken as the distance of |Vds| from the model's |Vdsat|.
-Devices that are off, MOS capacitors, closed switches (under 50 mV) and logic
-gates are left out. The table is printed by `make headroom`
-(benches/headroom.py, run on commit 2b2c67a) from DC operating points of the
+at code 32 at the 48 MHz crossing of the tuning sweep at ss_cold and at its
+16 MHz crossing at ff_hot (vctrl interpolated between the tuning bench's
+points in the signoff run of commit d62775f). Its two extremes, ss_cold at
+vctrl 0.60 V with code 63 and ff_hot at 0.10 V with code 0, are only required
+to oscillate, and the table gives them for reference. It lists, for each
+block and case, the two devices nearest their edge, with the margin taken as
+the distance of |Vds| from the model's |Vdsat|. Devices that are off, MOS
+capacitors, closed switches (under 50 mV) and logic gates are left out. The
+table is printed by `make headroom` (benches/headroom.py, run on commit
+2b2c67a, whose circuits are the ones here) from DC operating points of the
 whole macro with the benches' stimulus, on the schematic, seeded from a
 settling transient so that the ring sits at balance.
 
-The rule is missed in these places, which stand in `signoff/pending`:
+The rule is missed at the crossings in these places, which stand in
+`signoff/pending`:
 
-- At ff_hot, code 0 and vctrl 0.10 V (the lowest tail current of the plan)
-  the replica amplifier's cascode keeps 0.013 V and the replica load 0.074 V:
-  the triode loads cannot span the 11.6 to 1 current range between the plan's
-  two cases with vbp inside the amplifier's output range. At the 16 MHz
-  crossing both keep more than 0.1 V (0.112 V for the cascode).
-- At ff_hot at both low-current cases the bias block's cascoded mirror
-  (xdiode, xcopy) keeps 0.048 and 0.059 V, and the V2I's diode-side cascode
-  (xdiodec) runs in triode 0.067 V from its edge, because the cascode bias is
-  fixed while the control current is at its lowest.
-- At ss_cold the V2I's control mirror keeps 0.095 V at vctrl 0.60 V and
-  0.099 V at the 48 MHz crossing, and at vctrl 0.60 V, code 63 one of the
-  converter's self-biased tails keeps 0.067 V. The converter's duty cycle
-  holds at every corner and crossing.
+- At the 16 MHz crossing at ff_hot the bias block's cascoded mirror (xdiode,
+  xcopy) keeps 0.048 and 0.059 V, and the V2I's diode-side cascode (xdiodec)
+  runs in triode 0.067 V from its edge. On the diode side of these mirrors
+  the two devices' margins add up to the mirror's own gate voltage, which is
+  small at that low current and 70 C. Three attempts that raised it are in
+  doc/failures.rst; the one that repaired the bias block lengthened start-up
+  at ss with low R and C to 3.49 us and was taken out.
+- At the 48 MHz crossing at ss_cold the V2I's control mirror keeps 0.099 and
+  0.100 V (xcopy, xdiode).
+
+At the extremes, the replica amplifier's cascode keeps 0.013 V and the replica
+load 0.074 V at ff_hot, code 0 and vctrl 0.10 V, and at ss_cold, code 63 and
+vctrl 0.60 V one of the converter's self-biased tails keeps 0.067 V, which
+the plan excludes. The converter's duty cycle holds at every corner and
+crossing.
 
 | case | block | device | region | Vds (V) | Vdsat (V) | margin (V) |
 |---|---|---|---|---|---|---|

@@ -172,7 +172,8 @@ Other targets:
 - `make trim-sweep` runs the trim bench at 1.62, 1.8 and 1.98 V and 0, 20, 45
   and 70 C at each corner's process, for the datasheet's plot.
 - `make headroom` prints the headroom table below.
-- `make plots` draws the two plots above from the last `make signoff`.
+- `make plots` draws the datasheet's plots (doc/*.png but the layout) from
+  the last `make signoff` and `make trim-sweep`; it needs matplotlib.
 - `make corners` runs osc, tuning and supply_ramp at each corner through
   `signoff sim`; `make blocks` runs the bias, V2I and converter block benches
   at tt, which no row of the specification reads.
@@ -292,6 +293,7 @@ crossing.
 
 ## Documents
 
+- `doc/datasheet.rst`: the reference manual, with the electrical characteristics over the corners
 - `doc/design_review.rst`: findings of the design reviews, with their tests
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `doc/layout.rst`: floorplan, matching, wiring and checks of the drawn ring core

@@ -175,3 +175,235 @@ the bias path (vbn, vbp, vswref) as frequency modulation, from .noise of the
 macro and the sensitivities df/dvbn and df/dvbp measured on the core's
 transistors. ngspice has no periodic noise analysis, so every phase-noise
 figure is an estimate from .noise.
+
+Electrical characteristics
+--------------------------
+
+Figures from the .ci/run of commit d76b957 on a clean clone, unless the row names another
+source. Typical is tt (1.8 V, 27 C); min and max are the least and the greatest
+over the corners, the samples or the points named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 10 8 8 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Frequency after the trim
+     - trimmed at 27 C, 1.8 V; 0 and 70 C, 1.62 and 1.98 V, each process
+     - 31.88
+     -
+     - 32.39
+     - MHz
+     - extracted core, trim
+   * - Error from 32 MHz after the trim
+     - as above (codes 30, 48 and 13 at tt, ss_cold and ff_hot)
+     - -0.37
+     -
+     - +1.21
+     - %
+     - extracted core, trim
+   * - Untrimmed frequency
+     - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot)
+     - 28.69
+     - 32.64
+     - 38.30
+     - MHz
+     - extracted core, osc
+   * - Trim step
+     - 27 C, 1.8 V, codes 0 to 63, every process
+     - 0.56
+     - 0.87 at code 30, tt
+     - 1.45
+     - %
+     - model
+   * - Untrimmed frequency that the trim reaches
+     - 27 C, 1.8 V, every process
+     - 25.7
+     -
+     - 44.7
+     - MHz
+     - model
+   * - Tuning range
+     - code 32, vctrl 0.10 to 0.60 V (ss_cold lowest, ff_hot highest)
+     - 12.51
+     - 13.79 to 56.75 at tt
+     - 67.55
+     - MHz
+     - extracted core, tuning
+   * - Tuning nonlinearity
+     - 16 to 48 MHz span, share of 32 MHz
+     - 0.59
+     - 1.16
+     - 1.73
+     - %
+     - extracted core, tuning
+   * - Phase noise at 1 MHz
+     - after the trim (ss_cold, tt, ff_hot)
+     - -113.83
+     - -113.19
+     - -112.41
+     - dBc/Hz
+     - model, schematic core
+   * - Phase-noise sigma
+     - 30 mismatch samples at tt, each trimmed
+     -
+     - 0.173
+     -
+     - dB
+     - model, schematic core
+   * - Phase-noise sigma of eq. 8
+     - stage thresholds only, same samples
+     - 0.0070
+     -
+     - 0.0088
+     - dB
+     - model
+   * - Duty cycle
+     - 0.5 pF (ss_cold, tt, ff_hot)
+     - 49.23
+     - 49.97
+     - 50.45
+     - %
+     - extracted core, osc
+   * - Duty cycle under mismatch
+     - 10 samples at tt
+     - 48.87
+     -
+     - 51.37
+     - %
+     - extracted core, osc
+   * - Start-up from en to 1%
+     - code 32, vctrl 0.30 V (tt, ff_hot, ss_cold)
+     - 0.82
+     - 0.82
+     - 1.14
+     - us
+     - extracted core, osc
+   * - Start-up under mismatch
+     - 10 samples at tt
+     - 0.82
+     -
+     - 1.32
+     - us
+     - extracted core, osc
+   * - Clock settled after a 20 us supply ramp
+     - from the ramp's end
+     - 0.035
+     - 0.035
+     - 0.052
+     - us
+     - extracted core, supply_ramp
+   * - Supply current
+     - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot)
+     - 0.446
+     - 0.534
+     - 0.645
+     - mA
+     - extracted core, osc
+   * - V2I loop phase margin
+     - vctrl 0.10 and 0.60 V
+     - 76.8
+     -
+     - 81.1
+     - deg
+     - schematic, v2i_loop
+   * - Replica loop phase margin
+     - vctrl 0.10 and 0.60 V
+     - 59.9
+     -
+     - 102.8
+     - deg
+     - schematic, replica_loop
+   * - Model against the macro
+     - codes 32, 16, 48 and the trimmed code, vctrl 0.20 and 0.45 V
+     - -0.35
+     -
+     - +0.33
+     - %
+     - model and extracted core, model_check
+   * - Trim search duration
+     - longest of the bench's 51 searches
+     -
+     - 238
+     -
+     - reference periods
+     - Icarus, logic_bench
+   * - Trim search size
+     - sky130hd, stock flow
+     -
+     - 766 cells, 7287 um^2
+     -
+     -
+     - OpenROAD, logic_flow
+   * - Trim search slack
+     - clk 25 ns, slow and fast corners, 5% derate
+     -
+     - setup 1.89, hold 0.087
+     -
+     - ns
+     - OpenROAD, logic_flow
+
+Curves
+------
+
+Tuning at code 32 (tuning bench, extracted core, the .ci/run of commit d76b957). The grey band is
+the 16 to 48 MHz span over which the nonlinearity is taken.
+
+.. image:: tuning.png
+
+Frequency error after the trim at 27 C and 1.8 V, at 0 to 70 C and 1.62,
+1.8 and 1.98 V, for each corner's process with its resistor and capacitor
+corner (``make trim-sweep``, extracted core, on the circuits of the .ci/run of commit d76b957). The
+code is the one that the search finds on the model for that process: 30, 48
+and 13.
+
+.. image:: trim_temperature.png
+
+Phase noise at tt after the trim, with the ring's term from Abidi's
+expression and the bias path's term from a .noise sweep (pn_model, model on
+the schematic core, the .ci/run of commit d76b957). The bias path takes over below about 150 kHz,
+where the flicker noise of the replica's amplifier reaches the loads through
+vbp below the 35 kHz pole of its filter.
+
+.. image:: phase_noise.png
+
+Start-up from en at tt (osc, extracted core, the .ci/run of commit d76b957): the clock's frequency
+cycle by cycle.
+
+.. image:: startup.png
+
+Ring core layout (layout/bosrin_core.tcl, 426 um by 104 um; doc/layout.rst).
+
+.. image:: layout.png
+
+Verification
+------------
+
+Every figure above comes from ``signoff run signoff/bosrin.toml`` and
+``signoff run signoff/bosrin_core.toml`` as ``.ci/run`` ran them (the .ci/run of commit d76b957),
+except the trim sweep and where a row names another run. osc, tuning,
+supply_ramp, trim, model_check and both loop benches simulate the extracted
+ring core with the other blocks as schematic. pn_model runs on the schematic
+core, because it probes stage 1's devices by name. The drawn core passes DRC
+and LVS, and its planted missing via fails LVS.
+
+Both configurations end in SIGNOFF PASS: every row of the specification is
+met at every corner. The stretch row, -114 dBc/Hz at 1 MHz, is missed at
+every corner (-113.83 to -112.41 dBc/Hz); it gates nothing. The plan's own
+rule of 0.1 V of headroom at the tuning crossings is missed by the bias and
+V2I mirrors at the 16 MHz crossing at ff_hot and by the V2I mirror at the
+48 MHz crossing at ss_cold (README, Headroom), and stays open in
+``signoff/pending``. The crossings of the corners and the fixed-code drift are
+in doc/crossings.rst.
+
+The phase-noise sigma of the samples, 0.173 dB, is some twenty times the
+spread that eq. 8 gives for the stage's own thresholds (0.007 to 0.009 dB).
+Each sample's bias path moves the swing (0.331 to 0.372 V over the 30
+samples) and the tail current at which the trimmed ring runs (64.9 to
+XX

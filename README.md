@@ -53,39 +53,38 @@ and a trimmed spread of 0.007 dB (model figures).
 ## Results
 
 Figures from `signoff run signoff/bosrin.toml` as `.ci/run` ran it on a clean
-clone of commit 50cb0b1 with an empty HOME (20 minutes on 8 cores, both
-configurations, ending SIGNOFF OPEN for the macro and SIGNOFF PASS for the
-drawn core; the runs of commits 2b2c67a and a393d58, with the same circuits,
-gave the same figures in 18 to 19 minutes). osc, tuning, supply_ramp, trim and the loop benches run on the
-ring core extracted from its layout (the merged netlist of `make layout`) with
-the other blocks as schematic; signoff labels these runs "on the schematic",
-because not every block is drawn. pn_model runs on the schematic core. The
-supply-ramp times count from the end of a 20 us ramp, and 0 means settled
-before it ended.
+clone of commit d76b957 with ../shared beside it and an empty HOME: 28 minutes
+on 8 cores for both configurations, each ending in SIGNOFF PASS. osc, tuning,
+supply_ramp, trim, model_check and the loop benches run on the ring core
+extracted from its layout (the merged netlist of `make layout`) with the other
+blocks as schematic; signoff labels these runs "on the schematic", because not
+every block is drawn. pn_model runs on the schematic core. The supply-ramp
+times count from the end of a 20 us ramp, and 0 means settled before it ended.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Frequency error after a trim at 27 C, 1.8 V, over 1.62 to 1.98 V and 0 to 70 C (%), extracted core | within 2.5 | -0.37 to +1.09 (code 30) | -0.35 to +1.21 (code 48) | -0.34 to +0.71 (code 13) | met |
 | Untrimmed frequency at code 32, vctrl 0.30 V (MHz), extracted core | 30.4 to 33.6 at tt, 25 to 45 | 32.64 | 28.69 | 38.30 | met |
 | Tuning nonlinearity, 16 to 48 MHz, share of 32 MHz (%), extracted core | at most 2 | 1.16 | 1.73 | 0.59 | met |
-| Phase noise at 1 MHz (dBc/Hz), estimate from .noise (model) | at most -110 | -113.14 | -113.97 | -112.03 | met |
-| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -113.14 | -113.97 | -112.03 | missed (stretch) |
-| Phase-noise sigma, 30 mismatch samples (dB) | at most 0.5 | 0.21 | | | met as signoff reads it; untrimmed, see below |
+| Phase noise at 1 MHz after the trim (dBc/Hz), estimate from .noise (model) | at most -110 | -113.19 (code 29) | -113.83 (code 47) | -112.41 (code 12) | met |
+| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -113.19 | -113.83 | -112.41 | missed (stretch) |
+| Phase-noise sigma, 30 mismatch samples, each trimmed (dB), model | at most 0.5 | 0.173 (eq. 8: 0.007 to 0.009) | | | met |
 | Duty cycle into 0.5 pF (%) | 45 to 55 | 49.97 | 49.23 | 50.45 | met |
 | Duty cycle, 10 mismatch samples (%) | 45 to 55 each | 48.87 to 51.37 | | | met |
 | Start-up from en to 1% of the final frequency (us) | at most 2 | 0.82 | 1.14 | 1.01 | met |
 | Start-up, 10 mismatch samples (us) | at most 2 each | 0.82 to 1.32 | | | met |
 | Supply current (mA) | at most 0.6 at tt | 0.534 | | | met |
+| Model against the macro, frequency (%), worst of six points | within 1 | -0.35 | -0.28 | -0.34 | met |
 | V2I loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 80.3 / 78.0 | 81.1 / 79.7 | 80.5 / 76.8 | met |
 | Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 75.4 / 96.2 | 59.9 / 93.2 | 85.8 / 102.8 | met |
 | Reference settled after a 20 us supply ramp (us) | at most 2 | 0.00 | 0.00 | 0.00 | met |
 | Clock settled after a 20 us supply ramp (us) | at most 2 | 0.03 | 0.05 | 0.04 | met |
-| Model against transistors, frequency (%) | within 1 | | | | not built yet, pending |
-| Trim search: failures, reset unknowns, flow violations, slack | 0, 0, 0, at least 0 | | | | not built yet, pending |
+| Trim search in Icarus: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
+| Trim search after the stock flow: violations, setup and hold slack (ns) | 0, at least 0 | 0, 1.894, 0.087 | | | met |
 
 The drawn core's own configuration (signoff/bosrin_core.toml) passed DRC, LVS,
-extraction and core_oscillation in the same run: 32.64, 29.01 and 38.28 MHz
-at code 32 on signoff's extraction with one device a finger (doc/layout.rst
+extraction, core_oscillation and its planted fault in the same run: 32.64,
+29.01 and 38.28 MHz at code 32 on signoff's extraction with one device a finger (doc/layout.rst
 explains the 1.2% between that and the merged netlist at ss_cold).
 
 The trim bench runs the trim search (rtl/bosrin_trim.sv) in Icarus on the
@@ -108,15 +107,19 @@ model of Khalek, Mostafa and Anis (section 3.1, eq. 8 for a trimmed ring): the
 derivatives of Abidi's expression with respect to the pair and tail
 thresholds at the sample's own operating point, with A_VT measured in the same
 run from 64 copies of stage 1's pair and tail devices at their balanced bias.
-That model covers the stage's own thresholds only. The spread that the row
-measures is larger, because a sample's bias path moves the swing and the tail
-current at which the trimmed ring runs, and the ring term follows both.
+That model covers the stage's own thresholds only, and gives 0.007 to
+0.009 dB. The spread that the row measures, 0.173 dB, is larger, because a
+sample's bias path moves the swing (0.331 to 0.372 V over the 30 samples) and
+the tail current (64.9 to 73.6 uA) at which the trimmed ring runs, and the
+ring term follows both. pn_model's model runs on the schematic core, whose
+search ends one code below the extracted core's at every corner (29, 47 and
+12 against 30, 48 and 13).
 
 pn_model also writes pn_spectrum.csv in its run folder, from 10 kHz to
 10 MHz: the ring term falls as 1/offset^2, and the bias term comes from a .noise
 sweep of the same path. At tt the bias path, with its flicker noise, takes over
 below about 150 kHz, and at 10 kHz nearly all of it comes through vbp, below
-the 35 kHz pole of its filter.
+the 35 kHz pole of its filter (doc/phase_noise.png).
 
 The planted faults are [[fault]] entries of signoff/bosrin.toml, each a patch
 that signoff applies to a copy: the replica's DAC bits tied to vss instead of
@@ -134,7 +137,10 @@ first circuit's review) is within ±1.5% at every process, worst +1.34% at ss,
 
 ![Tuning at code 32](doc/tuning.png) ![Start-up at tt](doc/startup.png)
 
-The plots are drawn by `make plots` (doc/plots.py) from the same run.
+![Frequency after the trim](doc/trim_temperature.png)
+
+The plots are drawn by `make plots` (doc/plots.py) from the same run, and the
+one after the trim from `make trim-sweep` on the same circuits.
 
 ## Use
 
@@ -150,8 +156,9 @@ The project needs `signoff` (`signoff help`), the sign-off tool that judges
 every row of the specification at the three corners: signoff/bosrin.toml for
 the macro, signoff/bosrin_core.toml for the drawn ring core (DRC, LVS,
 extraction and core_oscillation). Only a last line of SIGNOFF PASS is signed
-off. The design now ends at SIGNOFF OPEN: every row that is not met yet, and
-every part still to come, is listed with its reason in `signoff/pending`.
+off, and both configurations end there. `signoff/pending` holds the one item
+that signoff does not judge and that is still open, the plan's headroom rule
+(below).
 
 Other targets:
 

@@ -68,8 +68,9 @@ First review
      - serious
      - After bit 0 the search counts once more at code + 1 and keeps the
        nearer code.
-     - Pending with the trim logic (logic_bench over many process offsets of
-       the model, and the trim bench at every corner).
+     - logic_bench over 51 process offsets of the model, each ending on the
+       nearest code or at the end of the range, and the trim bench at every
+       corner in CI; the planted fault without the final count fails.
    * - 7
      - The bias-path phase noise exceeds its budget with a 0.2 us vbn filter,
        and the total reaches -109.8 dBc/Hz at ff_hot.

@@ -342,7 +342,8 @@ over the corners, the samples or the points named.
      -
      - OpenROAD, logic_flow
    * - Trim search slack
-     - clk 25 ns, slow and fast corners, 5% derate
+     - clk 25 ns, slow and fast corners, 5% derate; the worst setup path is
+       an asynchronous input into its synchroniser, bounded at 2.5 ns
      -
      - setup 1.89, hold 0.087
      -

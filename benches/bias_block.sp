@@ -12,7 +12,11 @@ vload load 0 {vdd}
 ven ensrc 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
 ren ensrc en 1k
 
-xbias en vswref ibv ibr settle boost vdd vss bosrin_bias
+xbias en vbn vbp vswref ibv ibr settle boost settled vdd vss bosrin_bias
+
+* ring biases at their settled levels for the settling detection
+vnbias vbn 0 0.8
+vpbias vbp 0 0.7
 
 * v2i input diode
 vmeasibv vdiode ibv 0

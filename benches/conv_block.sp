@@ -22,7 +22,7 @@ rsrcn srcn inn 5k
 ven ensrc 0 pwl(0 0 {enable_at} 0 {enable_at + 1n} {vdd})
 ren ensrc en 1k
 
-xconv inp inn en clk vdd vss bosrin_conv
+xconv inp inn en en clk ready vdd vss bosrin_conv
 cload clk 0 0.5p
 
 .control

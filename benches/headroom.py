@@ -94,8 +94,8 @@ def deck(case, enable, control):
     ]
     for k, bit in enumerate(bits):
         lines.append(f"vtrim{k} trim{k} 0 {'{vdd}' if bit else 0}")
-    lines += ["xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin",
-              "cload clk 0 0.5p", control, ".end", ""]
+    lines += ["xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk ready bosrin",
+              "cload clk 0 0.5p", "cready ready 0 2f", control, ".end", ""]
     return "\n".join(lines)
 
 

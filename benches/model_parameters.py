@@ -32,9 +32,9 @@ renable enable en 1k
 vcontrol ctrlsource 0 {vctrl}
 rcontrol ctrlsource vctrl 10k
 {trims}
-xbias en vswref ibv ibr settle boost vdd vss bosrin_bias
+xbias en vbn vbp vswref ibv ibr settle boost settled vdd vss bosrin_bias
 xv2i vctrl ibv en settle boost vbn vdd vss bosrin_v2i
-xreplica vswref ibr vbn vbp rtail en settle vdd vss bosrin_replica
+xreplica vswref ibr vbn vbp rtail en boost settle vdd vss bosrin_replica
 xrdac rtail vbn trim0 trim1 trim2 trim3 trim4 trim5 vss bosrin_replica_dac
 cwirevbn vbn vss 60f
 cwirevbp vbp vss 40f
@@ -70,9 +70,9 @@ vnbias vbn 0 {vbn:.6f}
 vpbias vbp 0 {vbp:.6f}
 {trims}
 * the bias path unpowered ahead of the core, so that a mismatch sample draws the core's devices as the macro does
-xbias vss vss vss vss vss vss vss vss bosrin_bias
+xbias vss vss vss vss vss vss vss vss vss vss vss bosrin_bias
 xv2i vss vss vss vss vss vss vss vss bosrin_v2i
-xreplica vss vss vss vss vss vss vss vss vss bosrin_replica
+xreplica vss vss vss vss vss vss vss vss vss vss bosrin_replica
 xrdac vss vss vss vss vss vss vss vss vss bosrin_replica_dac
 xcore outp outn vbp vbn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss bosrin_core
 """
@@ -92,7 +92,7 @@ echo "stage_current_{name} = $&stage"
 """
 
 DELAY = """venable en 0 {{vdd}}
-xconv outp outn en clk vdd vss bosrin_conv
+xconv outp outn en en clk ready vdd vss bosrin_conv
 cload clk vss 0.5p
 cwireoutp outp vss 20f
 cwireoutn outn vss 20f

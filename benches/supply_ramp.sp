@@ -15,8 +15,12 @@ rtrim2 vss trim2 1k
 rtrim1 vss trim1 1k
 rtrim0 vss trim0 1k
 
-xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk bosrin
+xtop vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk ready bosrin
 cload clk vss 0.5p
+
+* ready into one gate
+xreadyp readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreadyn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * device noise at the first stage, near a 5 kOhm load's in 0.5 GHz, because a
 * noiseless ring that starts in balance can stay there

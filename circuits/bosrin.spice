@@ -1,11 +1,11 @@
-.subckt bosrin vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk
+.subckt bosrin vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk ready
 
-xbias en vswref ibv ibr settle boost vdd vss bosrin_bias
+xbias en vbn vbp vswref ibv ibr settle boost settled vdd vss bosrin_bias
 xv2i vctrl ibv en settle boost vbn vdd vss bosrin_v2i
-xreplica vswref ibr vbn vbp rtail en settle vdd vss bosrin_replica
+xreplica vswref ibr vbn vbp rtail en boost settle vdd vss bosrin_replica
 xrdac rtail vbn trim0 trim1 trim2 trim3 trim4 trim5 vss bosrin_replica_dac
 xcore outp outn vbp vbn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss bosrin_core
-xconv outp outn en clk vdd vss bosrin_conv
+xconv outp outn en settled clk ready vdd vss bosrin_conv
 
 * estimated wire loads between the blocks, 300 to 500 um of met2
 cwirevbn vbn vss 60f

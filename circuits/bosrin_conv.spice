@@ -1,4 +1,4 @@
-.subckt bosrin_conv inp inn en clk vdd vss
+.subckt bosrin_conv inp inn en settled clk ready vdd vss
 
 * level shift
 * about 97 kOhm, so about 10 uA with the sources near 0.95 V
@@ -41,5 +41,11 @@ xbuf2n stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * 0.9 ns edges into 0.5 pF at ss_cold
 xbuf3p clk stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xbuf3n clk stage2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ready
+xrdy1p readyb settled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdy1n readyb settled vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrdy2p ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdy2n ready readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

@@ -1,4 +1,4 @@
-.subckt bosrin_replica vswref ibr vbn vbp tail en settle vdd vss
+.subckt bosrin_replica vswref ibr vbn vbp tail en boost settle vdd vss
 
 * half-scale replica half-cell, half as many of the ring's own unit devices
 * two loads in series with their gates tied: twice the ring load's resistance at half its current

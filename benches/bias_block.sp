@@ -12,11 +12,12 @@ vload load 0 {vdd}
 ven ensrc 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
 ren ensrc en 1k
 
-xbias en vbn vbp vswref ibv ibr settle boost settled vdd vss bosrin_bias
+xbias en ready vbn vbp vswref ibv ibr settle boost settled vdd vss bosrin_bias
 
-* ring biases at their settled levels for the settling detection
+* ring biases at their settled levels, and ready low
 vnbias vbn 0 0.8
 vpbias vbp 0 0.7
+vready ready 0 0
 
 * v2i input diode
 vmeasibv vdiode ibv 0

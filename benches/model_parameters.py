@@ -32,7 +32,8 @@ renable enable en 1k
 vcontrol ctrlsource 0 {vctrl}
 rcontrol ctrlsource vctrl 10k
 {trims}
-xbias en vbn vbp vswref ibv ibr settle boost settled vdd vss bosrin_bias
+vready ready 0 {{vdd}}
+xbias en ready vbn vbp vswref ibv ibr settle boost settled vdd vss bosrin_bias
 xv2i vctrl ibv en settle boost vbn vdd vss bosrin_v2i
 xreplica vswref ibr vbn vbp rtail en boost settle vdd vss bosrin_replica
 xrdac rtail vbn trim0 trim1 trim2 trim3 trim4 trim5 vss bosrin_replica_dac
@@ -70,7 +71,7 @@ vnbias vbn 0 {vbn:.6f}
 vpbias vbp 0 {vbp:.6f}
 {trims}
 * the bias path unpowered ahead of the core, so that a mismatch sample draws the core's devices as the macro does
-xbias vss vss vss vss vss vss vss vss vss vss vss bosrin_bias
+xbias vss vss vss vss vss vss vss vss vss vss vss vss bosrin_bias
 xv2i vss vss vss vss vss vss vss vss bosrin_v2i
 xreplica vss vss vss vss vss vss vss vss vss vss bosrin_replica
 xrdac vss vss vss vss vss vss vss vss vss bosrin_replica_dac

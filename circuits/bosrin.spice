@@ -1,6 +1,6 @@
 .subckt bosrin vdd vss en vctrl trim5 trim4 trim3 trim2 trim1 trim0 clk ready
 
-xbias en vbn vbp vswref ibv ibr settle boost settled vdd vss bosrin_bias
+xbias en ready vbn vbp vswref ibv ibr settle boost settled vdd vss bosrin_bias
 xv2i vctrl ibv en settle boost vbn vdd vss bosrin_v2i
 xreplica vswref ibr vbn vbp rtail en boost settle vdd vss bosrin_replica
 xrdac rtail vbn trim0 trim1 trim2 trim3 trim4 trim5 vss bosrin_replica_dac

@@ -10,9 +10,11 @@ xloadbottom rl vbpr loadmid loadmid sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1
 xpair rl vdd tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=14.28 l=4 nf=34 ad=4.1412 as=4.1412 pd=48.28 ps=48.28
 
-* settle inverter
+* settle and boost inverters
 xstinvp settleb settle vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstinvn settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbsinvp boostb boost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsinvn boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * amplifier biases from the 10 uA at ibr
 xibr ibr ibr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -23,14 +25,21 @@ xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 
 xcsink pcas ibr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* settle boost, the whole amplifier at 12 times its bias, so that vbp slews its 1.2 V onto the filter
-* capacitor and the ring loads' gates within about 0.3 us at ss
-* the copies are switched at their gates, so that the amplifier's own devices carry the boosted current
-xsinkboost pbias ibrboost vss vss sky130_fd_pr__nfet_01v8 w=11 l=2 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38
-xcsinkboost pcas ibrboost vss vss sky130_fd_pr__nfet_01v8 w=11 l=2 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38
+* boost, eleven more of each tail unit, source and cascode while vbp slews, so that every device
+* keeps its current density. scaling the bias alone took the fold nodes below the input pair's
+* drain limit, and the boosted loop ran at a third of its intended gain
 xatailboost atail ibrboost vss vss sky130_fd_pr__nfet_01v8 w=22 l=2 nf=11 ad=6.38 as=6.38 pd=50.38 ps=50.38
-xboostpass ibr settle ibrboost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xboostoff ibrboost settleb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkboost pboost ibrboost vss vss sky130_fd_pr__nfet_01v8 w=11 l=2 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38
+xpdiodeboost pboost pboost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=2 nf=11 ad=12.76 as=12.76 pd=102.38 ps=102.38
+xsrcboosta folda pboost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=2 nf=11 ad=25.52 as=25.52 pd=190.38 ps=190.38
+xsrcboostb foldb pboost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=2 nf=11 ad=25.52 as=25.52 pd=190.38 ps=190.38
+xcasboosta casboosta pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 nf=11 ad=12.76 as=12.76 pd=102.38 ps=102.38
+xcasboostb casboostb pcas foldb vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 nf=11 ad=12.76 as=12.76 pd=102.38 ps=102.38
+xcasswa vbpr boostb casboosta vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcasswb mirror boostb casboostb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xboostpass ibr boost ibrboost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xboostoff ibrboost boostb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpboostoff pboost boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, 5 uA tail; rl on the side of the mirror diode so that vbpr rises with rl
 xatail atail ibr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -49,22 +58,17 @@ xmirrorb mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 p
 * dominant pole at vbpr, to vdd so that the loads follow supply steps
 xcomp vbpr vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* vbp low-pass outside the loop, 300 kOhm into 15 pF of low-Vt pmos gate to vdd
-xfilter vbpr vbp vss sky130_fd_pr__res_high_po w=0.35 l=323
-xfiltcap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=225 l=8 nf=45 ad=65.25 as=65.25 pd=476.1 ps=476.1
+* vbp low-pass outside the loop, 1.6 MOhm into 3.1 pF of low-vt pmos gate to vdd
+* a small capacitor keeps the loop quick while settle ties vbp to vbpr, and the long resistor keeps
+* its own noise on the loads near that of the 300 kOhm and 15 pF that it replaces
+xfilter vbpr vbp vss sky130_fd_pr__res_high_po w=0.35 l=1600
+xfiltcap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=8 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
 
-* filter bypass, released a delay after settle falls
-* the amplifier alone then settles the capacitor with the resistor still shorted, so that only a small part of the boost's error
-* (about 2 mV at ff_hot) is left to decay through the filter
-xreleasesrc ramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreleasecap ramp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xreleasereset ramp settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrel1p bypass ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
-xrel1n bypass ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
-xrel2p bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrel2n bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbypassn vbpr bypass vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbypassp vbpr bypassb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* filter bypass while settle is high
+* small switches, because their channel charge lands on 3 pF when they open. the low-vt nmos
+* conducts over the whole range of vbp
+xbypassn vbpr settle vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbypassp vbpr settleb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loads off while disabled
 * standard pfets, because a low-vt one leaks about 0.15 uA at ff_hot, 45 mV across the filter resistor

@@ -52,12 +52,34 @@ xdiodeswn diodegate boost dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xdiodeswp diodegate boostb dn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiodeoff diodegate boostb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vbn filter, pole near 50 kHz with the tail gates, shorted while settle is high
-xfilter dn vbn vss sky130_fd_pr__res_high_po w=0.35 l=168
-xbypassn dn settle vbn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbypassp dn settleb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfiltcap0 vbn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xfiltcap1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* vbn filter, pole near 20 kHz with the tail gates, shorted while settle is high
+* most of the capacitance is the tails' own gates, so that vbn slews and settles quickly through the bypass.
+* the long resistor keeps its noise on vbn near that of 170 kOhm into 18 pF
+xfilter dn vbn vss sky130_fd_pr__res_high_po w=0.35 l=700
+* small switches, because their channel charge lands on about 10 pF when they open
+xbypassn dn settle vbn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypassp dn settleb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfiltcap vbn vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* mirror start
+* the mirror's gates hold about 6 pF, which the follower's current alone takes 0.4 us to pull a
+* threshold below vdd at vctrl 0.10 V. once in each enable, while boost is high, xkick pulls dp
+* down until xkicksense, an eighth of the diode, carries the 0.6 uA of kickbias. kickdone holds
+* the end of the kick, because a kick that follows the sense rings with the loop
+xkickref kickbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkickdiode kickbias kickbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkicksense kickdet dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xkickload kickdet kickbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickdetinvp kickdetb kickdet vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickdetinvn kickdetb kickdet vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkickset kickdone kickdetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickclear kickdone enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkickcap kickdone vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xkickinvp kickon kickdone vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickinvn kickon kickdone vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkick dp kickon kickmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkickgate kickmid boost kicksrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkicksrc kicksrc kickbias vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=51.9 ps=51.9
 
 * disable
 xoffbias pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -7,7 +7,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: typical test unit signoff gds layout layout-plot sizing model-reference trim-sweep headroom plots corners blocks crossings drift clean
 
 typical: layout
-	signoff sim $(CONFIG) osc --corner tt
+	signoff sim $(CONFIG) osc --corner tt --samples 0
 
 test: layout unit signoff
 

@@ -64,6 +64,39 @@ def crossings(time, signal, level, edge="rise"):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def value_at(time, signal, moment):
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:g} s lies outside the run")
+    return float(np.interp(moment, time, np.asarray(signal, dtype=float)))
+
+
+def rise_delay(time, signal, start, level):
+    """Time from start to the first rise of signal through level, which must be low at start."""
+    if value_at(time, signal, start) >= level:
+        raise MeasureError("the signal is already high at the start")
+    rises = crossings(time, signal, level, "rise")
+    rises = rises[rises > start]
+    if rises.size == 0:
+        raise MeasureError("the signal never rises after the start")
+    return rises[0] - start
+
+
+def first_pulse_width(time, signal, start, level):
+    """Width of the first high pulse after start, from its rise through level to the next fall."""
+    if value_at(time, signal, start) >= level:
+        raise MeasureError("the signal is already high at the start, so its first pulse is not whole")
+    rises = crossings(time, signal, level, "rise")
+    rises = rises[rises > start]
+    if rises.size == 0:
+        raise MeasureError("the signal never rises after the start")
+    falls = crossings(time, signal, level, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasureError("the first pulse never falls")
+    return falls[0] - rises[0]
+
+
 def final_period(edges, window):
     """Mean period of the edges in the last window seconds."""
     edges = np.asarray(edges, dtype=float)

@@ -39,8 +39,8 @@ inoisen xtop.xcore.out1n vss dc 0 trrandom(2 1n 0 40n)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(en) i(vsupply)
+save v(clk) v(en) v(ready) i(vsupply)
 tran 0.1n 15u 0 0.2n
-wrdata osc.data v(clk) v(en) i(vsupply)
+wrdata osc.data v(clk) v(en) v(ready) i(vsupply)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Frequency, duty cycle, start-up and supply current of the osc bench."""
+"""Frequency, duty cycle, start-up, supply current, ready time and first pulse of the osc bench."""
 
 import os
 
@@ -11,7 +11,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     wave = measure.read_columns(os.path.join(folder, "osc.data"),
-                                ["time", "v(clk)", "v(en)", "i(vsupply)"])
+                                ["time", "v(clk)", "v(en)", "v(ready)", "i(vsupply)"])
     time = wave["time"]
     edges = measure.crossings(time, wave["v(clk)"], vdd / 2, "rise")
     enable = measure.crossings(time, wave["v(en)"], vdd / 2, "rise")
@@ -28,6 +28,10 @@ def main():
     current = measure.cycle_average(time, -wave["i(vsupply)"], edges, cycles)
     print(f"idd_ma = {current / 1e-3:.4f}")
     print(f"startup_us = {startup / 1e-6:.4f}")
+    ready = measure.rise_delay(time, wave["v(ready)"], enable[0], vdd / 2)
+    print(f"ready_us = {ready / 1e-6:.4f}")
+    first = measure.first_pulse_width(time, wave["v(clk)"], enable[0], vdd / 2)
+    print(f"first_pulse_ns = {first / 1e-9:.3f}")
 
 
 if __name__ == "__main__":

@@ -132,6 +132,73 @@ class Settling(unittest.TestCase):
         self.assertEqual(measure.level_settling_time(time, signal, 10e-6), 0.0)
 
 
+class Ready(unittest.TestCase):
+
+    time = np.arange(0.0, 3e-6, 1e-9)
+
+    def step(self, at, start=0.0, stop=None):
+        high = (self.time >= at) & (self.time >= start)
+        if stop is not None:
+            high &= self.time < stop
+        return np.where(high, 1.8, 0.0)
+
+    def test_delay_from_enable(self):
+        enable = 100.5e-9
+        ready = self.step(1.3005e-6)
+        self.assertAlmostEqual(measure.rise_delay(self.time, ready, enable, 0.9) / 1e-6, 1.2, places=4)
+
+    def test_first_rise_after_the_start_counts(self):
+        early = self.step(0.5005e-6, stop=0.8005e-6) + self.step(2.0005e-6)
+        late = self.step(0.8005e-6, stop=2.0005e-6) + self.step(2.5005e-6)
+        self.assertAlmostEqual(measure.rise_delay(self.time, early, 0.1e-6, 0.9) / 1e-6, 0.4005, places=4)
+        self.assertAlmostEqual(measure.rise_delay(self.time, late, 0.1e-6, 0.9) / 1e-6, 0.7005, places=4)
+
+    def test_ready_that_never_rises_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.rise_delay(self.time, np.zeros_like(self.time), 0.1e-6, 0.9)
+
+    def test_ready_high_at_the_start_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.rise_delay(self.time, self.step(0.05e-6), 0.1e-6, 0.9)
+
+    def test_start_outside_the_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.rise_delay(self.time, self.step(1e-6), 4e-6, 0.9)
+
+
+class FirstPulse(unittest.TestCase):
+
+    def test_width_of_a_whole_first_pulse(self):
+        # 30% duty at 32 MHz from 1 us: 9.375 ns high, 21.875 ns low
+        time, clock = square(32e6, 0.30, 2e-6, start=1e-6)
+        width = measure.first_pulse_width(time, clock, 0.1e-6, 0.9)
+        self.assertAlmostEqual(width / 1e-9, 9.375, delta=0.05)
+
+    def test_first_pulse_is_taken_whichever_is_wider(self):
+        time = np.arange(0.0, 1e-6, 0.05e-9)
+        for first, second in ((5e-9, 15e-9), (15e-9, 5e-9)):
+            clock = np.where(((time >= 200e-9) & (time < 200e-9 + first))
+                             | ((time >= 400e-9) & (time < 400e-9 + second)), 1.8, 0.0)
+            self.assertAlmostEqual(measure.first_pulse_width(time, clock, 100e-9, 0.9) / 1e-9,
+                                   first / 1e-9, delta=0.05)
+
+    def test_clock_high_at_the_start_fails(self):
+        time, clock = square(32e6, 0.5, 2e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.first_pulse_width(time, clock, 5e-9, 0.9)
+
+    def test_clock_that_never_rises_fails(self):
+        time = np.arange(0.0, 1e-6, 1e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.first_pulse_width(time, np.zeros_like(time), 0.1e-6, 0.9)
+
+    def test_pulse_that_never_falls_fails(self):
+        time = np.arange(0.0, 1e-6, 1e-9)
+        clock = np.where(time >= 0.5e-6, 1.8, 0.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.first_pulse_width(time, clock, 0.1e-6, 0.9)
+
+
 class Average(unittest.TestCase):
 
     def test_whole_cycles_of_an_offset_sine(self):

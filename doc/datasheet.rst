@@ -24,16 +24,17 @@ Block diagram
 
 ::
 
-    vctrl -> [V2I] --vbn--> [core: 4 x (delay + DAC), crossed feedback] --outp/outn--> [conv] -> clk (0.5 pF)
+    vctrl -> [V2I] --vbn--> [core: 4 x (delay + DAC), crossed feedback] --outp/outn--> [conv] -> clk (0.5 pF), ready
                       |        ^ vbp                        ^ trim[5:0]
                       +-vbn-> [half-scale replica + DAC + amplifier] --vbpr--> [300 kOhm, 15 pF] --> vbp
-    [bias] --ibv, settle, boost--> V2I;  --vswref, ibr, settle--> replica
+    [bias] --ibv, settle, boost--> V2I;  --vswref, ibr, settle--> replica;  --settled--> conv
     en -> bias, V2I, replica, conv
 
     clk, reference (32.768 kHz), reset, start -> [bosrin_trim] -> trim[5:0], done
 
 The bias block makes the swing reference vswref = vdd - V_sw from a current
-through res_high_po and the settle and boost pulses that shorten start-up.
+through res_high_po, the settle and boost pulses that shorten start-up, and
+settled, which tells the converter when to start the clock.
 The ring's frequency is close to I_tail / (2 N ln2 C_node V_sw) with N = 4,
 and because the swing is held, it follows the tail current,
 I_tail = I_unit (68 + code).
@@ -69,7 +70,12 @@ Macro (bosrin):
    * - clk
      - output
      - CMOS
-     - clock into 0.5 pF
+     - clock into 0.5 pF, low until ready rises, first pulse whole
+   * - ready
+     - output
+     - CMOS
+     - high once settled has risen and clk is released, low while en is low;
+       drives one gate and its wire
 
 Trim search (bosrin_trim, rtl/bosrin_trim.sv):
 
@@ -134,6 +140,47 @@ Operating conditions
      - 32.768
      -
      - kHz
+
+Start-up
+--------
+
+When en rises, the bias block starts its reference and runs its boost and
+settle pulses, which short the bias filters and charge them through scaled
+copies. Its output settled rises when settle ends. clk is held low until
+then, and ready rises when clk is released.
+
+The release is made by two latches in the converter, both cleared while en
+is low. The sampling latch is set when settled is high while the amplifier's
+output is high. The release latch is set from it while that output is low,
+and it gates the first stage of the output buffer. clk is therefore released
+just after a falling edge of the amplifier, half a period before its first
+rise, so its first high pulse is a whole one at any phase of settled. ready
+is the release latch's state, buffered for one gate and its wire. It rises
+at most one period after settled, and clk rises half a period later. Once set,
+both latches stay set until en falls, so a later fall of settled does not
+stop the clock.
+
+With en tied high, a supply ramp leaves both latches cleared. Each latch's
+low-Vt keeper holds its cleared side from about 0.45 V, where the standard
+PMOS of the other side is still off, and a MIM capacitor on each of its
+nodes holds the cleared state on a fast ramp. A latch that an operating point
+leaves set, cleared or in between is set within two cycles of the amplifier
+while en and settled are high, so benches that start from an operating point
+(fixed_code, trim, model_check, the loop benches) see a running clock.
+
+Because clk waits for settled, which is still the end of the bias block's
+settle timer, start-up to 1% now follows that timer. At ss_cold it reads
+2.01 us at vctrl 0.30 V and 2.04 and 2.11 us at 0.60 and 0.10 V, past the
+2 us row, and after a 20 us supply ramp settle outlasts the ramp by 3.1 us at
+tt and 2.3 us at ff_hot (osc and supply_ramp, extracted core, signoff sim of
+commit 162adf1). Both rows stand in ``signoff/pending`` until settle ends on
+the biases' own settling.
+
+The osc bench prints the time from en to ready (ready_us) and the width of
+clk's first high pulse (first_pulse_ns), both at vdd/2. The conv_block bench
+runs the converter alone with settled raised at a crest of its input, so that
+the latches wait for the next low half, and prints ready_ns from settled and
+first_pulse_ns.
 
 Trim
 ----
@@ -279,26 +326,40 @@ over the corners, the samples or the points named.
      - %
      - extracted core, osc
    * - Start-up from en to 1%
-     - code 32, vctrl 0.30 V (tt, ff_hot, ss_cold)
-     - 0.82
-     - 0.82
-     - 1.14
+     - code 32, vctrl 0.30 V (ff_hot, tt, ss_cold)
+     - 1.28
+     - 1.58
+     - 2.01
      - us
-     - extracted core, osc
+     - extracted core, osc, signoff sim of commit 162adf1
+   * - ready after en
+     - as above
+     - 1.24
+     - 1.54
+     - 1.95
+     - us
+     - extracted core, osc, signoff sim of commit 162adf1
+   * - First high pulse of clk
+     - as above; the steady high time is 13.21, 15.34 and 17.23 ns
+     - 13.13
+     - 15.29
+     - 17.24
+     - ns
+     - extracted core, osc, signoff sim of commit 162adf1
    * - Start-up under mismatch
-     - 10 samples at tt
+     - 10 samples at tt, before clk was held until ready
      - 0.82
      -
      - 1.32
      - us
      - extracted core, osc
    * - Clock settled after a 20 us supply ramp
-     - from the ramp's end
-     - 0.035
-     - 0.035
-     - 0.052
+     - from the ramp's end (ss_cold, ff_hot, tt)
+     - 0.065
+     - 3.13
+     - 2.38
      - us
-     - extracted core, supply_ramp
+     - extracted core, supply_ramp, signoff sim of commit 162adf1
    * - Supply current
      - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot)
      - 0.446
@@ -407,4 +468,4 @@ The phase-noise sigma of the samples, 0.173 dB, is some twenty times the
 spread that eq. 8 gives for the stage's own thresholds (0.007 to 0.009 dB).
 Each sample's bias path moves the swing (0.331 to 0.372 V over the 30
 samples) and the tail current at which the trimmed ring runs (64.9 to
-XX
+73.6 uA), and the ring term follows both.

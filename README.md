@@ -31,10 +31,10 @@ and a trimmed spread of 0.007 dB (model figures).
 
 ## Block diagram
 
-    vctrl -> [V2I] --vbn--> [core: 4 x (delay + DAC), crossed feedback] --outp/outn--> [conv] -> clk (0.5 pF)
+    vctrl -> [V2I] --vbn--> [core: 4 x (delay + DAC), crossed feedback] --outp/outn--> [conv] -> clk (0.5 pF), ready
                       |        ^ vbp                        ^ trim[5:0]
                       +-vbn-> [half-scale replica + DAC + amplifier] --vbpr--> [300 kOhm, 15 pF] --> vbp
-    [bias] --ibv, settle, boost--> V2I;  --vswref, ibr, settle--> replica
+    [bias] --ibv, settle, boost--> V2I;  --vswref, ibr, settle--> replica;  --settled--> conv
     en -> bias, V2I, replica, conv
 
 | Block | File | Contents |
@@ -45,7 +45,7 @@ and a trimmed spread of 0.007 dB (model figures).
 | bosrin_replica_dac | circuits/bosrin_replica_dac.spice | 0.5 to 16 unit tail segments behind trim switches, the replica's half-scale DAC |
 | bosrin_delay | circuits/bosrin_delay.spice | NMOS pair, low-Vt triode loads, 68-unit tail, opposed MIM halves and NMOS gate capacitance |
 | bosrin_dac | circuits/bosrin_dac.spice | 1 to 32 unit tail segments behind trim switches |
-| bosrin_conv | circuits/bosrin_conv.spice | two NMOS followers, Bazes amplifier with a low-Vt PMOS half, inverters into 0.5 pF |
+| bosrin_conv | circuits/bosrin_conv.spice | two NMOS followers, Bazes amplifier with a low-Vt PMOS half, inverters into 0.5 pF, two latches that hold clk low until settled and release it on a falling edge of the amplifier, ready buffer |
 | bosrin_core | circuits/bosrin_core.spice, layout/bosrin_core.tcl | four delay cells and four DACs, stage 4 crossed into stage 1; drawn from the kit's device generators (doc/layout.rst) |
 | bosrin | circuits/bosrin.spice | the macro |
 | bosrin_trim | rtl/bosrin_trim.sv, flow/ | trim search: six successive-approximation counts of clk over 32 reference periods against 31250, then the nearer of code and code + 1 |
@@ -81,6 +81,15 @@ times count from the end of a 20 us ramp, and 0 means settled before it ended.
 | Clock settled after a 20 us supply ramp (us) | at most 2 | 0.03 | 0.05 | 0.04 | met |
 | Trim search in Icarus: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Trim search after the stock flow: violations, setup and hold slack (ns) | 0, at least 0 | 0, 1.894, 0.087 | | | met |
+
+The start-up rows above come from that run, before clk was held until ready.
+clk now waits for settled, which is still the end of the bias block's settle
+timer, so on commit 162adf1 (signoff sim, extracted core) start-up reads
+1.58 us at tt, 2.01 us at ss_cold and 1.28 us at ff_hot at vctrl 0.30 V, and
+2.04 and 2.11 us at ss_cold at 0.60 and 0.10 V. After a 20 us supply ramp
+the clock settles 3.13 us after the ramp's end at tt, 0.065 us at ss_cold and
+2.38 us at ff_hot. The startup and converter_startup rows stand in
+`signoff/pending` until settle ends on the biases' own settling.
 
 The drawn core's own configuration (signoff/bosrin_core.toml) passed DRC, LVS,
 extraction, core_oscillation and its planted fault in the same run: 32.64,
@@ -197,7 +206,33 @@ Other targets:
 | en | input | CMOS | high runs the oscillator, low leaves only leakage |
 | vctrl | input | 0.10 to 0.60 V | control voltage, nominal 0.30 V |
 | trim5 to trim0 | input | CMOS | offset-binary trim code, 32 is nominal |
-| clk | output | CMOS | clock into 0.5 pF |
+| clk | output | CMOS | clock into 0.5 pF, low until ready rises, first pulse whole |
+| ready | output | CMOS | high once the bias block's settled has risen and clk is released, low while en is low; drives one gate and its wire |
+
+clk stays low after en until the bias block's settled has risen, and then
+starts on a whole pulse. The converter samples settled into one latch while
+its amplifier's output is high and copies it into a release latch while that
+output is low, so clk is released just after a falling edge, half a period
+before its first rise. Both latches are cleared while en is low, power up
+cleared with en tied high, and stay set until en falls. ready is the release
+latch's state, buffered for one gate and its wire. doc/datasheet.rst
+(Start-up) describes the sequence.
+
+The osc bench prints ready_us, from en to ready, and first_pulse_ns, the
+width of clk's first high pulse, both at vdd/2. At code 32 and vctrl 0.30 V
+(osc, extracted core, signoff sim of commit 162adf1):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ready after en (us) | 1.539 | 1.954 | 1.238 |
+| first high pulse of clk (ns) | 15.29 | 17.24 | 13.13 |
+| high time of the steady clock (ns) | 15.34 | 17.23 | 13.21 |
+
+The conv_block bench runs the converter alone from 32 MHz sine inputs, with
+settled raised through 1 kOhm at a crest of the input, and prints ready_ns
+(from settled) and first_pulse_ns: 9.87 and 15.65 ns at tt, 10.65 and
+15.30 ns at ss_cold, 9.50 and 15.77 ns at ff_hot (schematic, same commit).
+Each first pulse is within 5 ps of the block's steady high time.
 
 The trim search, bosrin_trim (rtl/bosrin_trim.sv), sits beside the macro:
 

@@ -180,11 +180,15 @@ def level_settling_time(time, signal, start, tolerance=0.01):
 
 def cycle_average(time, signal, edges, count):
     """Mean of signal over the last count whole cycles between edges."""
+    time = np.asarray(time, dtype=float)
     edges = np.asarray(edges, dtype=float)
     if edges.size < count + 1:
         raise MeasureError(f"fewer than {count + 1} edges")
     start, stop = edges[-count - 1], edges[-1]
-    grid = np.linspace(start, stop, 20 * count + 1)
+    # integrate on the simulator's own points: a grid locked to the edges lands on the
+    # current spike of every edge and read the macro's supply current 33 uA high
+    inside = time[(time > start) & (time < stop)]
+    grid = np.concatenate([[start], inside, [stop]])
     values = np.interp(grid, time, signal)
     return np.trapezoid(values, grid) / (stop - start)
 

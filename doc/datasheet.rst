@@ -361,12 +361,13 @@ over the corners, the samples or the points named.
      - us
      - extracted core, supply_ramp, signoff sim of commit 162adf1
    * - Supply current
-     - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot)
-     - 0.446
-     - 0.534
-     - 0.645
+     - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot), averaged on the
+       simulator's own points
+     - 0.429
+     - 0.502
+     - 0.600
      - mA
-     - extracted core, osc
+     - extracted core, osc data of commit 162adf1
    * - V2I loop phase margin
      - vctrl 0.10 and 0.60 V
      - 76.8

@@ -207,6 +207,14 @@ class Average(unittest.TestCase):
         edges = measure.crossings(time, current, 300e-6)
         self.assertAlmostEqual(measure.cycle_average(time, current, edges, 20) / 1e-6, 300.0, places=1)
 
+    def test_spike_at_every_edge_counts_by_its_charge(self):
+        # 500 uA with a 2 mA, 0.4 ns triangle centred on each 32 MHz edge: 500 + 12.8 uA
+        time = np.arange(0.0, 2e-6, 0.01e-9)
+        edges = np.arange(0.1e-6, 1.9e-6, 1 / 32e6)
+        nearest = np.min(np.abs(time[:, None] - edges[None, :]), axis=1)
+        current = 500e-6 + 2e-3 * np.clip(1 - nearest / 0.2e-9, 0.0, None)
+        self.assertAlmostEqual(measure.cycle_average(time, current, edges, 32) / 1e-6, 512.8, delta=0.1)
+
     def test_too_few_cycles_fail(self):
         with self.assertRaises(measure.MeasureError):
             measure.cycle_average([0.0, 1.0], [1.0, 1.0], [0.5], 2)

@@ -82,6 +82,11 @@ times count from the end of a 20 us ramp, and 0 means settled before it ended.
 | Trim search in Icarus: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Trim search after the stock flow: violations, setup and hold slack (ns) | 0, at least 0 | 0, 1.894, 0.087 | | | met |
 
+The supply current above was averaged on a grid locked to the clock's rising
+edges, which lands on each edge's charging spike and reads about 33 uA high.
+osc now integrates on the simulator's own points, and the data of the osc run
+of commit 162adf1 then gives 0.502 mA at tt (0.537 mA on the old grid).
+
 The start-up rows above come from that run, before clk was held until ready.
 clk now waits for settled, which is still the end of the bias block's settle
 timer, so on commit 162adf1 (signoff sim, extracted core) start-up reads

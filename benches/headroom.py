@@ -38,7 +38,7 @@ LOGIC = {
     "bosrin_bias": r"xeninv|xs\d|xb\d",
     "bosrin_v2i": r"xeninv|xstinv|xbsinv",
     "bosrin_replica": r"xstinv|xrel\d",
-    "bosrin_conv": r"xgate|xbuf",
+    "bosrin_conv": r"xgate|xbuf|xrun|xsample|xhold|xready",
 }
 
 

@@ -64,6 +64,39 @@ def crossings(time, signal, level, edge="rise"):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def value_at(time, signal, moment):
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:g} s lies outside the run")
+    return float(np.interp(moment, time, np.asarray(signal, dtype=float)))
+
+
+def rise_delay(time, signal, start, level):
+    """Time from start to the first rise of signal through level, which must be low at start."""
+    if value_at(time, signal, start) >= level:
+        raise MeasureError("the signal is already high at the start")
+    rises = crossings(time, signal, level, "rise")
+    rises = rises[rises > start]
+    if rises.size == 0:
+        raise MeasureError("the signal never rises after the start")
+    return rises[0] - start
+
+
+def first_pulse_width(time, signal, start, level):
+    """Width of the first high pulse after start, from its rise through level to the next fall."""
+    if value_at(time, signal, start) >= level:
+        raise MeasureError("the signal is already high at the start, so its first pulse is not whole")
+    rises = crossings(time, signal, level, "rise")
+    rises = rises[rises > start]
+    if rises.size == 0:
+        raise MeasureError("the signal never rises after the start")
+    falls = crossings(time, signal, level, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasureError("the first pulse never falls")
+    return falls[0] - rises[0]
+
+
 def final_period(edges, window):
     """Mean period of the edges in the last window seconds."""
     edges = np.asarray(edges, dtype=float)
@@ -147,11 +180,15 @@ def level_settling_time(time, signal, start, tolerance=0.01):
 
 def cycle_average(time, signal, edges, count):
     """Mean of signal over the last count whole cycles between edges."""
+    time = np.asarray(time, dtype=float)
     edges = np.asarray(edges, dtype=float)
     if edges.size < count + 1:
         raise MeasureError(f"fewer than {count + 1} edges")
     start, stop = edges[-count - 1], edges[-1]
-    grid = np.linspace(start, stop, 20 * count + 1)
+    # integrate on the simulator's own points: a grid locked to the edges lands on the
+    # current spike of every edge and read the macro's supply current 33 uA high
+    inside = time[(time > start) & (time < stop)]
+    grid = np.concatenate([[start], inside, [stop]])
     values = np.interp(grid, time, signal)
     return np.trapezoid(values, grid) / (stop - start)
 

@@ -145,8 +145,10 @@ xbthold bramp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xtimer tsrc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtimersw ramp boost tsrc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * low-vt pmos gate capacitance, in inversion over the whole ramp, which does not follow the mim corner
-xtcap vdd ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtcap vdd ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtreset ramp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cleared while boost is high, so that a boost that rose late on a supply ramp starts a whole hold
+xtboost ramp boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xthold ramp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * supply ramp detector

@@ -35,12 +35,13 @@ xreadyn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 inoisep xtop.xcore.out1p vss dc 0 trrandom(2 1n 0 40n)
 inoisen xtop.xcore.out1n vss dc 0 trrandom(2 1n 0 40n)
 
-* 15 us is five filter time constants after settle falls, at the 60 kHz pole of ss_cold
+* 8 us: settle ends before 2 us, and the clock's last microsecond is within 0.16% of its
+* frequency at 12 us at the corners and control voltages that were run that long
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) v(ready) i(vsupply)
-tran 0.1n 15u 0 0.2n
+tran 0.1n 8u 0 0.2n
 wrdata osc.data v(clk) v(en) v(ready) i(vsupply)
 .endc
 .end

@@ -58,9 +58,9 @@ xmirrorb mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 p
 * dominant pole at vbpr, to vdd so that the loads follow supply steps
 xcomp vbpr vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* vbp low-pass outside the loop, 1.6 MOhm into 3.1 pF of low-vt pmos gate to vdd
-* a small capacitor keeps the loop quick while settle ties vbp to vbpr, and the long resistor keeps
-* its own noise on the loads near that of the 300 kOhm and 15 pF that it replaces
+* vbp low-pass outside the loop, 1.6 MOhm into 3.1 pF of low-vt pmos gate to vdd, pole near 30 kHz
+* the capacitor is small, so that the loop stays quick while settle ties vbp to vbpr. the path then
+* puts about -129 dBc/Hz on the ring at 1 MHz, most of it the resistor's own noise
 xfilter vbpr vbp vss sky130_fd_pr__res_high_po w=0.35 l=1600
 xfiltcap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=8 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
 

@@ -7,7 +7,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: typical test unit signoff gds layout layout-plot sizing model-reference trim-sweep headroom plots corners blocks crossings drift clean
 
 typical: layout
-	signoff sim $(CONFIG) osc --corner tt --samples 0
+	signoff sim $(CONFIG) osc --corner tt --samples 0 --at vctrl=0.3
 
 test: layout unit signoff
 
@@ -98,7 +98,15 @@ blocks:
 CROSSINGS = ss_cold_high_supply ff_hot_low_supply ss_low_passives ff_high_passives fs sf
 CROSSING_BENCHES = bias_block conv_block fixed_code osc
 
-crossings: $(addprefix crossing-,$(CROSSINGS))
+crossings: $(addprefix crossing-,$(CROSSINGS)) $(addprefix crossing-mismatch-,$(MISMATCH_CROSSINGS))
+
+# start-up under mismatch where the passives work against the transistors
+MISMATCH_CROSSINGS = ss_low_passives ff_high_passives
+
+crossing-mismatch-%:
+	mkdir -p build/crossings
+	-signoff sim crossings/crossings.toml osc --corner $* --at vctrl=0.1,0.3 --samples 10 \
+	  --out build/crossings/$*_mismatch > build/crossings/$*_mismatch.log 2>&1
 
 crossing-%:
 	mkdir -p build/crossings

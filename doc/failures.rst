@@ -327,6 +327,88 @@ more room between vctrl and the supply at ss_cold, or mirrors whose diode side
 is not a plain diode connection (for example an amplifier that holds its
 drain), with the timers retuned and start-up checked at every crossing.
 
+Start-up on two RC timers
+-------------------------
+
+With boost and settle ended by two RC timers, osc took 8.86 us at ff_hot
+with vctrl 0.60 V and 3.30 us with tt transistors at 70 C (extracted core),
+and 2.27 us at ff_hot with vctrl 0.10 V. At vctrl 0.60 V vbp was still 10 to
+13 mV off when settle fell and then decayed through its filter, and the
+replica amplifier, held at 12 times its bias until settle fell, sat 4 to
+14 mV off its own balance. The bias block now ends boost on the biases'
+own settling: once the ring's tails carry current and vbp has held still
+for about 50 ns, boost ends, and a hold timed from the reference current
+keeps every bypass closed for about 0.3 us on the unboosted loops before
+settle falls. A timer only bounds boost (about 3 us), and ``settled`` rises
+only while the criterion holds.
+
+Replica boost out of its headroom
+---------------------------------
+
+Debug runs of the osc deck with the new sequencer showed the boosted
+replica loop settling with a time constant of 0.19 us at ff_hot and vctrl
+0.60 V, about three times slower than its twelvefold bias should give. The
+boost scaled the bias of the amplifier's own devices, so the cascode gate's
+diode, at twelve times its current, pulled pcas near ground and the fold
+nodes fell below the input pair's drain limit. The boost now switches in
+eleven more of each tail unit, fold source and cascode, so every device
+keeps its current density and the fold nodes stay where they are, and the
+replica's error when boost ends fell from 34 to 24 mV on vbpr there.
+
+Filters too large for the bypassed loops
+----------------------------------------
+
+With the bypasses closed the replica loop drove the 15 pF vbp filter and
+the V2I drove the 10 pF vbn filter as well as their own nodes, and the
+unboosted replica loop settled with about 0.67 us at ff_hot and vctrl
+0.60 V. The vbp filter is now 1.6 MOhm into 3.1 pF and the vbn filter
+700 kOhm into 2.45 pF beside the tails' own gates, with poles near 30 and
+20 kHz. pn_model gives -113.10, -113.73 and -112.39 dBc/Hz at tt, ss_cold
+and ff_hot against -113.19, -113.83 and -112.41 before, the vbp path now
+near -129 dBc/Hz.
+
+Settling detector, first cuts
+-----------------------------
+
+Four faults of the slope detector showed in debug runs of the osc deck:
+
+- Its capacitor sat on vbp and was parked at vdd when ready rose, which
+  stepped vbp by 61 mV, and the step then decayed through the filter. A
+  transmission gate in its place still loaded the replica loop by 1.5 pF.
+  A low-Vt follower now copies vbp onto the capacitor, and nothing of the
+  detector switches on vbp.
+- At tt boost ended 0.3 us after enable, while vbn was still near 0 V:
+  vbp dips and turns before the V2I starts, and the detector read the turn
+  as still. The criterion now also needs four tail units at vbn to carry
+  about 0.4 uA.
+- After vbp rose fast the slope node was pushed above its diode, which
+  then carried no current, and only the 0.5 uA bias brought it back, in
+  1.5 us at ss_cold. The follower's bias is now below the diode's, so a
+  rise never turns the diode off, and both nodes start from a rail at
+  enable.
+- The hold timer charged while boost was still low in the first
+  nanoseconds after enable, so the hold ran 0.21 us at ff_hot against
+  0.43 us at ss_cold. The timer is now cleared while boost is high.
+
+V2I mirror start
+----------------
+
+At ss_cold and vctrl 0.10 V the follower's 6 uA took 0.4 us to pull the
+6 pF of the mirror's gates a threshold below vdd before vbn moved. A pull-
+down on dp that followed a small copy of the mirror rang with the loop and
+left vbn 66 mV high when boost ended. The kick now runs once in each
+enable, until the copy first carries its bias.
+
+Reference start
+---------------
+
+A start-up pull-down of 1/1 on pbias in place of 0.42/2 started the
+reference 0.1 us earlier at ss_cold, but nref overshot by 20% and vswref
+fell 0.4 V below its level at tt, which then took 0.9 us to return through
+the swing resistor. The pull-down is 0.42/2 again, low-Vt, and the kick
+node's pull-up two low-Vt 0.42/20 devices in series, whose current spreads
+less over the corners than the standard device's.
+
 Open failures
 -------------
 

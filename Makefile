@@ -88,6 +88,12 @@ replica-noise:
 	  signoff sim $(CONFIG) replica_noise --corner $$corner --at vctrl=0.3; \
 	done
 
+# the replica's swing beside the ring's at code 32, vctrl 0.10, 0.30 and 0.60 V
+.PHONY: replica-match
+replica-match: layout
+	signoff sim $(CONFIG) replica_match --corner tt,ss_cold,ff_hot --at vctrl=0.1,0.3,0.6 --samples 0 -j 2 \
+	  --out build/replica_match
+
 blocks:
 	signoff sim $(CONFIG) bias_block --corner tt
 	signoff sim $(CONFIG) v2i_block --corner tt --at vctrl=0.3

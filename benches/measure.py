@@ -213,3 +213,25 @@ def phase_margin(freq, loop):
         raise MeasureError(f"the loop's phase is {math.degrees(crossing):.1f} degrees at its crossing, "
                            "outside -360 to 0, where no phase margin reads")
     return 180.0 + math.degrees(crossing), freq[k - 1] * (freq[k] / freq[k - 1]) ** share
+
+
+def cycle_minimum(time, signal, edges, count):
+    """Mean of the minima of signal in each of the last count whole cycles between edges."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.size < 2 or time.size != signal.size:
+        raise MeasureError("a waveform needs two or more points of time and value")
+    if not (np.all(np.isfinite(signal)) and np.all(np.isfinite(edges))):
+        raise MeasureError("a waveform or edge that is not finite")
+    if count < 1 or edges.size < count + 1:
+        raise MeasureError(f"fewer than {count + 1} edges")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges do not increase")
+    minima = []
+    for start, stop in zip(edges[-count - 1:-1], edges[-count:]):
+        inside = signal[(time >= start) & (time <= stop)]
+        if inside.size == 0:
+            raise MeasureError("a cycle without a sample")
+        minima.append(inside.min())
+    return float(np.mean(minima))

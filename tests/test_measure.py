@@ -145,6 +145,47 @@ class Average(unittest.TestCase):
             measure.cycle_average([0.0, 1.0], [1.0, 1.0], [0.5], 2)
 
 
+class Minimum(unittest.TestCase):
+
+    def test_low_level_of_an_offset_sine(self):
+        time = np.arange(0.0, 2e-6, 0.05e-9)
+        signal = 1.625 + 0.175 * np.sin(2 * np.pi * 32e6 * time)
+        edges = measure.crossings(time, signal, 1.625)
+        self.assertAlmostEqual(measure.cycle_minimum(time, signal, edges, 20), 1.45, places=4)
+
+    def test_minima_are_averaged_in_either_order(self):
+        time = np.arange(0.0, 4.0, 0.01)
+        cycle = np.floor(time)
+        for lows in ([1.40, 1.50], [1.50, 1.40]):
+            depth = np.where(cycle % 2 == 0, 1.8 - lows[0], 1.8 - lows[1])
+            signal = 1.8 - depth * np.sin(np.pi * (time - cycle)) ** 2
+            edges = np.array([0.0, 1.0, 2.0, 3.0, 3.99])
+            self.assertAlmostEqual(measure.cycle_minimum(time, signal, edges, 4), 1.45, places=3)
+
+    def test_only_the_last_cycles_count(self):
+        time = np.arange(0.0, 4.0, 0.01)
+        signal = np.where(time < 2.0, 0.0, 1.0) + 0.5 * np.cos(2 * np.pi * time)
+        edges = np.array([0.25, 1.25, 2.25, 3.25])
+        self.assertAlmostEqual(measure.cycle_minimum(time, signal, edges, 1), 0.5, places=3)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_minimum([0.0, 1.0, 2.0], [1.0, 0.0, 1.0], [0.5], 1)
+
+    def test_garbled_input_fails(self):
+        time = np.arange(0.0, 3.0, 0.1)
+        signal = np.cos(2 * np.pi * time)
+        edges = [0.75, 1.75, 2.75]
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_minimum(time, signal[:-1], edges, 2)
+        broken = signal.copy()
+        broken[12] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_minimum(time, broken, edges, 2)
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_minimum(time, signal, [1.75, 0.75, 2.75], 2)
+
+
 class Tuning(unittest.TestCase):
 
     # 14 to 50 MHz in 11 steps, so points 1 to 9 lie between 16 and 48 MHz

@@ -186,6 +186,11 @@ Other targets:
   at tt, which no row of the specification reads.
 - `make replica-noise` prints the noise that the replica path puts on the
   ring loads' gate at 1 MHz, from .noise at each corner.
+- `make replica-match` prints the ring's swing beside the replica's at code
+  32 and vctrl 0.10, 0.30 and 0.60 V at each corner (replica_match bench,
+  which no row reads). The ring's swing is vdd less the mean of the minima of
+  stage 2's outputs over the last whole cycles, the replica's is vdd less its
+  low level rl.
 - `make crossings` and `make drift` run the corner crossings and the
   fixed-code drift table of doc/crossings.rst, outside CI.
 

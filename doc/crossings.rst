@@ -157,6 +157,110 @@ v2i_loop and replica_loop at vctrl 0.10 and 0.60 V, phase margin in degrees
      - 75.9 (14.4)
      - 101.8 (1.03)
 
+Replica match
+-------------
+
+replica_match (``make replica-match``) runs the macro at code 32 from its
+settled operating point, like fixed_code, and prints the ring's swing beside
+the replica's. The ring's swing is vdd less the mean of the minima of stage
+2's outputs over the last whole cycles, and the replica's is vdd less its low
+level rl, which the replica amplifier holds at vswref. The last two columns
+come from the same bench with each replica load in a well at its own source,
+which doc/failures.rst records (extracted core, the other blocks as
+schematic, sources of commit cfddb37).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vctrl (V)
+     - Ring swing (mV)
+     - Replica swing (mV)
+     - Difference (mV)
+     - Frequency (MHz)
+     - Difference, own wells (mV)
+     - Frequency, own wells (MHz)
+   * - tt
+     - 0.10
+     - 238.1
+     - 349.0
+     - -110.9
+     - 13.786
+     - -121.9
+     - 14.245
+   * - tt
+     - 0.30
+     - 278.5
+     - 350.4
+     - -72.0
+     - 32.643
+     - -78.1
+     - 33.117
+   * - tt
+     - 0.60
+     - 290.6
+     - 352.5
+     - -61.9
+     - 56.748
+     - -66.4
+     - 57.229
+   * - ss_cold
+     - 0.10
+     - 229.4
+     - 368.6
+     - -139.2
+     - 12.511
+     - -152.6
+     - 13.046
+   * - ss_cold
+     - 0.30
+     - 287.5
+     - 369.6
+     - -82.0
+     - 28.681
+     - -91.1
+     - 29.308
+   * - ss_cold
+     - 0.60
+     - 314.6
+     - 371.1
+     - -56.5
+     - 49.245
+     - -63.1
+     - 49.897
+   * - ff_hot
+     - 0.10
+     - 240.3
+     - 321.4
+     - -81.1
+     - 15.795
+     - -89.3
+     - 16.165
+   * - ff_hot
+     - 0.30
+     - 257.7
+     - 323.9
+     - -66.1
+     - 38.298
+     - -69.9
+     - 38.619
+   * - ff_hot
+     - 0.60
+     - 234.3
+     - 327.3
+     - -93.0
+     - 67.554
+     - -97.7
+     - 67.939
+
+The ring's outputs do not settle within a half period (at tt and vctrl
+0.30 V stage 2 spans 1.521 to 1.780 V), and at vctrl 0.10 V the loads work
+near saturation, where the low level follows small differences of current.
+The ring's swing therefore lies 55 to 140 mV below the replica's, and the
+bench compares circuits rather than giving an absolute match. Own wells lower
+the ring's swing by a further 4 to 13 mV, most at low control voltage and at
+ss_cold, and the ring runs 0.6 to 4.3% faster.
+
 Fixed-code drift
 ----------------
 
@@ -205,7 +309,10 @@ the drift ±1.5% of its ±2.5%, beside half a trim step and the model's error.
      - +0.15%
 
 The worst point is +1.34% at ss, 0 C, 1.98 V. The first circuit drifted
-+3.4% and -3.8% there (review of the first circuit, finding 1).
++3.4% and -3.8% there (review of the first circuit, finding 1). The same
+runs on the sources of commit cfddb37 give +1.35% there and move no other
+point by more than 0.04%. With each replica load in a well at its own source
+the worst point would be +1.64% (doc/failures.rst).
 
 Open cases
 ----------

@@ -179,6 +179,85 @@ ring load at twice the current, and the ring ran 3.5% fast at tt. Both loads
 now sit in one well tied to their middle node, and the two agree within 3 mV
 below 70 uA.
 
+Replica loads in wells of their own
+-----------------------------------
+
+With both replica loads in one well at loadmid, the upper load's source
+junction at vdd is forward-biased by 0.17 to 0.18 V, and the well floats
+while the macro is disabled. Tying each load's well to its own source
+(xloadtop at vdd, xloadbottom at loadmid) removes both, but the ring then
+misses the tuning row at ff_hot, so the loads stay in one well.
+
+The forward bias lowers the upper load's threshold by 39 mV, and this makes
+up for a short-channel property of the 0.5 um unit that a stack cannot copy.
+At one gate voltage the current of a ring load bends less with drain voltage
+than that of the stack. At the ring's gate voltage at tt a ring load carries
+2.002 times the current of the stack with its own wells at 10 mV of drain
+voltage and 2.024 times at 0.35 V. With its own wells the stack therefore needs 3 to 9 mV more
+gate drive than a ring load at twice its current (30 to 100 uA at the three
+corners), the ring's loads get that drive too, and the ring runs fast, most
+at low current. These device figures come from DC operating points of one
+load and of the stack with the kit's models, in a deck outside the project,
+which also gives the forward-biased junction 4 pA at ff and 70 C.
+
+With the own wells, runs of the macro on the sources of commit cfddb37
+(extracted core, the other blocks as schematic) gave:
+
+- fixed_code at code 32 and vctrl 0.30 V: 33.117 MHz at tt against 32.643 MHz,
+  29.308 against 28.681 MHz at ss_cold and 38.619 against 38.298 MHz at
+  ff_hot.
+- tuning at ff_hot: 16.16 MHz at vctrl 0.10 V against 15.79 MHz, so the sweep
+  no longer reaches 16 MHz and the bench gives no nonlinearity. At ss_cold and
+  tt it gives 1.78% and 1.17%.
+- make drift: a shift 0.4 to 0.65% larger at 0 C than at 70 C at every
+  process, which takes the worst point from +1.35% to +1.64% (ss, 0 C,
+  1.98 V), past the ±1.5% that the frequency row leaves for the drift.
+- trim: -0.93 to +1.09% at tt (code 28), -1.29 to +0.96% at ss_cold (code
+  45) and -0.30 to +1.24% at ff_hot (code 12), inside the frequency row.
+- replica_loop: phase margins within 1.1 degrees of the shared well's at
+  vctrl 0.10 and 0.60 V at the three corners.
+- osc at vctrl 0.10, 0.30 and 0.60 V: start-up at most 0.2 us longer (1.04
+  against 0.83 us at ff_hot, 0.30 V), and shorter at the three points that
+  miss 2 us with either well (ff_hot at 0.10 and 0.60 V, ss_cold at 0.60 V).
+
+Two other arrangements of the unit were tried with the whole drift table.
+The drift follows the gate drive that the stack lacks (DC at tt, 27 C,
+70 uA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica load
+     - Gate drive short of a ring load (mV)
+     - fixed_code at tt (MHz)
+     - Worst drift
+   * - two in series, one well at loadmid (the circuit)
+     - -1.8
+     - 32.643
+     - +1.35% (ss, 0 C, 1.98 V)
+   * - two in series, each well at its own source
+     - 4.9
+     - 33.117
+     - +1.64% (ss, 0 C, 1.98 V)
+   * - four parallel pairs in series, each pair's well at its own source
+     - 8.4
+     - 33.368
+     - +1.67% (ss, 0 C, 1.98 V)
+   * - two in series, both wells at vdd
+     - 15.4
+     - 33.850
+     - +2.23% (ss, 0 C, 1.98 V)
+
+More devices in series each see less of the swing and bend further from the
+ring load, and every well connection without forward bias leaves the stack
+weaker than the shared well. No arrangement of the unit loads alone repairs
+the finding. A repair needs the ring to reach about 1% lower at ff_hot and
+vctrl 0.10 V (the V2I's transfer near zero or the node capacitance) and a
+swing that falls about 0.015%/K faster in the bias block (between the 48 um
+and 72 um of xref that the drift entry below records), or else the shared
+well with a switch that ties loadmid to vdd while en is low, which removes
+the floating well but not the forward bias.
+
 Start-up kick too strong
 ------------------------
 
@@ -336,3 +415,6 @@ Open failures
   beyond the tuning span (doc/crossings.rst).
 - The plan's 0.1 V headroom rule is still missed by the devices that
   ``signoff/pending`` lists under headroom.
+- The replica's two loads share one well at their middle node, whose upper
+  source junction is forward-biased by 0.17 to 0.18 V and which floats while
+  the macro is disabled (entry on the replica's loads above).

@@ -74,5 +74,7 @@ xbypassp vbpr settleb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=
 * standard pfets, because a low-vt one leaks about 0.15 uA at ff_hot, 45 mV across the filter resistor
 xoff vbpr en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffring vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the loads' shared well, held at vdd
+xoffwell loadmid en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

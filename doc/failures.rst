@@ -492,11 +492,13 @@ Open failures
 -------------
 
 - At vctrl 0.60 V with low R (ff, 70 C, 1.62 V and ss, 0 C, 1.62 V) the
-  replica amplifier's output rests at its floor, the replica loop has no
-  gain, and start-up at ss takes 5.23 us; the ring runs at 62 MHz there,
-  beyond the tuning span (doc/crossings.rst).
+  replica amplifier's output rests at its floor and the replica loop has no
+  gain. The ring runs at 62 MHz there, beyond the tuning span
+  (doc/crossings.rst).
 - The plan's 0.1 V headroom rule is still missed by the devices that
   ``signoff/pending`` lists under headroom.
 - The replica's two loads share one well at their middle node, whose upper
-  source junction is forward-biased by 0.17 to 0.18 V and which floats while
-  the macro is disabled (entry on the replica's loads above).
+  source junction is forward-biased by 0.17 to 0.18 V (4 pA at ff and
+  70 C). The well no longer floats while the macro is disabled, because a
+  standard PMOS (xoffwell) ties the middle node to vdd then (entry on the
+  replica's loads above).

@@ -28,6 +28,7 @@ LOOPS = {
 GATE = 1
 SETTLE = 4e-6
 RING = ("xtop.xcore.out", "xtop.outp", "xtop.outn")
+TAILS = ("xtop.xcore.tail",)
 UNSEEDED = ("xtop.xconv.",)
 
 SETTINGS = """set num_threads=1
@@ -128,11 +129,19 @@ def nodesets(voltages):
     if not ring:
         raise measure.MeasureError("the settling run has no ring node")
     balance = sum(ring) / len(ring)
+    # the tails are caught mid-swing too, and a stage seeded from its own snapshot can
+    # settle off balance (stage 1 of a mismatch sample at tt carried 1.3 uA of 69 uA)
+    tails = [value for name, value in voltages.items() if name.startswith(TAILS)]
+    tail = sum(tails) / len(tails) if tails else None
     seeds = []
     for name, value in sorted(voltages.items()):
         if not name.startswith("xtop.") or name.startswith(UNSEEDED):
             continue
-        seeds.append(f"v({name})={balance if name.startswith(RING) else value:.6g}")
+        if name.startswith(RING):
+            value = balance
+        elif name.startswith(TAILS):
+            value = tail
+        seeds.append(f"v({name})={value:.6g}")
     if not seeds:
         raise measure.MeasureError("the settling run left no node to seed")
     return "\n".join(".nodeset " + seed for seed in seeds)

@@ -27,19 +27,25 @@ xcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.14
 
 * boost, eleven more of each tail unit, source and cascode while vbp slews, so that every device
 * keeps its current density. scaling the bias alone took the fold nodes below the input pair's
-* drain limit, and the boosted loop ran at a third of its intended gain
-xatailboost atail ibrboost vss vss sky130_fd_pr__nfet_01v8 w=22 l=2 nf=11 ad=6.38 as=6.38 pd=50.38 ps=50.38
+* drain limit, and the boosted loop ran at a third of its intended gain. the boost devices are
+* switched at their own bias diodes' gates and sit off otherwise. they reach the fold nodes through
+* switches, because their junctions and channels there cost the loop 12 to 34 degrees of margin
+* at ss_cold and vctrl 0.10 V
+xatailboost atail ibrboost vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38
 xsinkboost pboost ibrboost vss vss sky130_fd_pr__nfet_01v8 w=11 l=2 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38
-xpdiodeboost pboost pboost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=2 nf=11 ad=12.76 as=12.76 pd=102.38 ps=102.38
-xsrcboosta folda pboost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=2 nf=11 ad=25.52 as=25.52 pd=190.38 ps=190.38
-xsrcboostb foldb pboost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=2 nf=11 ad=25.52 as=25.52 pd=190.38 ps=190.38
-xcasboosta casboosta pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 nf=11 ad=12.76 as=12.76 pd=102.38 ps=102.38
-xcasboostb casboostb pcas foldb vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 nf=11 ad=12.76 as=12.76 pd=102.38 ps=102.38
-xcasswa vbpr boostb casboosta vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcasswb mirror boostb casboostb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpdiodeboost pboost pboost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=1 nf=11 ad=6.38 as=6.38 pd=56.58 ps=56.58
+xsrcboosta foldboosta pboost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 nf=11 ad=12.76 as=12.76 pd=102.38 ps=102.38
+xsrcboostb foldboostb pboost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 nf=11 ad=12.76 as=12.76 pd=102.38 ps=102.38
+xcsinkboost pcasboost ibrboost vss vss sky130_fd_pr__nfet_01v8 w=11 l=2 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38
+xcdiodeboost pcasboost pcasboost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=2 nf=11 ad=1.595 as=1.595 pd=21.9 ps=21.9
+xcasboosta vbpr pcasboost foldboosta vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=6.38 as=6.38 pd=56.58 ps=56.58
+xcasboostb mirror pcasboost foldboostb vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=6.38 as=6.38 pd=56.58 ps=56.58
+xfoldswa folda boostb foldboosta vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfoldswb foldb boostb foldboostb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboostpass ibr boost ibrboost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xboostoff ibrboost boostb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpboostoff pboost boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcasboostoff pcasboost boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, 5 uA tail; rl on the side of the mirror diode so that vbpr rises with rl
 xatail atail ibr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

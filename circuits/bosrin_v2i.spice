@@ -52,9 +52,9 @@ xdiodeswn diodegate boost dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xdiodeswp diodegate boostb dn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiodeoff diodegate boostb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vbn filter, pole near 20 kHz with the tail gates, shorted while settle is high
+* vbn filter, pole near 60 kHz with the tail gates, shorted while settle is high
 * most of the capacitance is the tails' own gates, so that vbn slews and settles quickly through the bypass
-xfilter dn vbn vss sky130_fd_pr__res_high_po w=0.35 l=700
+xfilter dn vbn vss sky130_fd_pr__res_high_po w=0.35 l=250
 * small switches, because their channel charge lands on about 10 pF when they open
 xbypassn dn settle vbn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbypassp dn settleb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -144,10 +144,33 @@ Operating conditions
 Start-up
 --------
 
-When en rises, the bias block starts its reference and runs its boost and
-settle pulses, which short the bias filters and charge them through scaled
-copies. Its output settled rises when settle ends. clk is held low until
-then, and ready rises when clk is released.
+When en rises, the bias block starts its reference and raises boost and
+settle. While settle is high, switches short the resistors of the vbn, vbp
+and vswref filters, so that each filtered node follows its fast node. While
+boost is high, the V2I drives vbn through a four times larger copy into a
+four times larger diode, a one-shot pull-down brings the V2I mirror's gates
+to their threshold, and the replica amplifier runs with eleven more of each
+tail unit, fold source and cascode switched in, at twelve times its current
+and the same current density.
+
+Boost ends on the biases' own settling. A low-Vt follower copies vbp onto a
+0.75 pF capacitor into a biased diode, whose copies flag a slew of vbp faster
+than about 0.33 V/us down or 0.2 V/us up. Once four of the ring's tail units
+at vbn carry about 0.4 uA (vbn within a few tens of mV of its level), vbp is
+at least a threshold below vdd, and no slew has been flagged for about
+50 ns, boost ends. The replica amplifier and the V2I then run on their own
+bias, with the bypasses still closed, for a hold timed by a copy of the
+reference current into a MOS capacitor (0.29 to 0.40 us over the corners
+and crossings in debug runs of the osc deck), in which both loops settle
+what boost left. settle then falls. A timer ends boost
+after about 3 us if vbp never holds still, but settled rises only while the
+criterion holds, so ready never rises on that time-out. While vdd rises
+faster than about 0.05 V/us, settle is held high, and it falls within about
+0.2 us of the end of a ramp.
+
+The bias block's output settled is high once settle has ended and the
+criterion holds. clk is held low until then, and ready rises when clk is
+released.
 
 The release is made by two latches in the converter, both cleared while en
 is low. The sampling latch is set when settled is high while the amplifier's
@@ -158,7 +181,7 @@ rise, so its first high pulse is a whole one at any phase of settled. ready
 is the release latch's state, buffered for one gate and its wire. It rises
 at most one period after settled, and clk rises half a period later. Once set,
 both latches stay set until en falls, so a later fall of settled does not
-stop the clock.
+stop the clock. The slope detector is read only until ready rises.
 
 With en tied high, a supply ramp leaves both latches cleared. Each latch's
 low-Vt keeper holds its cleared side from about 0.45 V, where the standard
@@ -167,14 +190,6 @@ nodes holds the cleared state on a fast ramp. A latch that an operating point
 leaves set, cleared or in between is set within two cycles of the amplifier
 while en and settled are high, so benches that start from an operating point
 (fixed_code, trim, model_check, the loop benches) see a running clock.
-
-Because clk waits for settled, which is still the end of the bias block's
-settle timer, start-up to 1% now follows that timer. At ss_cold it reads
-2.01 us at vctrl 0.30 V and 2.04 and 2.11 us at 0.60 and 0.10 V, past the
-2 us row, and after a 20 us supply ramp settle outlasts the ramp by 3.1 us at
-tt and 2.3 us at ff_hot (osc and supply_ramp, extracted core, signoff sim of
-commit 162adf1). Both rows stand in ``signoff/pending`` until settle ends on
-the biases' own settling.
 
 The osc bench prints the time from en to ready (ready_us) and the width of
 clk's first high pulse (first_pulse_ns), both at vdd/2. The conv_block bench

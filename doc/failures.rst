@@ -432,7 +432,16 @@ diode, at twelve times its current, pulled pcas near ground and the fold
 nodes fell below the input pair's drain limit. The boost now switches in
 eleven more of each tail unit, fold source and cascode, so every device
 keeps its current density and the fold nodes stay where they are, and the
-replica's error when boost ends fell from 34 to 24 mV on vbpr there.
+replica's error when boost ends fell from 34 to 18 mV on vbpr there.
+
+The idle boost devices then loaded the fold nodes, the amplifier's
+non-dominant poles, and replica_loop at ss_cold and vctrl 0.10 V fell from
+59.9 to 24.7 degrees (signoff run of commit 87cb326). Switching the
+cascodes at their gates, so that their channels vanish while idle, gave
+38.2 degrees, and halving the boost devices' length 46.9 degrees. The boost
+sources and cascodes now have fold nodes of their own, joined to the
+amplifier's through two 4/0.35 switches while boost is high, and the margin
+is 58.3 degrees (73.9 at tt, 84.0 at ff_hot).
 
 Filters too large for the bypassed loops
 ----------------------------------------
@@ -441,8 +450,11 @@ With the bypasses closed the replica loop drove the 15 pF vbp filter and
 the V2I drove the 10 pF vbn filter as well as their own nodes, and the
 unboosted replica loop settled with about 0.67 us at ff_hot and vctrl
 0.60 V. The vbp filter is now 1.6 MOhm into 3.1 pF and the vbn filter
-700 kOhm into 2.45 pF beside the tails' own gates, with poles near 30 and
-20 kHz. pn_model gives -113.10, -113.73 and -112.39 dBc/Hz at tt, ss_cold
+250 kOhm into 2.45 pF beside the tails' own gates, with poles near 30 and
+60 kHz. A vbn filter of 700 kOhm first made model_check miss its row at tt
+(-1.03% at code 16): the macro's operating point falls back to ngspice's
+transient, which stopped before a 7 us filter had settled, and the fixed-code
+run then drifted 0.17% in its 1.5 us. pn_model gives -113.10, -113.73 and -112.39 dBc/Hz at tt, ss_cold
 and ff_hot against -113.19, -113.83 and -112.41 before, the vbp path now
 near -129 dBc/Hz.
 

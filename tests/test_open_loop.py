@@ -69,6 +69,38 @@ class Macro(unittest.TestCase):
         self.assertIn(".include /r/circuits/bosrin.spice", drawn)
 
 
+class Nodesets(unittest.TestCase):
+
+    STATE = {"xtop.xcore.out1p": 1.70, "xtop.xcore.out1n": 1.40, "xtop.outp": 1.50,
+             "xtop.xcore.tail1": 0.86, "xtop.xcore.tail2": 0.80, "xtop.vbn": 0.797,
+             "xtop.xconv.ampout": 0.9, "vdd": 1.8}
+
+    def seeds(self, state):
+        lines = open_loop.nodesets(state).splitlines()
+        return {line.split()[1].split("=")[0]: float(line.split("=")[1]) for line in lines}
+
+    def test_ring_and_tails_at_their_own_means(self):
+        seeds = self.seeds(self.STATE)
+        self.assertAlmostEqual(seeds["v(xtop.xcore.out1p)"], 1.53333, places=4)
+        self.assertAlmostEqual(seeds["v(xtop.outp)"], 1.53333, places=4)
+        self.assertAlmostEqual(seeds["v(xtop.xcore.tail1)"], 0.83)
+        self.assertAlmostEqual(seeds["v(xtop.xcore.tail2)"], 0.83)
+        self.assertAlmostEqual(seeds["v(xtop.vbn)"], 0.797)
+
+    def test_order_of_the_tails_does_not_matter(self):
+        swapped = dict(self.STATE, **{"xtop.xcore.tail1": 0.80, "xtop.xcore.tail2": 0.86})
+        self.assertEqual(self.seeds(swapped), self.seeds(self.STATE))
+
+    def test_converter_and_top_nodes_unseeded(self):
+        seeds = self.seeds(self.STATE)
+        self.assertNotIn("v(xtop.xconv.ampout)", seeds)
+        self.assertNotIn("v(vdd)", seeds)
+
+    def test_no_ring_node_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            open_loop.nodesets({"xtop.vbn": 0.8})
+
+
 if __name__ == "__main__":
     unittest.main()
 

@@ -33,11 +33,14 @@ LEVELS = ("circuits/bosrin_core.spice", "circuits/bosrin.spice")
 LEAVES = ("bias", "v2i", "replica", "replica_dac", "delay", "dac", "conv")
 KEYS = ("vds", "vgs", "vth", "vdsat", "id")
 
-# logic gates, which sit at a rail or at their trip point
+# logic gates, comparators and timer switches, which sit at a rail or at their trip point
 LOGIC = {
-    "bosrin_bias": r"xeninv|xs\d|xb\d",
-    "bosrin_v2i": r"xeninv|xstinv|xbsinv",
-    "bosrin_replica": r"xstinv|xrel\d",
+    "bosrin_bias": (r"xeninv|xs\d|xb\d|xdet|xrun|xrinv|xmov|xcrit|xcinv|xd1|xtailinv|xsd"
+                    r"|xfallcopy|xfallsink|xrisecopy|xrisesink|xstart[pn]|xtailsense|xtailref"
+                    r"|xrcopy|xrref|xslope|xfollow(src|park)|xvbpfollow"
+                    r"|xdwell(sw|clr|hold)|xbt(end|reset|hold)|xtimersw|xtreset|xtboost|xthold"),
+    "bosrin_v2i": r"xeninv|xstinv|xbsinv|xkick",
+    "bosrin_replica": r"xstinv|xbsinv|xboostpass|xboostoff|xpboostoff|xcassw",
     "bosrin_conv": r"xgate|xbuf|xrun|xsample|xhold|xready",
 }
 

@@ -321,11 +321,53 @@ attempt raised the mirror's gate voltage instead.
   0.142 V of margin. At 240/4 the follower kept 0.150 V but the two margins
   summed to only 0.18 V at ff_hot, and at 120/4 they summed to 0.20 V while
   the follower fell to 0.081 V at ss_cold.
+- The second attempt's bias mirror again (32/4, 128/0.5 cascodes, xrbias
+  7 um) once start-up rested on the biases' own settling, with every copy of
+  pbias (xibr, xtimer, xbtimer, xdwellsrc, xfollowsrc, xtailref, xrsbias,
+  xrref) at the mirror's 4 um length. A narrow copy carries more current per
+  width than the mirror's 8 um fingers, so each width was set to keep the
+  copy's current within 3% at the three corners (xibr 70/4, xtimer and
+  xdwellsrc 4.2/4, xbtimer 1.4/4, xfollowsrc 2.5/4, xtailref and xrref 3/4,
+  xrsbias 2.6/4), which also keeps the difference between xrref and xrsbias
+  that sets the ramp threshold. Every bias device kept 0.1 V at both
+  crossings (0.105 V at least, make headroom, schematic). osc at ff_hot and
+  vctrl 0.60 V then took 4.62 us to start against 1.30 us, with ready at
+  1.25 us (signoff sim, extracted core). The 32/4 mirror needs more gate
+  voltage and has less transconductance for the same gate area on pbias, so
+  the start-up kick drove pbias 0.34 V past its final level and the reference
+  came within 1% in 0.64 us against 0.30 us at ff_hot, and 0.64 against
+  0.48 us at tt (bias_block, schematic). At ff_hot and vctrl 0.60 V boost
+  ended at 1.05 us while the swing was still 1.9 mV from its final level.
+  vbpr follows the swing too slowly for the slope detector to see, so vbp was
+  14 mV from its final level when the bypass opened, and the clock ran 0.86%
+  fast until vbp's filter had decayed (debug runs of the osc deck that also
+  wrote the bias nodes). Every other case held: start-up moved by -0.08 to
+  +0.07 us at the three corners and at ss_low_passives and ff_high_passives,
+  both loops' margins by less than 1 degree, and supply_ramp's clock settling
+  by at most 0.045 us. The change was taken out again.
 
-The circuits are as they were, and both mirrors stay short. A repair needs
-more room between vctrl and the supply at ss_cold, or mirrors whose diode side
-is not a plain diode connection (for example an amplifier that holds its
-drain), with the timers retuned and start-up checked at every crossing.
+The V2I's control mirror cannot take the same repair. In a sweep of the V2I
+alone (schematic, with the bias block's 9.1 and 9.3 uA drawn at ibv) the two
+diode-side margins at ff_hot sum to 0.19 V with a 120/4 mirror and 0.21 V
+with 80/4, both with 512/0.5 cascodes. In the macro the 80/4 mirror leaves
+the follower 0.032 V at the ss_cold crossing. A 120/4 mirror with 256/0.5
+cascodes and a follower twice as wide (48/1) keeps the follower at 0.118 V,
+but the diode-side margins at ff_hot sum to 0.167 V, and the follower's lower
+gate voltage leaves the OTA's load xloadn 0.079 V there. The cascode gate
+(ibv) comes from a fixed 10 uA and does not follow the mirror's fivefold range
+of current, so in both cases xdiodec fell to 10 or 11 mV at ff_hot. The table
+leaves such a device out, because it is then in weak inversion and under
+50 mV, so these figures come from the headroom script's operating points
+without those two filters (schematic). The fourth attempt's bias devices
+were checked the same way.
+
+The circuits are as they were, and both mirrors stay short. A repair of the
+bias mirror must leave the reference settling after its kick as quickly as
+it does now, for example with less gate area on pbias. A 24/3 mirror with
+its copies at 3 um settles in 0.44 us at ff_hot in bias_block, and its
+headroom and start-up have not been run. The V2I needs more room between
+vctrl and the supply at ss_cold, or a diode side that is not a plain diode
+connection (for example an amplifier that holds its drain).
 
 Open failures
 -------------

@@ -260,11 +260,13 @@ vctrl 0.60 V with code 63 and ff_hot at 0.10 V with code 0, are only required
 to oscillate, and the table gives them for reference. It lists, for each
 block and case, the two devices nearest their edge, with the margin taken as
 the distance of |Vds| from the model's |Vdsat|. Devices that are off, MOS
-capacitors, closed switches (under 50 mV) and logic gates are left out. The
-table is printed by `make headroom` (benches/headroom.py, run on commit
-2b2c67a, whose circuits are the ones here) from DC operating points of the
-whole macro with the benches' stimulus, on the schematic, seeded from a
-settling transient so that the ring sits at balance.
+capacitors, closed switches (under 50 mV) and logic gates are left out, and
+so are the comparators and timer switches of the start-up sequence, the V2I's
+mirror kick and the replica's boost switches, which sit at a rail or at their
+trip point. The table is printed by `make headroom` (benches/headroom.py, run
+on commit 1e153cb, whose circuits are the ones here) from DC operating points
+of the whole macro with the benches' stimulus, on the schematic, seeded from
+a settling transient so that the ring sits at balance.
 
 The rule is missed at the crossings in these places, which stand in
 `signoff/pending`:
@@ -273,9 +275,11 @@ The rule is missed at the crossings in these places, which stand in
   xcopy) keeps 0.048 and 0.059 V, and the V2I's diode-side cascode (xdiodec)
   runs in triode 0.067 V from its edge. On the diode side of these mirrors
   the two devices' margins add up to the mirror's own gate voltage, which is
-  small at that low current and 70 C. Three attempts that raised it are in
-  doc/failures.rst; the one that repaired the bias block lengthened start-up
-  at ss with low R and C to 3.49 us and was taken out.
+  small at that low current and 70 C. Four attempts that raised it are in
+  doc/failures.rst. The two that repaired the bias block were taken out,
+  because its reference then settled more slowly after its start-up kick:
+  start-up took 3.49 us at ss with low R and C under the former timers, and
+  4.62 us at ff_hot and vctrl 0.60 V under the present sequence.
 - At the 48 MHz crossing at ss_cold the V2I's control mirror keeps 0.099 and
   0.100 V (xcopy, xdiode).
 
@@ -328,14 +332,14 @@ crossing.
 | ff_hot, vctrl 0.1017 V, code 32 | bosrin_bias | xbias.xcopy | sat | 0.167 | 0.108 | 0.059 (short) |
 | ff_hot, vctrl 0.1017 V, code 32 | bosrin_v2i | xv2i.xdiodec | triode | 0.052 | 0.119 | 0.067 (short) |
 | ff_hot, vctrl 0.1017 V, code 32 | bosrin_v2i | xv2i.xloadn | sat | 0.198 | 0.089 | 0.109 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_replica | xreplica.xcasa | sat | 0.286 | 0.175 | 0.111 |
+| ff_hot, vctrl 0.1017 V, code 32 | bosrin_replica | xreplica.xcasa | sat | 0.287 | 0.175 | 0.111 |
 | ff_hot, vctrl 0.1017 V, code 32 | bosrin_conv | xconv.xtailn | sat | 0.279 | 0.142 | 0.137 |
 | ff_hot, vctrl 0.1017 V, code 32 | bosrin_replica | xreplica.xloadbottom | triode | 0.205 | 0.359 | 0.153 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_delay | xcore.xstage2.xloadn | triode | 0.118 | 0.447 | 0.328 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_delay | xcore.xstage2.xloadp | triode | 0.118 | 0.447 | 0.328 |
+| ff_hot, vctrl 0.1017 V, code 32 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.118 | 0.447 | 0.328 |
+| ff_hot, vctrl 0.1017 V, code 32 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.118 | 0.447 | 0.328 |
 | ff_hot, vctrl 0.1017 V, code 32 | bosrin_conv | xconv.xpairnn | sat | 0.536 | 0.176 | 0.360 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 1.052 | 0.162 | 0.889 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_dac | xcore.xdac4.xseg5 | sat | 1.052 | 0.162 | 0.890 |
+| ff_hot, vctrl 0.1017 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 1.052 | 0.162 | 0.890 |
+| ff_hot, vctrl 0.1017 V, code 32 | bosrin_dac | xcore.xdac2.xseg5 | sat | 1.052 | 0.162 | 0.890 |
 | ff_hot, vctrl 0.1017 V, code 32 | bosrin_replica_dac | xrdac.xseg5 | sat | 1.113 | 0.162 | 0.951 |
 
 ## Documents

@@ -379,3 +379,144 @@ Checked and found sound: the count over exactly 32 reference periods, the
 register reset with no latch or initial value, a reference edge never
 meeting a code change, the planted fault (a realistic slip, caught in 15 of 51
 searches), and the bias path settled before its values are read.
+
+Review of the drawn core, the model and the trim search
+-------------------------------------------------------
+
+The macro with its drawn core, model, trim search and flow was reviewed by
+reading every netlist, bench, model file, the layout script and the RTL, and
+by runs outside the project's configuration (the enable and supply-ramp
+sequences, the timers at the passive crossings, the kit's model cards for
+fingered devices, the core with its rails' resistance, an independent
+phase-noise estimate, a one-device-at-a-time mismatch scan of the bias path
+and an independent testbench of the trim search). The start-up findings are
+repaired here; the others are taken up by the work that follows and stand as
+open below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Start-up rests on two RC timers: 8.86 us at ff_hot with vctrl
+       0.60 V, 3.30 us with tt transistors at 70 C and vctrl 0.60 V,
+       2.27 us at ff_hot with vctrl 0.10 V; the replica amplifier at 12 times
+       its bias held vbp 4 to 14 mV low until settle fell.
+     - serious
+     - Boost ends when vbp holds still with the tails on, the loops then run
+       on their own bias with the bypasses closed for a hold timed from the
+       reference current, and settled rises only while that criterion holds.
+       The replica's boost keeps every current density, the vbp and vbn
+       filters' capacitors are small enough for the bypassed loops
+       (doc/failures.rst).
+     - startup at vctrl 0.10, 0.30 and 0.60 V at every corner and
+       startup_mismatch in CI; start-up at the crossings with mismatch
+       samples in doc/crossings.rst.
+   * - 2
+     - The variability model leaves out the devices that make the spread.
+     - serious
+     - Open: the variability model of every device is built next.
+     - phase_noise_sigma_model, pending.
+   * - 3
+     - Narrow fingers written as nf devices get a wide device's corner shift
+       and mismatch.
+     - moderate
+     - Open: taken up with the variability model.
+     - pending work.
+   * - 4
+     - The drawn core takes its supply from one side.
+     - serious
+     - Open: taken up when the bias path is drawn.
+     - pending work.
+   * - 5
+     - The first clock pulse after enable is stretched (1.03 us high at
+       ss_cold).
+     - moderate
+     - clk is held low until a two-latch release, set by settled on a
+       falling edge of the converter's amplifier, and ready is the release
+       state.
+     - osc prints ready_us and first_pulse_ns at every corner; conv_block
+       raises settled at a crest of its input.
+   * - 6, 7, 12
+     - The phase-noise estimate's overdrive, its untested assembly and its
+       schematic core.
+     - moderate, minor
+     - Open: taken up with the variability model.
+     - pending work.
+   * - 8, 11
+     - A lost reference leaves the trim search wrong or hung, and the SDC
+       period is not the fastest clock's.
+     - moderate, minor
+     - Open: taken up with the trim search's time-out.
+     - pending work.
+   * - 9
+     - The replica's stacked loads share one well tied to their middle node.
+     - moderate
+     - Each load in a well of its own made the ring 0.8 to 2.2% fast, moved
+       the fixed-code drift to +1.64% and took tuning at ff_hot above 16 MHz
+       (three arrangements in doc/failures.rst), so the loads keep one well,
+       which a switch now holds at vdd while disabled. The forward bias of
+       0.17 to 0.18 V carries 4 pA at ff and 70 C.
+     - replica_match (make replica-match); the replica_wells row of
+       signoff/pending.
+   * - 10
+     - Settle outlasts a supply ramp by 3.5 to 4.6 us.
+     - minor
+     - settle is held by a supply-ramp detector with a standing bias, which
+       clears within about 0.2 us of the ramp's end, and no longer by a
+       diode in weak inversion.
+     - supply_ramp in CI; debug runs of a 5 us ramp (below).
+
+After a 20 us ramp settle falls 0.16 to 0.25 us after its end at the three
+corners, and ready 0.19 to 0.26 us after it (debug runs of the supply_ramp
+deck that also wrote settle, boost and ready). After a 5 us ramp it falls
+0.37 us after the end at tt and 0.41 us at ff_hot, but 0.64 us at ss_cold:
+there the V2I cannot bias vbn until vdd passes about 1.55 V, 0.2 us before a
+ramp to 1.62 V ends, and the start-up from that point takes the rest.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Windows on the filtered biases against copies have no valid
+       reference.
+     - serious
+     - No window against a copy: boost ends on the slope of vbp itself,
+       whose detector has no voltage offset, and the bypasses hold each
+       filtered node on its fast node through the hold.
+     - startup and startup_mismatch in CI.
+   * - 2
+     - The tolerances were fixed in millivolts at one operating point.
+     - serious
+     - The criterion is the slope of vbp, whose sensitivity in frequency
+       follows the loads' overdrive as the tolerance does, and the hold
+       removes the rest on the unboosted loops; startup holds 1% at vctrl
+       0.10, 0.30 and 0.60 V.
+     - startup at vctrl 0.10 V at every corner in CI.
+   * - 3, 4
+     - The variability formula's paths, and whole load units for the
+       second range.
+     - serious
+     - Open: taken up with the variability model and the second range.
+     - pending work.
+   * - 5
+     - More extracted blocks and runs had no CI time budget.
+     - serious
+     - osc runs 8 us in place of 15 us and supply_ramp 26 us in place of
+       32 us; the README gives the clean-clone time with the runs of each
+       configuration.
+     - README, Results.

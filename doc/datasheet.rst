@@ -26,15 +26,17 @@ Block diagram
 
     vctrl -> [V2I] --vbn--> [core: 4 x (delay + DAC), crossed feedback] --outp/outn--> [conv] -> clk (0.5 pF), ready
                       |        ^ vbp                        ^ trim[5:0]
-                      +-vbn-> [half-scale replica + DAC + amplifier] --vbpr--> [300 kOhm, 15 pF] --> vbp
-    [bias] --ibv, settle, boost--> V2I;  --vswref, ibr, settle--> replica;  --settled--> conv
+                      +-vbn-> [half-scale replica + DAC + amplifier] --vbpr--> [1.6 MOhm, 3.1 pF] --> vbp
+    [bias] --ibv, settle, boost--> V2I;  --vswref, ibr, settle, boost--> replica;  --settled--> conv
+      ^ vbn, vbp, ready (settling detection)
     en -> bias, V2I, replica, conv
 
     clk, reference (32.768 kHz), reset, start -> [bosrin_trim] -> trim[5:0], done
 
 The bias block makes the swing reference vswref = vdd - V_sw from a current
-through res_high_po, the settle and boost pulses that shorten start-up, and
-settled, which tells the converter when to start the clock.
+through res_high_po, the boost and settle pulses that shorten start-up and
+end on the biases' own settling, and settled, which tells the converter when
+to start the clock.
 The ring's frequency is close to I_tail / (2 N ln2 C_node V_sw) with N = 4,
 and because the swing is held, it follows the tail current,
 I_tail = I_unit (68 + code).

@@ -33,15 +33,16 @@ and a trimmed spread of 0.007 dB (model figures).
 
     vctrl -> [V2I] --vbn--> [core: 4 x (delay + DAC), crossed feedback] --outp/outn--> [conv] -> clk (0.5 pF), ready
                       |        ^ vbp                        ^ trim[5:0]
-                      +-vbn-> [half-scale replica + DAC + amplifier] --vbpr--> [300 kOhm, 15 pF] --> vbp
-    [bias] --ibv, settle, boost--> V2I;  --vswref, ibr, settle--> replica;  --settled--> conv
+                      +-vbn-> [half-scale replica + DAC + amplifier] --vbpr--> [1.6 MOhm, 3.1 pF] --> vbp
+    [bias] --ibv, settle, boost--> V2I;  --vswref, ibr, settle, boost--> replica;  --settled--> conv
+      ^ vbn, vbp, ready (settling detection)
     en -> bias, V2I, replica, conv
 
 | Block | File | Contents |
 |---|---|---|
-| bosrin_bias | circuits/bosrin_bias.spice | reference current from a device near weak inversion across res_high_po, so that the swing falls about 0.15%/K and cancels the ring's own drift; cascoded low-Vt mirrors; start-up; vswref = vdd - V_sw with a small supply term, through a 75 kHz filter; amplifier biases; settle and boost pulses from two timers |
-| bosrin_v2i | circuits/bosrin_v2i.spice | low-Vt five-transistor OTA, native follower across 15.0 kOhm, cascoded low-Vt mirror into the vbn diode, vbn filter shorted during settle and driven by a four times larger copy and diode while boost is high |
-| bosrin_replica | circuits/bosrin_replica.spice | half-scale replica half-cell from the ring's own unit devices (two 3.6/0.5 loads in series in one well, an 8/1 pair, 34 tail units), a folded-cascode amplifier whose output reaches about 0.1 V, and a 300 kOhm, 15 pF low-pass to vbp, shorted during settle and for a delay after it, with the amplifier at 12 times its bias during settle |
+| bosrin_bias | circuits/bosrin_bias.spice | reference current from a device near weak inversion across res_high_po, so that the swing falls about 0.15%/K and cancels the ring's own drift; cascoded low-Vt mirrors; start-up; vswref = vdd - V_sw with a small supply term, through a 75 kHz filter; amplifier biases; a slope detector on vbp behind a follower, a tails-on detector on vbn and a supply-ramp detector, which end boost on the biases' own settling and hold settle for about 0.3 us after it; settled |
+| bosrin_v2i | circuits/bosrin_v2i.spice | low-Vt five-transistor OTA, native follower across 15.0 kOhm, cascoded low-Vt mirror into the vbn diode, one-shot start of the mirror's gates, 250 kOhm vbn filter shorted during settle and driven by a four times larger copy and diode while boost is high |
+| bosrin_replica | circuits/bosrin_replica.spice | half-scale replica half-cell from the ring's own unit devices (two 3.6/0.5 loads in series in one well at their middle node, an 8/1 pair, 34 tail units), a folded-cascode amplifier whose output reaches about 0.1 V, with eleven more of each tail unit, fold source and cascode switched in while boost is high, and a 1.6 MOhm, 3.1 pF low-pass to vbp, shorted while settle is high |
 | bosrin_replica_dac | circuits/bosrin_replica_dac.spice | 0.5 to 16 unit tail segments behind trim switches, the replica's half-scale DAC |
 | bosrin_delay | circuits/bosrin_delay.spice | NMOS pair, low-Vt triode loads, 68-unit tail, opposed MIM halves and NMOS gate capacitance |
 | bosrin_dac | circuits/bosrin_dac.spice | 1 to 32 unit tail segments behind trim switches |

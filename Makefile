@@ -14,11 +14,15 @@ test: layout unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-# both configurations run, so that one verdict never hides the other
+# both configurations run, so that one verdict never hides the other; the drawn core's
+# runs beside the macro's, whose last benches leave most cores idle, and its log follows
 signoff: layout
+	mkdir -p build
 	status=0; \
+	signoff run signoff/bosrin_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/bosrin_core.toml || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff_core.log; \
 	exit $$status
 
 # the drawn core, and its schematic in one file less the estimated wire loads that extraction replaces

@@ -14,8 +14,11 @@ import re
 from benches import measure, open_loop
 from model import frequency
 
-RING_RUN = 1.2e-6
-RING_WINDOW = 0.6e-6
+# the core at held biases oscillates steadily within 0.3 us of its kick: over the 420 ring runs
+# of a clean-clone signoff run, the last 0.3 us of 0.6 us gave every frequency within 0.0014%
+# of the last 0.6 us of 1.2 us
+RING_RUN = 0.6e-6
+RING_WINDOW = 0.3e-6
 RING_SWING = 0.1
 SLOPE_CODES = (0, 63)
 REFERENCE_CODE = 32

@@ -6,8 +6,9 @@ point is the closed loop's, while a large capacitor injects the AC test signal.
 The whole macro's DC solution can fail or land on a state with the loads off,
 so a transient from enable runs first, and its final node voltages seed the
 operating point as nodesets.  The ring's nodes are seeded at their mean, the
-balance point, and the converter is left unseeded, because both are caught
-mid-swing.
+balance point, because they are caught mid-swing; so are the converter's
+amplifier and followers, which are left unseeded, while its latches are seeded
+at their static levels.
 """
 
 import argparse
@@ -29,7 +30,10 @@ GATE = 1
 SETTLE = 4e-6
 RING = ("xtop.xcore.out", "xtop.outp", "xtop.outn")
 TAILS = ("xtop.xcore.tail",)
-UNSEEDED = ("xtop.xconv.",)
+CONVERTER = ("xtop.xconv.",)
+# a converter node this close to a rail is seeded: its latches and gates rest there, while
+# its amplifier's nodes caught between the rails are left to the solver
+RAIL = 0.05
 
 SETTINGS = """set num_threads=1
 set ng_nomodcheck
@@ -133,14 +137,22 @@ def nodesets(voltages):
     # settle off balance (stage 1 of a mismatch sample at tt carried 1.3 uA of 69 uA)
     tails = [value for name, value in voltages.items() if name.startswith(TAILS)]
     tail = sum(tails) / len(tails) if tails else None
+    supply = voltages.get("vdd")
+    if supply is None:
+        raise measure.MeasureError("the settling run has no vdd")
     seeds = []
     for name, value in sorted(voltages.items()):
-        if not name.startswith("xtop.") or name.startswith(UNSEEDED):
+        if not name.startswith("xtop."):
             continue
         if name.startswith(RING):
             value = balance
         elif name.startswith(TAILS):
             value = tail
+        elif name.startswith(CONVERTER) and RAIL < value < supply - RAIL:
+            # the amplifier and its followers are caught mid-swing; the latches that hold
+            # clk and ready are seeded, because unseeded they left a mismatch sample's
+            # operating point to ngspice's transient fallback, off balance
+            continue
         seeds.append(f"v({name})={value:.6g}")
     if not seeds:
         raise measure.MeasureError("the settling run left no node to seed")

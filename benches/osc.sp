@@ -30,18 +30,20 @@ cload clk vss 0.5p
 xreadyp readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreadyn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* device noise at the first stage, near a 5 kOhm load's in 0.5 GHz, because a
-* noiseless ring that starts in balance can stay there
-inoisep xtop.xcore.out1p vss dc 0 trrandom(2 1n 0 40n)
-inoisen xtop.xcore.out1n vss dc 0 trrandom(2 1n 0 40n)
+* device noise at the first stage, near a 5 kOhm load's in 50 MHz (1.8 pA/rtHz), because a
+* noiseless ring that starts in balance can stay there; a new value every 10 ns, since a
+* new value every 1 ns made ngspice take 8 points a nanosecond in place of 5
+inoisep xtop.xcore.out1p vss dc 0 trrandom(2 10n 0 12.9n)
+inoisen xtop.xcore.out1n vss dc 0 trrandom(2 10n 0 12.9n)
 
-* 8 us: settle ends before 2 us, and the clock's last microsecond is within 0.16% of its
-* frequency at 12 us at the corners and control voltages that were run that long
+* 5 us: settle ends before 2 us; a residual of a few tenths of a percent decays after it
+* with about 5 us, and the clock's last microsecond at 5 us is within 0.23% of its last
+* microsecond at 8 us in every osc run of a clean-clone signoff run, with start-up unchanged
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) v(ready) i(vsupply)
-tran 0.1n 8u 0 0.2n
+tran 0.1n 5u 0 0.2n
 wrdata osc.data v(clk) v(en) v(ready) i(vsupply)
 .endc
 .end

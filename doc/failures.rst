@@ -542,6 +542,25 @@ the swing resistor. The pull-down is 0.42/2 again, low-Vt, and the kick
 node's pull-up two low-Vt 0.42/20 devices in series, whose current spreads
 less over the corners than the standard device's.
 
+Macro operating point off balance
+---------------------------------
+
+The benches that need the whole macro's DC solution at balance (pn_model,
+v2i_loop, replica_loop, headroom) seed it from a settling transient. With
+the ring's and tails' nodes at their mean, two of pn_model's 30 mismatch
+samples at tt still failed in the clean-clone run of commit e8d70e3:
+sample 2 ended with stage 1's pair carrying 0.39 uA of 50 uA (v_eff_pair
+negative), and sample 16 with vbp 11.5 mV away from the settling run. In
+both, ngspice's Newton iteration, gmin stepping and source stepping failed,
+and its transient fallback left the converter's release latches cleared and
+the ring latched. The converter was unseeded: its latches had to be found
+from nothing while its amplifier sat at its switching point. Its nodes at a
+rail, the latches and gates, are now seeded from the settling run, and only
+its amplifier's nodes between the rails are left to the solver. Every one of
+the 32 finished runs of that pn_model then converged in gmin stepping alone,
+with stage 1's pair at 32 to 37 uA and vbp within 2.7 mV of the settling
+run (debug operating points on the decks of that run).
+
 Open failures
 -------------
 

@@ -1,7 +1,7 @@
 """Datasheet plots from the runs of `signoff run signoff/bosrin.toml` and `make trim-sweep`.
 
 Writes doc/tuning.png (frequency against vctrl at code 32, each corner),
-doc/startup.png (clk frequency after enable at tt), doc/trim_temperature.png
+doc/startup.png (clk frequency after enable at tt, three control voltages, with ready), doc/trim_temperature.png
 (error after the trim against temperature at three supplies, each process)
 and doc/phase_noise.png (the model's phase noise against offset at tt, with
 its ring and bias-path terms).
@@ -50,17 +50,25 @@ def tuning(out):
 
 
 def startup(out):
-    wave = measure.read_columns(os.path.join(RUNS, "osc", "tt", "osc.data"),
-                                ["time", "v(clk)", "v(en)"])
-    edges = measure.crossings(wave["time"], wave["v(clk)"], 0.9)
-    enable = measure.crossings(wave["time"], wave["v(en)"], 0.9)[0]
+    """clk frequency cycle by cycle from en at tt, one curve a control voltage, ready marked."""
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    axes.plot((edges[1:] - enable) * 1e6, 1e-6 / np.diff(edges), linewidth=0.8)
+    for control in ("0.1", "0.3", "0.6"):
+        path = os.path.join(RUNS, "osc", f"tt_vctrl_{control}", "osc.data")
+        wave = measure.read_columns(path, ["time", "v(clk)", "v(en)", "v(ready)"])
+        edges = measure.crossings(wave["time"], wave["v(clk)"], 0.9)
+        enable = measure.crossings(wave["time"], wave["v(en)"], 0.9)[0]
+        ready = measure.crossings(wave["time"], wave["v(ready)"], 0.9)[0]
+        freq = 1e-6 / np.diff(edges)
+        line, = axes.plot((edges[1:] - enable) * 1e6, freq, linewidth=0.8,
+                          label=f"vctrl {control} V")
+        axes.axvline((ready - enable) * 1e6, color=line.get_color(), linewidth=0.6,
+                     linestyle="--")
     axes.set_xlim(0, 4)
-    axes.set_xlabel("time from en (us)")
+    axes.set_xlabel("time from en (us); dashed: ready rises")
     axes.set_ylabel("clk frequency (MHz)")
-    axes.set_title("Start-up at tt, code 32, vctrl 0.30 V, extracted core", fontsize=10)
+    axes.set_title("Start-up at tt, code 32, extracted core", fontsize=10)
     axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 

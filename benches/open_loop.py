@@ -31,9 +31,9 @@ SETTLE = 4e-6
 RING = ("xtop.xcore.out", "xtop.outp", "xtop.outn")
 TAILS = ("xtop.xcore.tail",)
 CONVERTER = ("xtop.xconv.",)
-# a converter node this close to a rail is seeded: its latches and gates rest there, while
-# its amplifier's nodes caught between the rails are left to the solver
-RAIL = 0.05
+# the converter's two release latches, which hold clk and ready; its amplifier and buffers are
+# caught mid-swing or at a rail that their DC level is far from, and are left to the solver
+LATCHES = ("xtop.xconv.sampled", "xtop.xconv.sampleb", "xtop.xconv.held", "xtop.xconv.released")
 
 SETTINGS = """set num_threads=1
 set ng_nomodcheck
@@ -137,9 +137,9 @@ def nodesets(voltages):
     # settle off balance (stage 1 of a mismatch sample at tt carried 1.3 uA of 69 uA)
     tails = [value for name, value in voltages.items() if name.startswith(TAILS)]
     tail = sum(tails) / len(tails) if tails else None
-    supply = voltages.get("vdd")
-    if supply is None:
-        raise measure.MeasureError("the settling run has no vdd")
+    missing = [name for name in LATCHES if name not in voltages]
+    if missing:
+        raise measure.MeasureError(f"the settling run has no {', '.join(missing)}")
     seeds = []
     for name, value in sorted(voltages.items()):
         if not name.startswith("xtop."):
@@ -148,10 +148,9 @@ def nodesets(voltages):
             value = balance
         elif name.startswith(TAILS):
             value = tail
-        elif name.startswith(CONVERTER) and RAIL < value < supply - RAIL:
-            # the amplifier and its followers are caught mid-swing; the latches that hold
-            # clk and ready are seeded, because unseeded they left a mismatch sample's
-            # operating point to ngspice's transient fallback, off balance
+        elif name.startswith(CONVERTER) and name not in LATCHES:
+            # unseeded latches left a mismatch sample's operating point to ngspice's
+            # transient fallback, off balance, and a seeded amplifier output another's
             continue
         seeds.append(f"v({name})={value:.6g}")
     if not seeds:

@@ -28,12 +28,13 @@ xreadyn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 inoisep xtop.xcore.out1p vss dc 0 trrandom(2 10n 0 12.9n)
 inoisen xtop.xcore.out1n vss dc 0 trrandom(2 10n 0 12.9n)
 
-* 6 us past the ramp, because settle falls within 0.3 us of its end
+* 3 us past the ramp: settle falls within 0.3 us of its end, the clock settles within about
+* 0.3 us of it, and the last microsecond gives the final frequency
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(xtop.xbias.nref)
-tran 0.1n 26u 0 0.2n
+tran 0.1n 23u 0 0.2n
 wrdata ramp.data v(clk) v(xtop.xbias.nref)
 .endc
 .end

@@ -554,12 +554,17 @@ negative), and sample 16 with vbp 11.5 mV away from the settling run. In
 both, ngspice's Newton iteration, gmin stepping and source stepping failed,
 and its transient fallback left the converter's release latches cleared and
 the ring latched. The converter was unseeded: its latches had to be found
-from nothing while its amplifier sat at its switching point. Its nodes at a
-rail, the latches and gates, are now seeded from the settling run, and only
-its amplifier's nodes between the rails are left to the solver. Every one of
-the 32 finished runs of that pn_model then converged in gmin stepping alone,
-with stage 1's pair at 32 to 37 uA and vbp within 2.7 mV of the settling
-run (debug operating points on the decks of that run).
+from nothing while its amplifier sat at its switching point. Seeding every
+converter node that sat at a rail repaired both, but in the next clean-clone
+run (commit 4f020f1) sample 22 hung in the fallback for over 20 minutes: its
+settling run had ended with the amplifier's output and buffers at the
+opposite rails, far from their DC levels of about 0.36 V. Only the two
+latches' four nodes (sampled, sampleb, held, released) are now seeded, and
+the amplifier and buffers are left to the solver. On the decks of that run,
+all 33 pn_model operating points and the 12 of the loop benches then
+converged in gmin stepping, with stage 1's pair at 32 to 37 uA, vbp within
+2.7 mV of each settling run and the loop benches' vbp as they printed it
+(debug operating points).
 
 Open failures
 -------------

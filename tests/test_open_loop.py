@@ -73,8 +73,9 @@ class Nodesets(unittest.TestCase):
 
     STATE = {"xtop.xcore.out1p": 1.70, "xtop.xcore.out1n": 1.40, "xtop.outp": 1.50,
              "xtop.xcore.tail1": 0.86, "xtop.xcore.tail2": 0.80, "xtop.vbn": 0.797,
-             "xtop.xconv.ampout": 0.9, "xtop.xconv.released": 1.79, "xtop.xconv.held": 0.01,
-             "vdd": 1.8}
+             "xtop.xconv.ampout": 1.79, "xtop.xconv.stage1": 0.0,
+             "xtop.xconv.sampled": 1.8, "xtop.xconv.sampleb": 0.0,
+             "xtop.xconv.held": 0.01, "xtop.xconv.released": 1.79, "vdd": 1.8}
 
     def seeds(self, state):
         lines = open_loop.nodesets(state).splitlines()
@@ -92,25 +93,22 @@ class Nodesets(unittest.TestCase):
         swapped = dict(self.STATE, **{"xtop.xcore.tail1": 0.80, "xtop.xcore.tail2": 0.86})
         self.assertEqual(self.seeds(swapped), self.seeds(self.STATE))
 
-    def test_converter_mid_swing_and_top_nodes_unseeded(self):
+    def test_converter_amplifier_and_top_nodes_unseeded(self):
+        # an amplifier output or buffer caught at a rail is still left to the solver
         seeds = self.seeds(self.STATE)
         self.assertNotIn("v(xtop.xconv.ampout)", seeds)
+        self.assertNotIn("v(xtop.xconv.stage1)", seeds)
         self.assertNotIn("v(vdd)", seeds)
 
-    def test_converter_latches_seeded_at_their_rails(self):
+    def test_converter_latches_seeded_at_their_levels(self):
         seeds = self.seeds(self.STATE)
         self.assertAlmostEqual(seeds["v(xtop.xconv.released)"], 1.79)
         self.assertAlmostEqual(seeds["v(xtop.xconv.held)"], 0.01)
+        self.assertAlmostEqual(seeds["v(xtop.xconv.sampled)"], 1.8)
+        self.assertAlmostEqual(seeds["v(xtop.xconv.sampleb)"], 0.0)
 
-    def test_rail_taken_from_the_supply(self):
-        # at 1.2 V a node at 1.19 V sits at the rail and one at 1.79 V cannot be read as one
-        low = dict(self.STATE, vdd=1.2, **{"xtop.xconv.released": 1.19, "xtop.xconv.ampout": 0.6})
-        seeds = self.seeds(low)
-        self.assertIn("v(xtop.xconv.released)", seeds)
-        self.assertNotIn("v(xtop.xconv.ampout)", seeds)
-
-    def test_no_supply_fails(self):
-        state = {k: v for k, v in self.STATE.items() if k != "vdd"}
+    def test_missing_latch_fails(self):
+        state = {k: v for k, v in self.STATE.items() if k != "xtop.xconv.held"}
         with self.assertRaises(measure.MeasureError):
             open_loop.nodesets(state)
 

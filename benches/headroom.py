@@ -115,7 +115,9 @@ def balanced(case, listing):
         settling = open_loop.SETTLING.format(stop=open_loop.SETTLE, last=open_loop.SETTLE - 10e-9)
         open_loop.ngspice(folder, "settling.sp", deck(case, "pwl(0 0 100n 0 101n {vdd})",
                                                      settling.replace(".end\n", "")))
-        seeds = open_loop.nodesets(open_loop.final_voltages(os.path.join(folder, "state.raw")))
+        state = open_loop.final_voltages(os.path.join(folder, "state.raw"))
+        open_loop.check_running(state)
+        seeds = open_loop.nodesets(state)
         control = ".option itl1=1000 itl6=500\n" + seeds + "\n" + "\n".join(prints)
         return open_loop.ngspice(folder, "balanced.sp", deck(case, "{vdd}", control))
 

@@ -82,6 +82,14 @@ def rise_delay(time, signal, start, level):
     return rises[0] - start
 
 
+def rises_after(time, signal, start, level):
+    """Times after start at which signal rises through level; start must lie inside the run."""
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError("the start lies outside the run")
+    rises = crossings(time, signal, level, "rise")
+    return rises[rises > start]
+
+
 def first_pulse_width(time, signal, start, level):
     """Width of the first high pulse after start, from its rise through level to the next fall."""
     if value_at(time, signal, start) >= level:

@@ -158,6 +158,23 @@ def nodesets(voltages):
     return "\n".join(".nodeset " + seed for seed in seeds)
 
 
+def check_running(voltages):
+    """Fail when a settling run ends before start-up: settle high, or settled low.
+
+    While settle is high the bypasses short the vbn, vbp and vswref filters,
+    so an operating point seeded from such a state has loops and noise that the
+    running macro does not have.
+    """
+    for name in ("xtop.settle", "xtop.settled", "vdd"):
+        if name not in voltages:
+            raise measure.MeasureError(f"the settling run has no {name}")
+    half = voltages["vdd"] / 2
+    if voltages["xtop.settle"] > half:
+        raise measure.MeasureError(f"the settling run ends with settle at {voltages['xtop.settle']:.3f} V")
+    if voltages["xtop.settled"] < half:
+        raise measure.MeasureError(f"the settling run ends with settled at {voltages['xtop.settled']:.3f} V")
+
+
 def ngspice(folder, name, text):
     deck = os.path.join(folder, name)
     with open(deck, "w") as handle:
@@ -233,7 +250,9 @@ def main():
     ngspice(folder, "settling.sp", f"{args.loop} loop settling from enable\n{header}"
             f".include {closed}\n{macro_text}"
             + SETTLING.format(stop=SETTLE, last=SETTLE - 10e-9))
-    seeds = nodesets(final_voltages(os.path.join(folder, "state.raw")))
+    state = final_voltages(os.path.join(folder, "state.raw"))
+    check_running(state)
+    seeds = nodesets(state)
 
     netlist, _ = open_netlist(text, cell, instances)
     opened = os.path.join(folder, "open.spice")

@@ -42,8 +42,8 @@ inoisen xtop.xcore.out1n vss dc 0 trrandom(2 10n 0 12.9n)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(en) v(ready) i(vsupply)
+save v(clk) v(en) v(ready) v(xtop.settle) i(vsupply)
 tran 0.1n 5u 0 0.2n
-wrdata osc.data v(clk) v(en) v(ready) i(vsupply)
+wrdata osc.data v(clk) v(en) v(ready) v(xtop.settle) i(vsupply)
 .endc
 .end

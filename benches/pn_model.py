@@ -327,6 +327,7 @@ def main():
                       f".include {netlist_path}\n{macro}"
                       + open_loop.SETTLING.format(stop=SETTLE, last=SETTLE - 10e-9))
     state = open_loop.final_voltages(os.path.join(folder, "state.raw"))
+    open_loop.check_running(state)
     seeds = open_loop.nodesets(state)
     vbn, vbp = state["xtop.vbn"], state["xtop.vbp"]
 

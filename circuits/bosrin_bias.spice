@@ -155,11 +155,14 @@ xthold ramp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * vdd rising faster than about 0.05 V/us lifts the current of the biased diode at rsense past the
 * threshold of xrref. the standing bias keeps the diode quick, so that the flag clears within about
 * 0.2 us of the end of the ramp
+* the copy runs 25% below xrref at rest. with 1/1 mirrors and 4/2 and 5/2 sources that margin was
+* under one sigma, and 8 of 30 mismatch samples at tt raised settle again for good after ready;
+* four times the area at the same w/l gives about 5% sigma, and l = 4 less channel-length modulation
 xrcap vdd rsense sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xrsbias rsense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrdiode rsense rsense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrcopy rquiet rsense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrref rquiet pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrsbias rsense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrdiode rsense rsense vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrcopy rquiet rsense vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrref rquiet pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrinv2p rising rquiet vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrinv2n rising rquiet vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

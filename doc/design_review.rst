@@ -470,7 +470,9 @@ open below.
      - settle is held by a supply-ramp detector with a standing bias, which
        clears within about 0.2 us of the ramp's end, and no longer by a
        diode in weak inversion.
-     - supply_ramp in CI; debug runs of a 5 us ramp (below).
+     - supply_ramp in CI; debug runs of a 5 us ramp (below), which still
+       miss 0.5 us at ss_cold (0.64 us); open, in signoff/pending as
+       ramp_settle.
 
 After a 20 us ramp settle falls 0.16 to 0.25 us after its end at the three
 corners, and ready 0.19 to 0.26 us after it (debug runs of the supply_ramp
@@ -516,7 +518,9 @@ Review of the plan beyond the specification
    * - 5
      - More extracted blocks and runs had no CI time budget.
      - serious
-     - osc runs 8 us in place of 15 us and supply_ramp 26 us in place of
-       32 us; the README gives the clean-clone time with the runs of each
-       configuration.
+     - osc runs 5 us in place of 15 us, supply_ramp 23 us in place of
+       32 us and the model's ring runs 0.6 us in place of 1.2 us; the
+       start-up noise takes a new value every 10 ns in place of 1 ns; the
+       drawn core's configuration runs beside the macro's. The README gives
+       the clean-clone time with the runs of each configuration.
      - README, Results.

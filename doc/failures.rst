@@ -566,6 +566,30 @@ converged in gmin stepping, with stage 1's pair at 32 to 37 uA, vbp within
 2.7 mV of each settling run and the loop benches' vbp as they printed it
 (debug operating points).
 
+Supply-ramp flag raised again after ready
+-----------------------------------------
+
+In the clean-clone run of commit 57772dc, 8 of pn_model's 30 mismatch
+samples at tt gave -102.6 to -103.0 dBc/Hz, with the bias path's term at
+about -103 dBc/Hz. Their settling runs ended with settle high: settle fell
+at about 1.5 us, ready rose, and at about 2 us settle rose again and stayed
+high, so the bypasses shorted the vbn, vbp and vswref filters of a running
+clock. No frequency figure shows this, since each filtered node then sits on
+its fast node. The supply-ramp detector's copy (xrcopy, 1/1) runs 25% below
+its reference (xrref, 5/2 against the 4/2 standing bias) at rest, while the
+1/1 mirror in weak inversion and the two sources spread that comparison by
+about 20% sigma, and its drain at the high side added channel-length
+modulation. In those samples the copy overtook the reference as rsense
+settled, and the flag rose. The mirror is now 4/4 and the sources 8/4 and
+10/4, the same W/L at four times the area, about 5% sigma and less
+modulation. On the same eight samples settle then stays low to 3.5 us,
+with rquiet at 1.59 to 1.69 V (debug settling runs). The larger gates add
+a fifth to the sensing node's capacitance, and after a 5 us ramp the flag
+now clears 0.47 us after its end at tt and 0.50 us at ff_hot against 0.37
+and 0.41 us before (ramp_settle in signoff/pending). The osc bench now fails
+a run in which settle rises after ready, and pn_model and the loop benches
+fail a settling run that ends with settle high or settled low.
+
 Open failures
 -------------
 

@@ -166,6 +166,32 @@ class Ready(unittest.TestCase):
             measure.rise_delay(self.time, self.step(1e-6), 4e-6, 0.9)
 
 
+class RisesAfter(unittest.TestCase):
+
+    time = np.arange(0.0, 3e-6, 1e-9)
+
+    def pulse(self, rise, fall):
+        return np.where((self.time >= rise) & (self.time < fall), 1.8, 0.0)
+
+    def test_a_rise_after_the_start_is_found(self):
+        # settle high from 0.1 to 1.4 us, and again from 2.0005 us
+        settle = self.pulse(0.1e-6, 1.4e-6) + self.pulse(2.0005e-6, 4e-6)
+        rises = measure.rises_after(self.time, settle, 1.5e-6, 0.9)
+        self.assertEqual(rises.size, 1)
+        self.assertAlmostEqual(rises[0] / 1e-6, 2.0005, places=4)
+
+    def test_a_fall_alone_is_no_rise(self):
+        settle = self.pulse(0.1e-6, 1.4e-6)
+        self.assertEqual(measure.rises_after(self.time, settle, 1.0e-6, 0.9).size, 0)
+        # and the rise before the start is not counted
+        self.assertEqual(measure.rises_after(self.time, settle, 0.2e-6, 0.9).size, 0)
+        self.assertEqual(measure.rises_after(self.time, settle, 0.05e-6, 0.9).size, 1)
+
+    def test_start_outside_the_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.rises_after(self.time, self.pulse(1e-6, 2e-6), 4e-6, 0.9)
+
+
 class FirstPulse(unittest.TestCase):
 
     def test_width_of_a_whole_first_pulse(self):

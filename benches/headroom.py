@@ -118,7 +118,7 @@ def balanced(case, listing):
         state = open_loop.final_voltages(os.path.join(folder, "state.raw"))
         open_loop.check_running(state)
         seeds = open_loop.nodesets(state)
-        control = ".option itl1=1000 itl6=500\n" + seeds + "\n" + "\n".join(prints)
+        control = ".option itl1=1000 itl6=500\n" + open_loop.BALANCE + seeds + "\n" + "\n".join(prints)
         return open_loop.ngspice(folder, "balanced.sp", deck(case, "{vdd}", control))
 
 

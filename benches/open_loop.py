@@ -6,9 +6,9 @@ point is the closed loop's, while a large capacitor injects the AC test signal.
 The whole macro's DC solution can fail or land on a state with the loads off,
 so a transient from enable runs first, and its final node voltages seed the
 operating point as nodesets.  The ring's nodes are seeded at their mean, the
-balance point, because they are caught mid-swing; so are the converter's
-amplifier and followers, which are left unseeded, while its latches are seeded
-at their static levels.
+balance point, because they are caught mid-swing, and a DC-only short across
+each stage's outputs holds the ring there; every other node, the converter's
+included, is seeded from the transient.
 """
 
 import argparse
@@ -30,10 +30,13 @@ GATE = 1
 SETTLE = 4e-6
 RING = ("xtop.xcore.out", "xtop.outp", "xtop.outn")
 TAILS = ("xtop.xcore.tail",)
-CONVERTER = ("xtop.xconv.",)
-# the converter's two release latches, which hold clk and ready; its amplifier and buffers are
-# caught mid-swing or at a rail that their DC level is far from, and are left to the solver
-LATCHES = ("xtop.xconv.sampled", "xtop.xconv.sampleb", "xtop.xconv.held", "xtop.xconv.released")
+# a DC short across each stage's outputs holds the ring at balance in the operating point,
+# and is open above a few hertz (1e9 H is 6e10 Ohm at 10 Hz against a 5 kOhm load)
+BALANCE = """lbalance1 xtop.xcore.out1p xtop.xcore.out1n 1e9
+lbalance2 xtop.xcore.out2p xtop.xcore.out2n 1e9
+lbalance3 xtop.xcore.out3p xtop.xcore.out3n 1e9
+lbalance4 xtop.outp xtop.outn 1e9
+"""
 
 SETTINGS = """set num_threads=1
 set ng_nomodcheck
@@ -87,7 +90,7 @@ write state.raw
 
 LOOP = """
 .option itl1=1000 itl6=500
-{nodesets}
+{balance}{nodesets}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -137,9 +140,6 @@ def nodesets(voltages):
     # settle off balance (stage 1 of a mismatch sample at tt carried 1.3 uA of 69 uA)
     tails = [value for name, value in voltages.items() if name.startswith(TAILS)]
     tail = sum(tails) / len(tails) if tails else None
-    missing = [name for name in LATCHES if name not in voltages]
-    if missing:
-        raise measure.MeasureError(f"the settling run has no {', '.join(missing)}")
     seeds = []
     for name, value in sorted(voltages.items()):
         if not name.startswith("xtop."):
@@ -148,10 +148,6 @@ def nodesets(voltages):
             value = balance
         elif name.startswith(TAILS):
             value = tail
-        elif name.startswith(CONVERTER) and name not in LATCHES:
-            # unseeded latches left a mismatch sample's operating point to ngspice's
-            # transient fallback, off balance, and a seeded amplifier output another's
-            continue
         seeds.append(f"v({name})={value:.6g}")
     if not seeds:
         raise measure.MeasureError("the settling run left no node to seed")
@@ -262,7 +258,7 @@ def main():
     macro_text = macro(text, vctrl, os.getcwd(), "{vdd}")
     output = ngspice(folder, "loop.sp", f"{args.loop} loop broken at {' and '.join(instances)}\n{header}"
                      f".include {opened}\n{macro_text}"
-                     + LOOP.format(nodesets=seeds, probe=probe))
+                     + LOOP.format(balance=BALANCE, nodesets=seeds, probe=probe))
 
     data = measure.read_columns(os.path.join(folder, "loop.data"), ["frequency", "loopre", "loopim"])
     margin, unity = measure.phase_margin(data["frequency"], data["loopre"] + 1j * data["loopim"])

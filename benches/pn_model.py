@@ -53,7 +53,7 @@ NOISE = """
 ebiasn proben 0 xtop.vbn 0 {sn:.6e}
 ebiasp probe proben xtop.vbp 0 {sp:.6e}
 .option itl1=1000 itl6=500
-{nodesets}
+{balance}{nodesets}
 .control
 op
 {prints}
@@ -356,7 +356,7 @@ def main():
     prints += [f"print @m.{path}.{NFET}[id]" for path in segments]
     text = open_loop.ngspice(folder, "noise.sp", f"pn_model bias-path noise\n{header}\n"
                              f".include {netlist_path}\n{macro}" + NOISE.format(
-                                 sn=s_n / 1e6, sp=s_p / 1e6, nodesets=seeds, offset=OFFSET, source=SOURCE,
+                                 sn=s_n / 1e6, sp=s_p / 1e6, balance=open_loop.BALANCE, nodesets=seeds, offset=OFFSET, source=SOURCE,
                                  prints="\n".join(prints), sweep=SWEEP))
     check_settled(state, {node: value(text, f"v({node})") for node in ("xtop.vbn", "xtop.vbp")})
     point = {name: {key: value(text, f"@m.{path}.{NFET}[{key}]") for key in OPERATING}

@@ -546,25 +546,24 @@ Macro operating point off balance
 ---------------------------------
 
 The benches that need the whole macro's DC solution at balance (pn_model,
-v2i_loop, replica_loop, headroom) seed it from a settling transient. With
-the ring's and tails' nodes at their mean, two of pn_model's 30 mismatch
-samples at tt still failed in the clean-clone run of commit e8d70e3:
-sample 2 ended with stage 1's pair carrying 0.39 uA of 50 uA (v_eff_pair
-negative), and sample 16 with vbp 11.5 mV away from the settling run. In
-both, ngspice's Newton iteration, gmin stepping and source stepping failed,
-and its transient fallback left the converter's release latches cleared and
-the ring latched. The converter was unseeded: its latches had to be found
-from nothing while its amplifier sat at its switching point. Seeding every
-converter node that sat at a rail repaired both, but in the next clean-clone
-run (commit 4f020f1) sample 22 hung in the fallback for over 20 minutes: its
-settling run had ended with the amplifier's output and buffers at the
-opposite rails, far from their DC levels of about 0.36 V. Only the two
-latches' four nodes (sampled, sampleb, held, released) are now seeded, and
-the amplifier and buffers are left to the solver. On the decks of that run,
-all 33 pn_model operating points and the 12 of the loop benches then
-converged in gmin stepping, with stage 1's pair at 32 to 37 uA, vbp within
-2.7 mV of each settling run and the loop benches' vbp as they printed it
-(debug operating points).
+v2i_loop, replica_loop, headroom) seed it from a settling transient, with
+the ring's and tails' nodes at their mean and the converter unseeded. In
+the clean-clone run of commit e8d70e3, two of pn_model's 30 mismatch
+samples at tt failed: sample 2 ended with stage 1's pair carrying 0.39 uA of
+50 uA (v_eff_pair negative), and sample 16 with vbp 11.5 mV away from the
+settling run. In both, Newton iteration, gmin stepping and source stepping
+failed, and ngspice's transient fallback left the converter's latches
+cleared and the ring latched. Seeds alone did not repair it: with every
+converter node at a rail seeded, sample 22 of the next run hung in the
+fallback for 20 minutes, and with only the two latches seeded, samples 3
+and 4 of the run after it fell back with stage 1's pair at 58 and 65 uA of
+68 uA. The ring's balance is an unstable DC point, and the converter at its
+balanced input sits at its amplifier's switching point. Each stage's outputs
+are now shorted for DC alone by a 1e9 H inductor (6e10 Ohm at 10 Hz), so
+that balance is the ring's only DC solution, and every other node is seeded
+from the transient. On the decks of commit da9f238, all 32 finished pn_model
+operating points converged with stage 1's pair at 32 to 37 uA (debug
+operating points).
 
 Supply-ramp flag raised again after ready
 -----------------------------------------

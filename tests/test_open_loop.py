@@ -93,24 +93,23 @@ class Nodesets(unittest.TestCase):
         swapped = dict(self.STATE, **{"xtop.xcore.tail1": 0.80, "xtop.xcore.tail2": 0.86})
         self.assertEqual(self.seeds(swapped), self.seeds(self.STATE))
 
-    def test_converter_amplifier_and_top_nodes_unseeded(self):
-        # an amplifier output or buffer caught at a rail is still left to the solver
+    def test_converter_seeded_and_top_nodes_unseeded(self):
         seeds = self.seeds(self.STATE)
-        self.assertNotIn("v(xtop.xconv.ampout)", seeds)
-        self.assertNotIn("v(xtop.xconv.stage1)", seeds)
+        self.assertAlmostEqual(seeds["v(xtop.xconv.ampout)"], 1.79)
+        self.assertAlmostEqual(seeds["v(xtop.xconv.held)"], 0.01)
         self.assertNotIn("v(vdd)", seeds)
 
-    def test_converter_latches_seeded_at_their_levels(self):
-        seeds = self.seeds(self.STATE)
-        self.assertAlmostEqual(seeds["v(xtop.xconv.released)"], 1.79)
-        self.assertAlmostEqual(seeds["v(xtop.xconv.held)"], 0.01)
-        self.assertAlmostEqual(seeds["v(xtop.xconv.sampled)"], 1.8)
-        self.assertAlmostEqual(seeds["v(xtop.xconv.sampleb)"], 0.0)
-
-    def test_missing_latch_fails(self):
-        state = {k: v for k, v in self.STATE.items() if k != "xtop.xconv.held"}
-        with self.assertRaises(measure.MeasureError):
-            open_loop.nodesets(state)
+    def test_balance_shorts_each_stage_for_dc_alone(self):
+        pairs = set()
+        for line in open_loop.BALANCE.splitlines():
+            name, plus, minus, value = line.split()
+            self.assertTrue(name.startswith("l"))
+            self.assertGreaterEqual(float(value), 1e8)
+            self.assertTrue(plus.startswith(open_loop.RING) and minus.startswith(open_loop.RING))
+            self.assertEqual(plus[:-1], minus[:-1])
+            self.assertEqual((plus[-1], minus[-1]), ("p", "n"))
+            pairs.add(plus[:-1])
+        self.assertEqual(len(pairs), 4)
 
     def test_no_ring_node_fails(self):
         with self.assertRaises(measure.MeasureError):

@@ -108,10 +108,11 @@ blocks:
 CROSSINGS = ss_cold_high_supply ff_hot_low_supply ss_low_passives ff_high_passives fs sf
 CROSSING_BENCHES = bias_block conv_block fixed_code osc
 
-crossings: $(addprefix crossing-,$(CROSSINGS)) $(addprefix crossing-mismatch-,$(MISMATCH_CROSSINGS))
-
-# start-up under mismatch where the passives work against the transistors
+# start-up under mismatch where the passives work against the transistors; defined ahead of the
+# rule, whose prerequisites make expands as it reads them
 MISMATCH_CROSSINGS = ss_low_passives ff_high_passives
+
+crossings: $(addprefix crossing-,$(CROSSINGS)) $(addprefix crossing-mismatch-,$(MISMATCH_CROSSINGS))
 
 crossing-mismatch-%:
 	mkdir -p build/crossings

@@ -45,72 +45,159 @@ includes signoff/bosrin.toml and adds these corners:
      - 27
      - typical
 
-Every figure below comes from ``make crossings`` and ``make drift`` on the
-sources of commit f67ac98, with the ring core extracted from its layout
-(``make layout``) and the other blocks as schematic. The logs are in
-build/crossings/ and build/drift/, which are not committed. The circuits
-changed after that commit only in the supply-ramp hold of the bias block,
-which none of these benches exercises (their supply is constant), and they
-were not rerun.
+Every figure below but the fixed-code drift and the replica match comes from
+``make crossings`` on the circuits of commit 95a89fd, with the ring core
+extracted from its layout (``make layout``) and the other blocks as
+schematic; it ran at the lowest priority beside that commit's clean-clone CI
+run, and the four mismatch samples at ff with high R and C and vctrl 0.10 V
+that timed out there were run again alone (``signoff sim
+crossings/crossings.toml osc --corner ff_high_passives --at vctrl=0.1
+--samples 10``). Six osc runs that timed out beside the CI
+run (the 0.30 V point at ss_low_passives and fs, whose plain run at 0.30 V is
+the same point and gives the figures below, and the 0.60 V point at four
+crossings, run again alone with ``--at vctrl=0.6``) are filled in the same
+way. The logs are in build/crossings/, which is not committed.
 
-Macro and blocks
-----------------
+Start-up
+--------
 
-osc and fixed_code run at code 32 and vctrl 0.30 V, v2i_block at vctrl
-0.30 V. The bias block's and the converter's own benches are the ones that
-``make blocks`` runs at tt.
+osc at code 32 at each control voltage: start-up from en to 1% of the final
+frequency and ready after en (us), then the frequency (MHz), duty cycle (%)
+and supply current (mA) at 0.30 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - osc: MHz, duty %, start-up us, mA
-     - fixed_code (MHz)
-     - bias_block: V_sw (V), settle width (us)
-     - v2i_block: tail current (uA), linearity error (%)
-     - conv_block duty (%)
+     - start-up, 0.10 / 0.30 / 0.60 V
+     - ready, 0.10 / 0.30 / 0.60 V
+     - MHz, duty, mA at 0.30 V
    * - ss_cold_high_supply
-     - 28.77, 50.07, 0.91, 0.515
-     - 28.76
-     - 0.378, 1.77
-     - 435.1, 0.06
-     - 50.17
+     - 1.50 / 1.40 / 1.43
+     - 1.38 / 1.34 / 1.40
+     - 28.84, 50.18, 0.475
    * - ff_hot_low_supply
-     - 38.40, 49.90, 1.37, 0.571
-     - 38.42
-     - 0.317, 1.30
-     - 525.0, 0.07
-     - 49.69
+     - 1.49 / 1.36 / 1.37
+     - 1.39 / 1.32 / 1.34
+     - 38.51, 50.03, 0.551
    * - ss_low_passives
-     - 38.29, 49.29, 1.08, 0.577
-     - 38.30
-     - 0.376, 1.31
-     - 577.3, 0.15
-     - 48.93
+     - 1.44 / 1.35 / 1.47
+     - 1.35 / 1.31 / 1.39
+     - 38.24, 49.52, 0.576
    * - ff_high_passives
-     - 28.52, 50.37, 1.85, 0.520
-     - 28.52
-     - 0.317, 1.98
-     - 396.3, 0.05
-     - 50.40
+     - 1.85 / 1.76 / 1.71
+     - 1.72 / 1.71 / 1.68
+     - 28.55, 50.46, 0.466
    * - fs
-     - 31.75, 49.93, 0.85, 0.552
-     - 31.75
-     - 0.370, 1.54
-     - 474.4, 0.08
-     - 49.79
+     - 1.62 / 1.41 / 1.40
+     - 1.51 / 1.36 / 1.37
+     - 31.81, 50.06, 0.517
    * - sf
-     - 33.41, 49.97, 0.89, 0.513
-     - 33.41
-     - 0.332, 1.50
-     - 471.4, 0.03
-     - 50.11
+     - 1.48 / 1.39 / 1.44
+     - 1.38 / 1.35 / 1.42
+     - 33.51, 50.07, 0.491
 
-Every row that osc reads holds at every crossing (frequency 25 to 45 MHz,
-duty 45 to 55%, start-up at most 2 us, current at most 0.6 mA), although the
-typical window of 30.4 to 33.6 MHz is only asked of tt. The slowest start is
-1.85 us at ff with high R and C, where both timers run longest (settle
-1.98 us wide).
+Every start-up holds the row's 2 us at every crossing and control voltage.
+The goal of 1.5 us is missed at ff with high R and C at every control
+voltage, where the boost and the hold run longest, and at fs at 0.10 V.
+At ss with low R and C and vctrl 0.60 V the ring runs at 62 MHz, beyond the
+tuning span, and starts in 1.47 us; the earlier sequence on two timers took
+5.23 us there.
+
+Ten mismatch samples of osc at vctrl 0.10 and 0.30 V where the passives work
+against the transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, vctrl
+     - Samples that start
+     - start-up (us)
+     - ready (us)
+     - duty (%)
+     - MHz
+   * - ss_low_passives, 0.10 V
+     - 10 of 10
+     - 1.35 to 1.51
+     - 1.26 to 1.42
+     - 48.02 to 51.33
+     - 15.92 to 17.80
+   * - ss_low_passives, 0.30 V
+     - 10 of 10
+     - 1.30 to 1.48
+     - 1.26 to 1.44
+     - 48.44 to 50.23
+     - 36.58 to 39.23
+   * - ff_high_passives, 0.10 V
+     - 9 of 10
+     - 1.69 to 1.97
+     - 1.56 to 1.84
+     - 48.90 to 51.36
+     - 11.24 to 12.26
+   * - ff_high_passives, 0.30 V
+     - 9 of 10
+     - 1.59 to 1.91
+     - 1.53 to 1.86
+     - 49.24 to 51.46
+     - 27.05 to 29.10
+
+Sample 5 at ff with high R and C never starts at either control voltage:
+settle falls after the boost's time-out (1.65 us from en at 0.10 V), but
+the slope detector's fall comparator rests near its threshold (0.84 V at
+3 us, debug runs of those decks with the sequencer's nodes saved), so the
+criterion never holds, settled never rises and clk stays low. At rest the
+fall copy carries a third less than its sink, and at 1.98 V and 70 C the
+copy's channel-length modulation at its high drain and the mismatch of the
+0.5 um sinks take that margin. The other nine samples there start in 1.59
+to 1.97 us, all above the goal of 1.5 us. This stands open in
+signoff/pending (startup_crossing) and in doc/failures.rst.
+
+Blocks
+------
+
+fixed_code at code 32 and vctrl 0.30 V, v2i_block at vctrl 0.30 V, and the
+bias block's and the converter's own benches, which ``make blocks`` runs at
+tt. The bias block's bench holds vbn and vbp at fixed levels, so its boost
+and settle widths are those of its own sequence, not the macro's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - fixed_code (MHz)
+     - bias_block: V_sw (V), boost and settle width (us)
+     - v2i_block: tail current (uA), linearity error (%)
+     - conv_block: duty (%), first pulse (ns)
+   * - ss_cold_high_supply
+     - 28.84
+     - 0.377, 0.58, 0.91
+     - 435.2, 0.06
+     - 50.27, 15.71
+   * - ff_hot_low_supply
+     - 38.42
+     - 0.317, 0.40, 0.67
+     - 525.0, 0.07
+     - 49.82, 15.56
+   * - ss_low_passives
+     - 38.30
+     - 0.376, 0.59, 0.83
+     - 577.3, 0.15
+     - 49.12, 15.35
+   * - ff_high_passives
+     - 28.52
+     - 0.317, 0.91, 1.30
+     - 396.3, 0.05
+     - 50.49, 15.78
+   * - fs
+     - 31.74
+     - 0.370, 0.38, 0.68
+     - 474.3, 0.08
+     - 49.92, 15.59
+   * - sf
+     - 33.41
+     - 0.332, 0.41, 0.72
+     - 471.5, 0.03
+     - 50.17, 15.69
 
 Loops
 -----
@@ -127,35 +214,35 @@ v2i_loop and replica_loop at vctrl 0.10 and 0.60 V, phase margin in degrees
      - replica, 0.10 V
      - replica, 0.60 V
    * - ss_cold_high_supply
-     - 80.7 (3.11)
+     - 80.8 (3.11)
      - 78.8 (3.59)
-     - 58.2 (23.7)
-     - 92.3 (2.16)
+     - 56.7 (23.0)
+     - 88.7 (2.14)
    * - ff_hot_low_supply
      - 80.8 (2.91)
      - 78.5 (3.51)
-     - 86.5 (6.64)
-     - no loop: vbp at 0.05 V
+     - 84.5 (6.56)
+     - no loop: gain below one
    * - ss_low_passives
-     - 78.0 (4.32)
+     - 78.1 (4.32)
      - 76.8 (4.56)
-     - 63.4 (26.5)
-     - no loop: vbp at 0.01 V
+     - 61.8 (25.9)
+     - no loop: gain below one
    * - ff_high_passives
      - 83.2 (2.05)
      - 79.9 (2.59)
-     - 85.3 (5.82)
-     - 98.4 (0.97)
+     - 83.8 (5.75)
+     - 91.5 (0.97)
    * - fs
      - 80.0 (3.16)
      - 81.5 (3.56)
-     - 76.3 (13.5)
-     - 94.3 (2.02)
+     - 75.0 (13.3)
+     - 89.8 (2.01)
    * - sf
      - 80.9 (2.92)
      - 78.1 (3.48)
-     - 75.9 (14.4)
-     - 101.8 (1.03)
+     - 74.3 (14.2)
+     - 93.2 (1.04)
 
 Replica match
 -------------
@@ -319,11 +406,10 @@ Open cases
 
 - At vctrl 0.60 V with low R, ff at 70 C and 1.62 V and ss at 0 C and
   1.62 V, the V2I gives more tail current than the loads can pass at the
-  replica's swing: the replica amplifier's output rests at its floor (vbp
-  0.05 and 0.01 V), the loop has no gain, and replica_loop gives no margin.
-  The ring still runs there, beyond the 48 MHz end of the tuning span: osc at
-  ss_low_passives and vctrl 0.60 V (``signoff sim crossings/crossings.toml
-  osc --corner ss_low_passives --at vctrl=0.6``) gives 62.2 MHz, a duty cycle
-  of 50.1% and 1.007 mA, but a start-up of 5.23 us, because vbp has no
-  regulated level to settle to. No row asks for this point; it stays listed
-  here.
+  replica's swing: the replica amplifier's output rests near its floor, the
+  loop has no gain, and replica_loop gives no margin. The ring still runs
+  there, beyond the 48 MHz end of the tuning span: osc at ss_low_passives
+  and vctrl 0.60 V gives 61.98 MHz, a duty cycle of 50.36% and 1.020 mA, and
+  now starts in 1.47 us (5.23 us on the former timers). No row asks for this
+  point; it stays listed here.
+- Mismatch sample 5 at ff with high R and C never starts (Start-up, above).

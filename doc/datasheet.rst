@@ -243,7 +243,7 @@ figure is an estimate from .noise.
 Electrical characteristics
 --------------------------
 
-Figures from the .ci/run of commit d76b957 on a clean clone, unless the row names another
+Figures from the .ci/run of commit 95a89fd on a clean clone, unless the row names another
 source. Typical is tt (1.8 V, 27 C); min and max are the least and the greatest
 over the corners, the samples or the points named.
 
@@ -260,23 +260,23 @@ over the corners, the samples or the points named.
      - Source
    * - Frequency after the trim
      - trimmed at 27 C, 1.8 V; 0 and 70 C, 1.62 and 1.98 V, each process
-     - 31.88
+     - 31.87
      -
-     - 32.39
+     - 32.48
      - MHz
      - extracted core, trim
    * - Error from 32 MHz after the trim
      - as above (codes 30, 48 and 13 at tt, ss_cold and ff_hot)
-     - -0.37
+     - -0.41
      -
-     - +1.21
+     - +1.48
      - %
      - extracted core, trim
    * - Untrimmed frequency
      - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot)
-     - 28.69
-     - 32.64
-     - 38.30
+     - 28.76
+     - 32.73
+     - 38.36
      - MHz
      - extracted core, osc
    * - Trim step
@@ -295,96 +295,98 @@ over the corners, the samples or the points named.
      - model
    * - Tuning range
      - code 32, vctrl 0.10 to 0.60 V (ss_cold lowest, ff_hot highest)
-     - 12.51
-     - 13.79 to 56.75 at tt
-     - 67.55
+     - 12.61
+     - 13.87 to 56.79 at tt
+     - 67.44
      - MHz
      - extracted core, tuning
    * - Tuning nonlinearity
      - 16 to 48 MHz span, share of 32 MHz
      - 0.59
-     - 1.16
+     - 1.19
      - 1.73
      - %
      - extracted core, tuning
    * - Phase noise at 1 MHz
      - after the trim (ss_cold, tt, ff_hot)
-     - -113.83
-     - -113.19
-     - -112.41
+     - -113.71
+     - -113.09
+     - -112.39
      - dBc/Hz
      - model, schematic core
    * - Phase-noise sigma
      - 30 mismatch samples at tt, each trimmed
      -
-     - 0.173
+     - 0.154
      -
      - dB
      - model, schematic core
    * - Phase-noise sigma of eq. 8
      - stage thresholds only, same samples
-     - 0.0070
+     - 0.0071
      -
      - 0.0088
      - dB
      - model
    * - Duty cycle
      - 0.5 pF (ss_cold, tt, ff_hot)
-     - 49.23
-     - 49.97
-     - 50.45
+     - 49.42
+     - 50.06
+     - 50.61
      - %
      - extracted core, osc
    * - Duty cycle under mismatch
      - 10 samples at tt
-     - 48.87
+     - 49.06
      -
-     - 51.37
+     - 50.78
      - %
      - extracted core, osc
    * - Start-up from en to 1%
-     - code 32, vctrl 0.30 V (ff_hot, tt, ss_cold)
-     - 1.28
-     - 1.58
-     - 2.01
+     - code 32, vctrl 0.10, 0.30 and 0.60 V (least at ff_hot, 0.60 V;
+       greatest at ss_cold, 0.60 V)
+     - 1.29
+     - 1.39 at 0.30 V
+     - 1.72
      - us
-     - extracted core, osc, signoff sim of commit 162adf1
+     - extracted core, osc
    * - ready after en
-     - as above
-     - 1.24
-     - 1.54
-     - 1.95
+     - as above (least at ff_hot, 0.30 V; greatest at ss_cold, 0.60 V)
+     - 1.26
+     - 1.34 at 0.30 V
+     - 1.69
      - us
-     - extracted core, osc, signoff sim of commit 162adf1
+     - extracted core, osc
    * - First high pulse of clk
-     - as above; the steady high time is 13.21, 15.34 and 17.23 ns
-     - 13.13
-     - 15.29
-     - 17.24
+     - code 32, vctrl 0.30 V; the steady high time is 13.19, 15.30 and
+       17.18 ns
+     - 13.08
+     - 15.24
+     - 17.14
      - ns
-     - extracted core, osc, signoff sim of commit 162adf1
+     - extracted core, osc
    * - Start-up under mismatch
-     - 10 samples at tt, before clk was held until ready
-     - 0.82
+     - 10 samples at tt, vctrl 0.30 V
+     - 1.26
      -
-     - 1.32
+     - 1.66
      - us
      - extracted core, osc
    * - Clock settled after a 20 us supply ramp
-     - from the ramp's end (ss_cold, ff_hot, tt)
-     - 0.065
-     - 3.13
-     - 2.38
+     - from the ramp's end (ss_cold, tt, ff_hot)
+     - 0.30
+     - 0.34
+     - 0.36
      - us
-     - extracted core, supply_ramp, signoff sim of commit 162adf1
+     - extracted core, supply_ramp
    * - Supply current
      - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot), averaged on the
        simulator's own points
-     - 0.429
-     - 0.502
-     - 0.600
+     - 0.434
+     - 0.508
+     - 0.606
      - mA
-     - extracted core, osc data of commit 162adf1
+     - extracted core, osc
    * - V2I loop phase margin
      - vctrl 0.10 and 0.60 V
      - 76.8
@@ -394,16 +396,17 @@ over the corners, the samples or the points named.
      - schematic, v2i_loop
    * - Replica loop phase margin
      - vctrl 0.10 and 0.60 V
-     - 59.9
+     - 58.3
      -
-     - 102.8
+     - 92.9
      - deg
      - schematic, replica_loop
    * - Model against the macro
-     - codes 32, 16, 48 and the trimmed code, vctrl 0.20 and 0.45 V
-     - -0.35
+     - codes 32, 16, 48 and the trimmed code, vctrl 0.20 and 0.45 V; the
+       worst point at each corner
+     - -0.30
      -
-     - +0.33
+     - +0.34
      - %
      - model and extracted core, model_check
    * - Trim search duration
@@ -432,7 +435,7 @@ over the corners, the samples or the points named.
 Curves
 ------
 
-Tuning at code 32 (tuning bench, extracted core, the .ci/run of commit d76b957). The grey band is
+Tuning at code 32 (tuning bench, extracted core, the .ci/run of commit 95a89fd). The grey band is
 the 16 to 48 MHz span over which the nonlinearity is taken.
 
 .. image:: tuning.png
@@ -447,14 +450,15 @@ and 13.
 
 Phase noise at tt after the trim, with the ring's term from Abidi's
 expression and the bias path's term from a .noise sweep (pn_model, model on
-the schematic core, the .ci/run of commit d76b957). The bias path takes over below about 150 kHz,
+the schematic core, the .ci/run of commit 95a89fd). The bias path takes over below about 150 kHz,
 where the flicker noise of the replica's amplifier reaches the loads through
 vbp below the 35 kHz pole of its filter.
 
 .. image:: phase_noise.png
 
-Start-up from en at tt (osc, extracted core, the .ci/run of commit d76b957): the clock's frequency
-cycle by cycle.
+Start-up from en at tt at vctrl 0.10, 0.30 and 0.60 V (osc, extracted core,
+the .ci/run of commit 95a89fd): the clock's frequency cycle by cycle, which
+starts at the first whole pulse after ready rises (dashed).
 
 .. image:: startup.png
 
@@ -466,24 +470,30 @@ Verification
 ------------
 
 Every figure above comes from ``signoff run signoff/bosrin.toml`` and
-``signoff run signoff/bosrin_core.toml`` as ``.ci/run`` ran them (the .ci/run of commit d76b957),
-except the trim sweep and where a row names another run. osc, tuning,
-supply_ramp, trim, model_check and both loop benches simulate the extracted
-ring core with the other blocks as schematic. pn_model runs on the schematic
-core, because it probes stage 1's devices by name. The drawn core passes DRC
-and LVS, and its planted missing via fails LVS.
+``signoff run signoff/bosrin_core.toml`` as ``.ci/run`` ran them (the .ci/run
+of commit 95a89fd), except the trim sweep, whose plot is from the circuits of
+commit d76b957 and was not redrawn, and where a row names another run. osc,
+tuning, supply_ramp, trim, model_check and both loop benches simulate the
+extracted ring core with the other blocks as schematic. pn_model runs on the
+schematic core, because it probes stage 1's devices by name. The drawn core
+passes DRC and LVS, and its planted missing via fails LVS.
 
-Both configurations end in SIGNOFF PASS: every row of the specification is
-met at every corner. The stretch row, -114 dBc/Hz at 1 MHz, is missed at
-every corner (-113.83 to -112.41 dBc/Hz); it gates nothing. The plan's own
-rule of 0.1 V of headroom at the tuning crossings is missed by the bias and
-V2I mirrors at the 16 MHz crossing at ff_hot and by the V2I mirror at the
-48 MHz crossing at ss_cold (README, Headroom), and stays open in
-``signoff/pending``. The crossings of the corners and the fixed-code drift are
-in doc/crossings.rst.
+The macro's configuration ends in SIGNOFF OPEN: every row of the
+specification is met at every corner but phase_noise_sigma_model, whose
+variability model of every device is not built yet and which stands in
+``signoff/pending``. The core's configuration ends in SIGNOFF PASS. The
+stretch row, -114 dBc/Hz at 1 MHz, is missed at every corner (-113.71 to
+-112.39 dBc/Hz); it gates nothing. The plan's own rule of 0.1 V of headroom
+at the tuning crossings is missed by the bias and V2I mirrors at the 16 MHz
+crossing at ff_hot and by the V2I mirror at the 48 MHz crossing at ss_cold
+(README, Headroom), and stays open in ``signoff/pending``, as do the replica
+loads' own wells and settle's end within 0.5 us of a 5 us supply ramp. The
+start-up goal of 1.5 us is missed at ss_cold and at tt with vctrl 0.10 V.
+The crossings of the corners, start-up there under mismatch and the
+fixed-code drift are in doc/crossings.rst.
 
-The phase-noise sigma of the samples, 0.173 dB, is some twenty times the
+The phase-noise sigma of the samples, 0.154 dB, is some twenty times the
 spread that eq. 8 gives for the stage's own thresholds (0.007 to 0.009 dB).
-Each sample's bias path moves the swing (0.331 to 0.372 V over the 30
-samples) and the tail current at which the trimmed ring runs (64.9 to
-73.6 uA), and the ring term follows both.
+Each sample's bias path moves the swing (0.324 to 0.370 V over the 30
+samples) and the tail current at which the trimmed ring runs (64.8 to
+72.4 uA), and the ring term follows both.

@@ -416,7 +416,9 @@ open below.
        (doc/failures.rst).
      - startup at vctrl 0.10, 0.30 and 0.60 V at every corner and
        startup_mismatch in CI; start-up at the crossings with mismatch
-       samples in doc/crossings.rst.
+       samples in doc/crossings.rst, where sample 5 at ff with high R and C
+       never starts: open, startup_crossing in signoff/pending. The goal of
+       1.5 us is missed at ss_cold and at ff with high R and C.
    * - 2
      - The variability model leaves out the devices that make the spread.
      - serious
@@ -471,15 +473,18 @@ open below.
        clears within about 0.2 us of the ramp's end, and no longer by a
        diode in weak inversion.
      - supply_ramp in CI; debug runs of a 5 us ramp (below), which still
-       miss 0.5 us at ss_cold (0.64 us); open, in signoff/pending as
-       ramp_settle.
+       miss 0.5 us at ff_hot (0.51 us) and ss_cold (0.64 us); open, in
+       signoff/pending as ramp_settle.
 
-After a 20 us ramp settle falls 0.16 to 0.25 us after its end at the three
-corners, and ready 0.19 to 0.26 us after it (debug runs of the supply_ramp
-deck that also wrote settle, boost and ready). After a 5 us ramp it falls
-0.37 us after the end at tt and 0.41 us at ff_hot, but 0.64 us at ss_cold:
+After a 20 us ramp settle falls 0.24 to 0.30 us after its end at the three
+corners (debug runs of the supply_ramp deck that also wrote settle, boost and
+ready, on the circuits of commit da9f238). After a 5 us ramp it falls
+0.48 us after the end at tt and 0.51 us at ff_hot, and 0.64 us at ss_cold:
 there the V2I cannot bias vbn until vdd passes about 1.55 V, 0.2 us before a
-ramp to 1.62 V ends, and the start-up from that point takes the rest.
+ramp to 1.62 V ends, and the start-up from that point takes the rest. The
+supply-ramp detector's mirror was enlarged in the same commit, because its
+flag rose again after ready in 8 of 30 mismatch samples (doc/failures.rst);
+before that the 5 us ramp gave 0.37 and 0.41 us at tt and ff_hot.
 
 Review of the plan beyond the specification
 -------------------------------------------

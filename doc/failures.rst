@@ -603,3 +603,13 @@ Open failures
   70 C). The well no longer floats while the macro is disabled, because a
   standard PMOS (xoffwell) ties the middle node to vdd then (entry on the
   replica's loads above).
+- At ff with high R and C (1.98 V, 70 C), mismatch sample 5 never starts at
+  vctrl 0.10 or 0.30 V (doc/crossings.rst). The boost's time-out ends boost
+  and the hold runs out, but the slope detector's fall comparator rests near
+  its threshold: at rest its copy (4/2) carries a third less than its sink
+  (7.5/0.5 against the diode's 5/0.5), and at 1.98 V and 70 C the copy's
+  channel-length modulation at its high drain and the 0.5 um sinks' mismatch
+  take that margin, as they did the supply-ramp detector's. settled waits
+  for the criterion, so clk stays low. The repair, a wider static margin for
+  the fall and rise comparators with longer sinks, is not made yet
+  (startup_crossing in signoff/pending).

@@ -54,8 +54,17 @@ and a trimmed spread of 0.007 dB (model figures).
 ## Results
 
 Figures from `signoff run signoff/bosrin.toml` as `.ci/run` ran it on a clean
-clone of commit d76b957 with ../shared beside it and an empty HOME: 28 minutes
-on 8 cores for both configurations, each ending in SIGNOFF PASS. osc, tuning,
+clone of commit 95a89fd with ../shared beside it and an empty HOME. The whole
+run took 36 minutes on 8 cores (2176 s, while make crossings ran beside it
+at the lowest priority): the macro's configuration ran 90 simulations for its
+rows in 1822 s (pn_model 33, osc 22, trim 12, the two loop benches 6 each,
+tuning, model_check and supply_ramp 3 each, logic_bench and logic_flow 1
+each) and 5 for its three planted faults in 333 s, and the drawn core's
+configuration ran beside it (DRC, LVS, extraction, core_oscillation at the
+three corners and its fault, 154 s for its rows). The longest single runs
+were model_check at tt (446 s), supply_ramp (355 s) and tuning (349 s). The
+macro's configuration ends in SIGNOFF OPEN, with phase_noise_sigma_model its
+one open row (signoff/pending), and the core's in SIGNOFF PASS. osc, tuning,
 supply_ramp, trim, model_check and the loop benches run on the ring core
 extracted from its layout (the merged netlist of `make layout`) with the other
 blocks as schematic; signoff labels these runs "on the schematic", because not
@@ -64,42 +73,35 @@ times count from the end of a 20 us ramp, and 0 means settled before it ended.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Frequency error after a trim at 27 C, 1.8 V, over 1.62 to 1.98 V and 0 to 70 C (%), extracted core | within 2.5 | -0.37 to +1.09 (code 30) | -0.35 to +1.21 (code 48) | -0.34 to +0.71 (code 13) | met |
-| Untrimmed frequency at code 32, vctrl 0.30 V (MHz), extracted core | 30.4 to 33.6 at tt, 25 to 45 | 32.64 | 28.69 | 38.30 | met |
-| Tuning nonlinearity, 16 to 48 MHz, share of 32 MHz (%), extracted core | at most 2 | 1.16 | 1.73 | 0.59 | met |
-| Phase noise at 1 MHz after the trim (dBc/Hz), estimate from .noise (model) | at most -110 | -113.19 (code 29) | -113.83 (code 47) | -112.41 (code 12) | met |
-| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -113.19 | -113.83 | -112.41 | missed (stretch) |
-| Phase-noise sigma, 30 mismatch samples, each trimmed (dB), model | at most 0.5 | 0.173 (eq. 8: 0.007 to 0.009) | | | met |
-| Duty cycle into 0.5 pF (%) | 45 to 55 | 49.97 | 49.23 | 50.45 | met |
-| Duty cycle, 10 mismatch samples (%) | 45 to 55 each | 48.87 to 51.37 | | | met |
-| Start-up from en to 1% of the final frequency (us) | at most 2 | 0.82 | 1.14 | 1.01 | met |
-| Start-up, 10 mismatch samples (us) | at most 2 each | 0.82 to 1.32 | | | met |
-| Supply current (mA) | at most 0.6 at tt | 0.534 | | | met |
-| Model against the macro, frequency (%), worst of six points | within 1 | -0.35 | -0.28 | -0.34 | met |
+| Frequency error after a trim at 27 C, 1.8 V, over 1.62 to 1.98 V and 0 to 70 C (%), extracted core | within 2.5 | -0.41 to +1.13 (code 30) | -0.38 to +1.48 (code 48) | -0.37 to +0.67 (code 13) | met |
+| Untrimmed frequency at code 32, vctrl 0.30 V (MHz), extracted core | 30.4 to 33.6 at tt, 25 to 45 | 32.73 | 28.76 | 38.36 | met |
+| Tuning nonlinearity, 16 to 48 MHz, share of 32 MHz (%), extracted core | at most 2 | 1.19 | 1.73 | 0.59 | met |
+| Phase noise at 1 MHz after the trim (dBc/Hz), estimate from .noise (model) | at most -110 | -113.09 (code 29) | -113.71 (code 47) | -112.39 (code 12) | met |
+| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -113.09 | -113.71 | -112.39 | missed (stretch) |
+| Phase-noise sigma, 30 mismatch samples, each trimmed (dB), model | at most 0.5 | 0.154 (eq. 8: 0.007 to 0.009) | | | met |
+| Phase-noise sigma from the variability model of every device (dB) | at most 0.5 | not built | | | pending |
+| Duty cycle into 0.5 pF (%) | 45 to 55 | 50.06 | 49.42 | 50.61 | met |
+| Duty cycle, 10 mismatch samples (%) | 45 to 55 each | 49.06 to 50.78 | | | met |
+| Start-up from en to 1% of the final frequency (us), vctrl 0.10 / 0.30 / 0.60 V | at most 2 | 1.64 / 1.39 / 1.41 | 1.72 / 1.61 / 1.72 | 1.37 / 1.30 / 1.29 | met |
+| Start-up, 10 mismatch samples (us) | at most 2 each | 1.26 to 1.66 | | | met |
+| Supply current (mA) | at most 0.6 at tt | 0.508 | | | met |
+| Model against the macro, frequency (%), worst of six points | within 1 | +0.34 | +0.24 | -0.30 | met |
 | V2I loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 80.3 / 78.0 | 81.1 / 79.7 | 80.5 / 76.8 | met |
-| Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 75.4 / 96.2 | 59.9 / 93.2 | 85.8 / 102.8 | met |
+| Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 73.9 / 90.5 | 58.3 / 89.2 | 84.0 / 92.9 | met |
 | Reference settled after a 20 us supply ramp (us) | at most 2 | 0.00 | 0.00 | 0.00 | met |
-| Clock settled after a 20 us supply ramp (us) | at most 2 | 0.03 | 0.05 | 0.04 | met |
+| Clock settled after a 20 us supply ramp (us) | at most 2 | 0.34 | 0.30 | 0.36 | met |
 | Trim search in Icarus: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Trim search after the stock flow: violations, setup and hold slack (ns) | 0, at least 0 | 0, 1.894, 0.087 | | | met |
 
-The supply current above was averaged on a grid locked to the clock's rising
-edges, which lands on each edge's charging spike and reads about 33 uA high.
-osc now integrates on the simulator's own points, and the data of the osc run
-of commit 162adf1 then gives 0.502 mA at tt (0.537 mA on the old grid).
-
-The start-up rows above come from that run, before clk was held until ready.
-clk now waits for settled, which is still the end of the bias block's settle
-timer, so on commit 162adf1 (signoff sim, extracted core) start-up reads
-1.58 us at tt, 2.01 us at ss_cold and 1.28 us at ff_hot at vctrl 0.30 V, and
-2.04 and 2.11 us at ss_cold at 0.60 and 0.10 V. After a 20 us supply ramp
-the clock settles 3.13 us after the ramp's end at tt, 0.065 us at ss_cold and
-2.38 us at ff_hot. The startup and converter_startup rows stand in
-`signoff/pending` until settle ends on the biases' own settling.
+The goal of 1.5 us for start-up is missed at ss_cold at every control
+voltage, at tt at 0.10 V and in one of the ten mismatch samples. Start-up ends on the biases' own settling
+(doc/datasheet.rst, Start-up): boost ends when vbp holds still with the
+tails on, and a hold timed from the reference current keeps the bypasses
+closed for about 0.3 us after it.
 
 The drawn core's own configuration (signoff/bosrin_core.toml) passed DRC, LVS,
 extraction, core_oscillation and its planted fault in the same run: 32.64,
-29.01 and 38.28 MHz at code 32 on signoff's extraction with one device a finger (doc/layout.rst
+29.01 and 38.27 MHz at code 32 on signoff's extraction with one device a finger (doc/layout.rst
 explains the 1.2% between that and the merged netlist at ss_cold).
 
 The trim bench runs the trim search (rtl/bosrin_trim.sv) in Icarus on the
@@ -123,9 +125,9 @@ derivatives of Abidi's expression with respect to the pair and tail
 thresholds at the sample's own operating point, with A_VT measured in the same
 run from 64 copies of stage 1's pair and tail devices at their balanced bias.
 That model covers the stage's own thresholds only, and gives 0.007 to
-0.009 dB. The spread that the row measures, 0.173 dB, is larger, because a
-sample's bias path moves the swing (0.331 to 0.372 V over the 30 samples) and
-the tail current (64.9 to 73.6 uA) at which the trimmed ring runs, and the
+0.009 dB. The spread that the row measures, 0.154 dB, is larger, because a
+sample's bias path moves the swing (0.324 to 0.370 V over the 30 samples) and
+the tail current (64.8 to 72.4 uA) at which the trimmed ring runs, and the
 ring term follows both. pn_model's model runs on the schematic core, whose
 search ends one code below the extracted core's at every corner (29, 47 and
 12 against 30, 48 and 13).
@@ -154,8 +156,10 @@ first circuit's review) is within ±1.5% at every process, worst +1.34% at ss,
 
 ![Frequency after the trim](doc/trim_temperature.png)
 
-The plots are drawn by `make plots` (doc/plots.py) from the same run, and the
-one after the trim from `make trim-sweep` on the same circuits.
+The plots are drawn by `make plots` (doc/plots.py): tuning, start-up (at
+vctrl 0.10, 0.30 and 0.60 V, with ready marked) and phase noise from the
+clean-clone run above, and the one after the trim from `make trim-sweep` on
+the circuits of commit d76b957, which was not redrawn.
 
 ## Use
 
@@ -171,9 +175,11 @@ The project needs `signoff` (`signoff help`), the sign-off tool that judges
 every row of the specification at the three corners: signoff/bosrin.toml for
 the macro, signoff/bosrin_core.toml for the drawn ring core (DRC, LVS,
 extraction and core_oscillation). Only a last line of SIGNOFF PASS is signed
-off, and both configurations end there. `signoff/pending` holds the one item
-that signoff does not judge and that is still open, the plan's headroom rule
-(below).
+off. `signoff/pending` lists what is still open: the phase_noise_sigma_model
+row, whose variability model is not built yet, and three items that signoff
+does not judge: the plan's headroom rule (below), the replica loads' own
+wells (doc/failures.rst) and settle's end within 0.5 us of a 5 us supply
+ramp, which is missed at ff_hot and ss_cold (doc/design_review.rst).
 
 Other targets:
 
@@ -230,19 +236,21 @@ latch's state, buffered for one gate and its wire. doc/datasheet.rst
 (Start-up) describes the sequence.
 
 The osc bench prints ready_us, from en to ready, and first_pulse_ns, the
-width of clk's first high pulse, both at vdd/2. At code 32 and vctrl 0.30 V
-(osc, extracted core, signoff sim of commit 162adf1):
+width of clk's first high pulse, both at vdd/2. A run in which settle rises
+again after ready fails. At code 32 (osc, extracted core, the clean-clone run
+of commit 95a89fd):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ready after en (us) | 1.539 | 1.954 | 1.238 |
-| first high pulse of clk (ns) | 15.29 | 17.24 | 13.13 |
-| high time of the steady clock (ns) | 15.34 | 17.23 | 13.21 |
+| ready after en (us), vctrl 0.10 / 0.30 / 0.60 V | 1.53 / 1.34 / 1.39 | 1.60 / 1.56 / 1.69 | 1.28 / 1.26 / 1.27 |
+| first high pulse of clk (ns), vctrl 0.30 V | 15.24 | 17.14 | 13.08 |
+| high time of the steady clock (ns), vctrl 0.30 V | 15.30 | 17.18 | 13.19 |
 
 The conv_block bench runs the converter alone from 32 MHz sine inputs, with
 settled raised through 1 kOhm at a crest of the input, and prints ready_ns
 (from settled) and first_pulse_ns: 9.87 and 15.65 ns at tt, 10.65 and
-15.30 ns at ss_cold, 9.50 and 15.77 ns at ff_hot (schematic, same commit).
+15.30 ns at ss_cold, 9.50 and 15.77 ns at ff_hot (schematic, signoff sim of
+commit 162adf1, whose converter is the one here).
 Each first pulse is within 5 ps of the block's steady high time.
 
 The trim search, bosrin_trim (rtl/bosrin_trim.sv), sits beside the macro:

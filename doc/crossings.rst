@@ -365,41 +365,51 @@ the drift ±1.5% of its ±2.5%, beside half a trim step and the model's error.
      - 70 C, 1.62 V
      - 70 C, 1.98 V
    * - tt
-     - 32.644
-     - +0.85%
-     - +1.06%
-     - -0.21%
-     - -0.48%
+     - 32.742
+     - +0.53%
+     - +0.75%
+     - -0.52%
+     - -0.81%
    * - ss (high R and C)
-     - 28.380
-     - +1.06%
-     - +1.34%
-     - -0.55%
-     - -0.79%
+     - 28.497
+     - +0.59%
+     - +1.21%
+     - -0.21%
+     - -1.23%
    * - ff (low R and C)
-     - 38.288
-     - +0.62%
-     - +0.80%
-     - +0.35%
-     - +0.03%
+     - 38.279
+     - +0.64%
+     - +0.79%
+     - +0.36%
+     - +0.02%
    * - fs
-     - 31.750
-     - +0.92%
-     - +1.22%
-     - +0.22%
-     - +0.14%
-   * - sf
-     - 33.411
-     - +0.43%
-     - +0.60%
-     - +0.51%
+     - 31.743
+     - +0.93%
+     - +1.21%
+     - +0.24%
      - +0.15%
+   * - sf
+     - 33.407
+     - +0.42%
+     - +5.65% (fixed_code), +0.77% (osc)
+     - +0.51%
+     - +0.13%
 
-The worst point is +1.34% at ss, 0 C, 1.98 V. The first circuit drifted
-+3.4% and -3.8% there (review of the first circuit, finding 1). The same
-runs on the sources of commit cfddb37 give +1.35% there and move no other
-point by more than 0.04%. With each replica load in a well at its own source
-the worst point would be +1.64% (doc/failures.rst).
+These figures come from ``make drift`` on the circuits of commit 95a89fd.
+Every point but one lies within ±1.5%, the worst being -1.23% at ss, 70 C,
+1.98 V; on the circuits of commit f67ac98 (the start-up on two timers) the
+worst was +1.34% at ss, 0 C, 1.98 V, and the first circuit drifted +3.4% and
+-3.8% there (review of the first circuit, finding 1). At sf, 0 C, 1.98 V
+fixed_code reads +5.65%, while osc from enable at the same point gives
+33.665 MHz, +0.77% (``signoff sim crossings/crossings.toml osc --corner sf
+--at vdd=1.98 --at temp=0 --at vctrl=0.3``). fixed_code starts from a DC
+operating point, and there vbp starts at 0.733 V and is still rising
+through its filter when the bench measures, with the swing at 0.351 V; the
+start from enable settles elsewhere. Why that operating point differs is
+not found yet, and trim and model_check start their fixed-code runs the
+same way, so the point stays open in signoff/pending (fixed_code_start).
+With each replica load in a well at its own source the worst point on the
+circuits of commit cfddb37 was +1.64% (doc/failures.rst).
 
 Open cases
 ----------

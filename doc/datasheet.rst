@@ -487,7 +487,10 @@ stretch row, -114 dBc/Hz at 1 MHz, is missed at every corner (-113.71 to
 at the tuning crossings is missed by the bias and V2I mirrors at the 16 MHz
 crossing at ff_hot and by the V2I mirror at the 48 MHz crossing at ss_cold
 (README, Headroom), and stays open in ``signoff/pending``, as do the replica
-loads' own wells and settle's end within 0.5 us of a 5 us supply ramp. The
+loads' own wells, settle's end within 0.5 us of a 5 us supply ramp, a
+mismatch sample at ff with high R and C, 1.98 V and 70 C in which the clock
+never starts, and the fixed_code bench's start at sf, 0 C, 1.98 V
+(doc/crossings.rst). The
 start-up goal of 1.5 us is missed at ss_cold and at tt with vctrl 0.10 V.
 The crossings of the corners, start-up there under mismatch and the
 fixed-code drift are in doc/crossings.rst.

@@ -149,8 +149,11 @@ missing bit-5 via (tests/faults/dac_msb_via.patch, LVS of
 signoff/bosrin_core.toml).
 
 The fixed-code drift that the frequency row allows for (finding 1 of the
-first circuit's review) is within ±1.5% at every process, worst +1.34% at ss,
-0 C, 1.98 V (`make drift`, extracted core; table in doc/crossings.rst).
+first circuit's review) is within ±1.5% at every process, worst -1.23% at
+ss, 70 C, 1.98 V (`make drift`, extracted core, circuits of commit 95a89fd;
+table in doc/crossings.rst), but for sf at 0 C and 1.98 V, where fixed_code
+reads +5.65% while osc from enable gives +0.77%; that bench start stands
+open in `signoff/pending`.
 
 ![Tuning at code 32](doc/tuning.png) ![Start-up at tt](doc/startup.png)
 
@@ -176,10 +179,12 @@ every row of the specification at the three corners: signoff/bosrin.toml for
 the macro, signoff/bosrin_core.toml for the drawn ring core (DRC, LVS,
 extraction and core_oscillation). Only a last line of SIGNOFF PASS is signed
 off. `signoff/pending` lists what is still open: the phase_noise_sigma_model
-row, whose variability model is not built yet, and three items that signoff
-does not judge: the plan's headroom rule (below), the replica loads' own
-wells (doc/failures.rst) and settle's end within 0.5 us of a 5 us supply
-ramp, which is missed at ff_hot and ss_cold (doc/design_review.rst).
+row, whose variability model is not built yet, and items that signoff does
+not judge: the plan's headroom rule (below), the replica loads' own wells
+(doc/failures.rst), settle's end within 0.5 us of a 5 us supply ramp, which
+is missed at ff_hot and ss_cold (doc/design_review.rst), a mismatch sample
+at ff with high R and C that never starts, and the fixed_code bench's start
+at sf, 0 C, 1.98 V (doc/crossings.rst).
 
 Other targets:
 

@@ -29,7 +29,7 @@ inoisep xtop.xcore.out1p vss dc 0 trrandom(2 10n 0 12.9n)
 inoisen xtop.xcore.out1n vss dc 0 trrandom(2 10n 0 12.9n)
 
 * 3 us past the ramp: settle falls within 0.3 us of its end, the clock settles within about
-* 0.3 us of it, and the last microsecond gives the final frequency
+* 0.4 us of it, and the last microsecond gives the final frequency
 .control
 set wr_singlescale
 set wr_vecnames

@@ -154,7 +154,7 @@ xthold ramp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * supply ramp detector
 * vdd rising faster than about 0.05 V/us lifts the current of the biased diode at rsense past the
 * threshold of xrref. the standing bias keeps the diode quick, so that the flag clears within about
-* 0.2 us of the end of the ramp
+* 0.3 us of the end of a 20 us ramp and 0.5 us of a 5 us one
 * the copy runs 25% below xrref at rest. with 1/1 mirrors and 4/2 and 5/2 sources that margin was
 * under one sigma, and 8 of 30 mismatch samples at tt raised settle again for good after ready;
 * four times the area at the same w/l gives about 5% sigma, and l = 4 less channel-length modulation

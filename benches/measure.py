@@ -201,21 +201,38 @@ def cycle_average(time, signal, edges, count):
     return np.trapezoid(values, grid) / (stop - start)
 
 
-def tuning_nonlinearity(control, freq, low=16e6, high=48e6, full_scale=32e6):
-    """Largest deviation from the least-squares line through the points from low to high."""
+def tuning_nonlinearity(control, freq, low=16e6, high=48e6, full_scale=32e6, samples=4001):
+    """Largest deviation from the least-squares line over the whole span from low to high.
+
+    The curve is linear between the points, its ends are where it crosses low and
+    high, and the line is fitted to the curve itself (uniform in control), so that
+    the figure does not depend on where the points fall.
+    """
     control = np.asarray(control, dtype=float)
     freq = np.asarray(freq, dtype=float)
     if control.size != freq.size or control.size < 3:
         raise MeasureError("tuning needs three or more points of control and frequency")
+    if not (np.all(np.isfinite(control)) and np.all(np.isfinite(freq))):
+        raise MeasureError("a tuning point is not finite")
+    if np.any(np.diff(control) <= 0):
+        raise MeasureError("the control voltages must rise from point to point")
     if freq.min() > low or freq.max() < high:
         raise MeasureError(
             f"the sweep covers {freq.min() / 1e6:.2f} to {freq.max() / 1e6:.2f} MHz, "
             f"not {low / 1e6:g} to {high / 1e6:g} MHz")
-    inside = (freq >= low) & (freq <= high)
-    if inside.sum() < 3:
-        raise MeasureError("fewer than three points between the two frequencies")
-    slope, offset = np.polyfit(control[inside], freq[inside], 1)
-    deviation = freq[inside] - (slope * control[inside] + offset)
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("the frequency does not rise at every step of the sweep")
+
+    start = np.interp(low, freq, control)
+    stop = np.interp(high, freq, control)
+    knots = control[(control > start) & (control < stop)]
+    grid = np.union1d(np.linspace(start, stop, samples), knots)
+    curve = np.interp(grid, control, freq)
+
+    # least squares on a uniform grid, which stands for the integral over the span
+    uniform = np.linspace(start, stop, samples)
+    slope, offset = np.polyfit(uniform, np.interp(uniform, control, freq), 1)
+    deviation = curve - (slope * grid + offset)
     return 100.0 * np.max(np.abs(deviation)) / full_scale
 
 

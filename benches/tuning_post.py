@@ -7,7 +7,7 @@ import re
 from benches import measure
 
 WINDOW = 0.8e-6
-POINTS = 11
+POINTS = 21
 
 
 def main():

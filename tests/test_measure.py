@@ -289,52 +289,99 @@ class Minimum(unittest.TestCase):
 
 class Tuning(unittest.TestCase):
 
-    # 14 to 50 MHz in 11 steps, so points 1 to 9 lie between 16 and 48 MHz
-    control = np.linspace(0.1, 0.6, 11)
-    line = 14e6 + 72e6 * (control - 0.1)
+    # a line through 16 MHz at 0.122 V and 48 MHz at 0.486 V, and a bow that is zero
+    # at both ends, so the span's ends are known exactly
+    start, stop = 0.122, 0.486
+    bow = -31.9e6
+
+    def curve(self, control, bow=None):
+        bow = self.bow if bow is None else bow
+        line = 16e6 + 32e6 * (control - self.start) / (self.stop - self.start)
+        return line + bow * (control - self.start) * (control - self.stop)
+
+    def expected(self, bow=None):
+        # a parabola's largest distance from its least-squares line is at the
+        # interval's ends: |c| w^2 / 4 - |c| w^2 / 12
+        bow = self.bow if bow is None else bow
+        return 100 * abs(bow) * (self.stop - self.start) ** 2 / 6 / 32e6
 
     def test_straight_line_has_no_error(self):
-        self.assertAlmostEqual(measure.tuning_nonlinearity(self.control, self.line), 0.0, places=9)
+        control = np.linspace(0.1, 0.6, 11)
+        self.assertAlmostEqual(measure.tuning_nonlinearity(control, self.curve(control, 0.0)), 0.0, places=9)
 
-    def test_known_bump(self):
-        bumped = self.line.copy()
-        bumped[5] += 0.64e6
-        expected = 100 * 0.64e6 * (1 - 1 / 9) / 32e6
-        self.assertAlmostEqual(measure.tuning_nonlinearity(self.control, bumped), expected, places=6)
+    def test_bow_on_a_fine_grid(self):
+        control = np.linspace(0.1, 0.6, 101)
+        self.assertAlmostEqual(measure.tuning_nonlinearity(control, self.curve(control)),
+                               self.expected(), delta=0.002)
+        self.assertAlmostEqual(self.expected(), 2.20, delta=0.01)
+
+    def test_coarse_grid_short_of_the_ends_gives_the_whole_span(self):
+        # at 50 mV the points inside the span run from 0.15 to 0.45 V; a line fitted
+        # to them alone reads about 1.2%
+        for first in (0.1, 0.11):
+            control = np.arange(first, 0.6001, 0.05)
+            self.assertAlmostEqual(measure.tuning_nonlinearity(control, self.curve(control)),
+                                   self.expected(), delta=0.04)
+
+    def test_finer_grid_does_not_move_the_figure(self):
+        figures = [measure.tuning_nonlinearity(control, self.curve(control))
+                   for control in (np.arange(0.1, 0.6001, step) for step in (0.025, 0.01, 0.005))]
+        self.assertLess(max(figures) - min(figures), 0.01)
+
+    def test_twice_the_bow_of_either_sign(self):
+        control = np.linspace(0.1, 0.6, 101)
+        for bow in (2 * self.bow, -2 * self.bow):
+            self.assertAlmostEqual(measure.tuning_nonlinearity(control, self.curve(control, bow)),
+                                   self.expected(bow), delta=0.004)
+
+    def test_divided_by_full_scale(self):
+        control = np.linspace(0.1, 0.6, 101)
+        wide = measure.tuning_nonlinearity(control, self.curve(control), full_scale=64e6)
+        self.assertAlmostEqual(wide, self.expected() / 2, delta=0.001)
 
     def test_largest_deviation_of_either_sign_in_either_order(self):
-        first = self.line.copy()
-        first[3] += 0.2e6
-        first[7] -= 0.6e6
-        second = self.line.copy()
-        second[3] -= 0.6e6
-        second[7] += 0.2e6
+        control = np.linspace(0.1, 0.6, 21)
+        line = self.curve(control, 0.0)
+        first, second = line.copy(), line.copy()
+        first[5] += 0.2e6
+        first[13] -= 0.6e6
+        second[5] -= 0.6e6
+        second[13] += 0.2e6
         for bumped in (first, second):
-            self.assertGreater(measure.tuning_nonlinearity(self.control, bumped), 1.5)
-            self.assertLess(measure.tuning_nonlinearity(self.control, bumped), 1.875)
+            figure = measure.tuning_nonlinearity(control, bumped)
+            self.assertGreater(figure, 1.5)
+            self.assertLess(figure, 1.875)
 
-    def test_points_outside_the_span_are_left_out(self):
-        bent = self.line.copy()
-        bent[0] = 5e6
-        bent[10] = 70e6
-        self.assertAlmostEqual(measure.tuning_nonlinearity(self.control, bent), 0.0, places=9)
-
-    def test_divided_by_32_mhz_not_by_the_span(self):
-        wide = 10e6 + 160e6 * (self.control - 0.1)
-        bumped = wide.copy()
-        bumped[2] += 0.64e6
-        inside = (wide >= 16e6) & (wide <= 48e6)
-        slope, offset = np.polyfit(self.control[inside], bumped[inside], 1)
-        expected = 100 * np.max(np.abs(bumped[inside] - slope * self.control[inside] - offset)) / 32e6
-        self.assertAlmostEqual(measure.tuning_nonlinearity(self.control, bumped), expected, places=9)
+    def test_points_past_the_crossings_do_not_count(self):
+        # 0.12 and 0.49 V are the outer points next to the crossings
+        control = np.linspace(0.1, 0.6, 51)
+        moved = self.curve(control)
+        moved[0] -= 3e6
+        moved[-1] += 9e6
+        near = measure.tuning_nonlinearity(control, self.curve(control))
+        self.assertAlmostEqual(measure.tuning_nonlinearity(control, moved), near, places=9)
 
     def test_sweep_that_misses_48_mhz_fails(self):
+        control = np.linspace(0.1, 0.6, 11)
         with self.assertRaises(measure.MeasureError):
-            measure.tuning_nonlinearity(self.control, 60e6 * self.control + 10e6)
+            measure.tuning_nonlinearity(control, 60e6 * control + 10e6)
 
     def test_sweep_that_misses_16_mhz_fails(self):
+        control = np.linspace(0.1, 0.6, 11)
         with self.assertRaises(measure.MeasureError):
-            measure.tuning_nonlinearity(self.control, 60e6 * self.control + 17e6)
+            measure.tuning_nonlinearity(control, 60e6 * control + 17e6)
+
+    def test_garbled_sweeps_fail(self):
+        control = np.linspace(0.1, 0.6, 11)
+        freq = self.curve(control)
+        folded = freq.copy()
+        folded[4], folded[5] = folded[5], folded[4]
+        broken = freq.copy()
+        broken[3] = np.nan
+        for args in ((control[::-1], freq[::-1]), (control, folded), (control, broken),
+                     (control[:2], freq[:2]), (control, freq[:-1])):
+            with self.assertRaises(measure.MeasureError):
+                measure.tuning_nonlinearity(*args)
 
 
 class PhaseMargin(unittest.TestCase):

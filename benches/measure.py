@@ -201,6 +201,31 @@ def cycle_average(time, signal, edges, count):
     return np.trapezoid(values, grid) / (stop - start)
 
 
+def drift(time, signal, window):
+    """Mean of signal over the second half of the last window less its mean over the first half.
+
+    Ripple that repeats within each half cancels, and a steady ramp of slope s
+    gives s * window / 2.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or time.size != signal.size:
+        raise MeasureError("a waveform needs two or more points of time and value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("the signal holds a value that is not finite")
+    if not 0 < window < time[-1] - time[0]:
+        raise MeasureError(f"a window of {window:g} s does not fit in the run")
+    start, middle, stop = time[-1] - window, time[-1] - window / 2, time[-1]
+    halves = []
+    for low, high in ((start, middle), (middle, stop)):
+        inside = time[(time > low) & (time < high)]
+        grid = np.concatenate([[low], inside, [high]])
+        halves.append(np.trapezoid(np.interp(grid, time, signal), grid) / (high - low))
+    return float(halves[1] - halves[0])
+
+
 def tuning_nonlinearity(control, freq, low=16e6, high=48e6, full_scale=32e6, samples=4001):
     """Largest deviation from the least-squares line over the whole span from low to high.
 

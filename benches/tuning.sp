@@ -24,9 +24,15 @@ cload clk vss 0.5p
 xreadyp readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreadyn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* each point starts from its settled operating point, and the first stage is
-* pulled off balance only while that point is found, so that the ring starts
-.ic v(xtop.xcore.out1p)=1.2
+* each point starts from its settled operating point. without the dc-only shorts
+* across the stages' outputs the macro's operating point falls back to a snapshot of
+* the oscillating ring, which left vbp up to 20 mV off and moved a point by 0.3 to 6%.
+* a 2 ns kick then starts the ring
+lbalance1 xtop.xcore.out1p xtop.xcore.out1n 1e9
+lbalance2 xtop.xcore.out2p xtop.xcore.out2n 1e9
+lbalance3 xtop.xcore.out3p xtop.xcore.out3n 1e9
+lbalance4 xtop.outp xtop.outn 1e9
+ikick xtop.xcore.out1p vss pulse(0 20u 0 1n 1n 2n 1)
 
 .control
 set wr_singlescale
@@ -39,9 +45,9 @@ while millivolts < 601
   set tag = "$&millivolts"
   alterparam vctrl = $&volts
   reset
-  save v(clk) v(xtop.outp) v(xtop.outn)
+  save v(clk) v(xtop.outp) v(xtop.outn) v(xtop.vbp) v(xtop.vbn)
   tran 0.1n 1.5u 0 0.2n
-  wrdata tuning_{$tag}.data v(clk) v(xtop.outp) v(xtop.outn)
+  wrdata tuning_{$tag}.data v(clk) v(xtop.outp) v(xtop.outn) v(xtop.vbp) v(xtop.vbn)
   let millivolts = millivolts + 25
 end
 .endc

@@ -8,6 +8,9 @@ from benches import measure
 
 WINDOW = 0.8e-6
 POINTS = 21
+# vbp moves a point by about 0.3% a millivolt, so a point whose biases still move
+# in its window is refused rather than measured
+BIAS_DRIFT = 0.5e-3
 
 
 def main():
@@ -16,7 +19,13 @@ def main():
     control, freq = [], []
     for path in sorted(glob.glob(os.path.join(folder, "tuning_*.data"))):
         millivolts = int(re.search(r"tuning_(\d+)\.data$", path).group(1))
-        wave = measure.read_columns(path, ["time", "v(clk)", "v(xtop.outp)", "v(xtop.outn)"])
+        wave = measure.read_columns(path, ["time", "v(clk)", "v(xtop.outp)", "v(xtop.outn)",
+                                           "v(xtop.vbp)", "v(xtop.vbn)"])
+        for bias in ("v(xtop.vbp)", "v(xtop.vbn)"):
+            moved = abs(measure.drift(wave["time"], wave[bias], WINDOW))
+            if moved > BIAS_DRIFT:
+                raise measure.MeasureError(f"{bias} moves {moved * 1e3:.3f} mV in the last "
+                                           f"{WINDOW * 1e6:g} us at vctrl {millivolts} mV")
         edges = measure.crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
         control.append(millivolts / 1000)
         freq.append(measure.frequency(edges, WINDOW))

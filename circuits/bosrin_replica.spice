@@ -7,7 +7,7 @@
 * the ring ran 3.5% fast at tt. with the well at the middle node the two agree within 3 mV below 70 uA
 xloadtop loadmid vbpr vdd loadmid sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xloadbottom rl vbpr loadmid loadmid sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xpair rl vdd tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair rl vdd tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=14.28 l=4 nf=34 ad=4.1412 as=4.1412 pd=48.28 ps=48.28
 
 * settle and boost inverters

@@ -47,8 +47,8 @@ proc pin {name layer x y} {
 load bosrin_core
 set nfet sky130_fd_pr__nfet_01v8
 device bosrin_unit $nfet {w 0.42 l 4 nf 1 guard 0 topc 1 botc 0 viagate 0}
-device bosrin_pair $nfet {w 8 l 1 nf 1 guard 0 topc 0 botc 1}
-device bosrin_gatecap $nfet {w 11.4 l 8 nf 1 guard 0 topc 1 botc 0}
+device bosrin_pair $nfet {w 8 l 0.5 nf 1 guard 0 topc 0 botc 1}
+device bosrin_gatecap $nfet {w 13.1 l 8 nf 1 guard 0 topc 1 botc 0}
 device bosrin_load sky130_fd_pr__pfet_01v8_lvt {w 3.6 l 0.5 nf 1 guard 0 topc 1 botc 0 viagate 0}
 device bosrin_mim sky130_fd_pr__cap_mim_m3_1 {w 5.8 l 5.8}
 
@@ -270,8 +270,8 @@ for {set j 0} {$j < 6} {incr j} {
         continue
     }
     lassign $nets drain source gate
-    set xdrain [expr {$x - 0.645 * $sign}]
-    set xsource [expr {$x + 0.645 * $sign}]
+    set xdrain [expr {$x - 0.395 * $sign}]
+    set xsource [expr {$x + 0.395 * $sign}]
     foreach {xs net} [list $xdrain $drain $xsource $source] {
         set yb [dict get $ypins $net]
         vwire m1 $xs [expr {$ypair + 3.9}] $yb 0.23
@@ -296,12 +296,12 @@ hwire m2 [expr {$xpair - 22.1}] 0 14.6
 # nmos gate capacitors, outp at the left and outn at the right
 set xmid [expr {$xpair - 16.5}]
 foreach {x net} [list [expr {$xmid - 4.7}] outp [expr {$xmid + 4.7}] outn] {
-    place bosrin_gatecap $x 7.4
+    place bosrin_gatecap $x 8.25
     foreach side {-1 1} {
         r m1 [expr {$x + 4.145 * $side - 0.115}] 0.55 [expr {$x + 4.145 * $side + 0.115}] 2.0
     }
     set yb [dict get $ypins $net]
-    r m1 [expr {$x - 0.5}] 13.1 [expr {$x + 0.5}] [expr {$yb + 0.13}]
+    r m1 [expr {$x - 0.5}] [expr {$yb - 0.13}] [expr {$x + 0.5}] 14.95
     via1 $x $yb
 }
 

@@ -5,7 +5,10 @@ taken with the largest overdrive that keeps its headroom at ss_cold and its
 share of the vbn capacitance, because the tail term dominates both the noise
 and its spread.  The pair is taken with the largest overdrive that still
 steers the whole tail current with the swing, since a larger overdrive lowers
-the noise but leaves the pair half on.
+the noise but leaves the pair half on.  Its gain and gate capacitance are
+also bounded for the tuning line: the ring's frequency follows its tail
+current only while each stage switches and the pair's own gate charge, which
+changes with the current, is a small part of the node's.
 """
 
 import argparse
@@ -39,11 +42,14 @@ MARGIN = 0.1
 CURRENT_MAX = 2.6
 VBN_CAP_MAX = 12e-12
 STEER = 0.75
-PAIR_CAP_MAX = 300e-15
+# tuning runs at tt on the schematic core, least-squares line over 16 to 48 MHz:
+# 16/1 (gain 1.64, 81 fF) 1.79%, 32/1 (2.15, 155 fF) 1.60%, 8/0.5 (1.61, 20 fF)
+# 1.55%, 16/0.5 (2.11, 39 fF) 1.07%
+PAIR_CAP_MAX = 50e-15
 
-# small-signal stage gain at the top of the tuning range, so that the ring
-# starts from noise; four single-pole stages need 1.41
-GAIN_MIN = 1.6
+# small-signal stage gain at the top of the tuning range; four single-pole
+# stages need 1.41 to start from noise, and the tuning line needs 2
+GAIN_MIN = 2.0
 GAIN_CURRENT = 1.8
 # share of V_sw/I that the triode load presents at balance, from the ring's
 # operating point at tt (gm/(gds + gload) 1.57 against gm V_sw/I 1.84)

@@ -287,6 +287,35 @@ class Minimum(unittest.TestCase):
             measure.cycle_minimum(time, signal, [1.75, 0.75, 2.75], 2)
 
 
+class Drift(unittest.TestCase):
+
+    time = np.linspace(0, 1.5e-6, 15001)
+
+    def test_ramp_gives_half_its_rise_over_the_window(self):
+        ramp = 0.7 + 1e3 * self.time
+        self.assertAlmostEqual(measure.drift(self.time, ramp, 0.8e-6), 1e3 * 0.4e-6, delta=1e-9)
+        self.assertAlmostEqual(measure.drift(self.time, -ramp, 0.8e-6), -1e3 * 0.4e-6, delta=1e-9)
+
+    def test_ripple_of_whole_cycles_cancels(self):
+        ripple = 0.7 + 1e-3 * np.sin(2 * np.pi * 40e6 * self.time)
+        self.assertLess(abs(measure.drift(self.time, ripple, 0.8e-6)), 1e-8)
+
+    def test_only_the_last_window_counts(self):
+        step = np.where(self.time < 0.5e-6, 0.6, 0.7)
+        self.assertAlmostEqual(measure.drift(self.time, step, 0.8e-6), 0.0, places=12)
+        late = np.where(self.time < 1.2e-6, 0.6, 0.7)
+        self.assertGreater(measure.drift(self.time, late, 0.8e-6), 0.05)
+
+    def test_garbled_input_fails(self):
+        flat = np.full(self.time.size, 0.7)
+        broken = flat.copy()
+        broken[-5] = np.nan
+        for args in ((self.time, broken, 0.8e-6), (self.time, flat, 2e-6), (self.time[::-1], flat, 0.8e-6),
+                     (self.time, flat[:-1], 0.8e-6)):
+            with self.assertRaises(measure.MeasureError):
+                measure.drift(*args)
+
+
 class Tuning(unittest.TestCase):
 
     # a line through 16 MHz at 0.122 V and 48 MHz at 0.486 V, and a bow that is zero

@@ -19,12 +19,12 @@ from model import kit
 
 # the plan's two extremes, then the 48 and 16 MHz crossings of the tuning
 # bench at code 32 (vctrl interpolated between its points at ss_cold and ff_hot
-# in the signoff run of commit d62775f, extracted core)
+# in the signoff run of commit 7ab6033, extracted core)
 CASES = (
     ("ss_cold", 0.60, 63),
     ("ff_hot", 0.10, 0),
-    ("ss_cold", 0.5805, 32),
-    ("ff_hot", 0.1017, 32),
+    ("ss_cold", 0.5586, 32),
+    ("ff_hot", 0.1048, 32),
 )
 MARGIN = 0.1
 SWITCH = 0.05

@@ -5,10 +5,10 @@ a node that a large inductor feeds from the driving net, so that the operating
 point is the closed loop's, while a large capacitor injects the AC test signal.
 The whole macro's DC solution can fail or land on a state with the loads off,
 so a transient from enable runs first, and its final node voltages seed the
-operating point as nodesets.  The ring's nodes are seeded at their mean, the
-balance point, because they are caught mid-swing, and a DC-only short across
-each stage's outputs holds the ring there; every other node, the converter's
-included, is seeded from the transient.
+operating point as nodesets.  The ring's outputs are caught mid-swing and
+are left unseeded, because a DC-only short across each stage's outputs holds
+the ring at balance; its tails are seeded at their mean, and every other
+node, the converter's included, from the transient.
 """
 
 import argparse
@@ -135,18 +135,18 @@ def nodesets(voltages):
     ring = [value for name, value in voltages.items() if name.startswith(RING)]
     if not ring:
         raise measure.MeasureError("the settling run has no ring node")
-    balance = sum(ring) / len(ring)
+    # the outputs' mean lies off their balanced level, 8 mV at tt with the 16/0.5 pair,
+    # and seeded there one mismatch sample's operating point failed and fell back to a
+    # transient one with stage 1 off balance, so the balance shorts alone place them.
     # the tails are caught mid-swing too, and a stage seeded from its own snapshot can
     # settle off balance (stage 1 of a mismatch sample at tt carried 1.3 uA of 69 uA)
     tails = [value for name, value in voltages.items() if name.startswith(TAILS)]
     tail = sum(tails) / len(tails) if tails else None
     seeds = []
     for name, value in sorted(voltages.items()):
-        if not name.startswith("xtop."):
+        if not name.startswith("xtop.") or name.startswith(RING):
             continue
-        if name.startswith(RING):
-            value = balance
-        elif name.startswith(TAILS):
+        if name.startswith(TAILS):
             value = tail
         seeds.append(f"v({name})={value:.6g}")
     if not seeds:

@@ -529,3 +529,21 @@ Review of the plan beyond the specification
        drawn core's configuration runs beside the macro's. The README gives
        the clean-clone time with the runs of each configuration.
      - README, Results.
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Tuning line bent: 2.54% at ss_cold over the whole 16 to 48 MHz span.
+     - serious
+     - Pair of 16/0.5 under sizing bounds on gain and gate charge; whole-span fit.
+     - tuning at every corner; make crossing-tuning.

@@ -589,6 +589,44 @@ and 0.41 us before (ramp_settle in signoff/pending). The osc bench now fails
 a run in which settle rises after ready, and pn_model and the loop benches
 fail a settling run that ends with settle high or settled low.
 
+Tuning line bent by the pair
+----------------------------
+
+The tuning bench fitted its line to the 50 mV points that fall inside 16 to
+48 MHz. Those points stop short of the span's ends, where a bent curve leaves
+its line furthest, so the bench read 1.19% at tt and 1.73% at ss_cold. Fitted
+over the whole span, the line missed the 2% row: 2.22% at tt (signoff sim of
+the tuning bench with the whole-span line, extracted core), and 2.54% at
+ss_cold and 2.58% at ss, 1.98 V, 0 C with high R and C (runs of 20 us from en
+every 31.25 mV). The tail current followed vctrl within 0.15% of a line, but
+the frequency rose about as I^0.82. The stages did not switch fully (0.22 to
+0.26 V of swing a side against a V_sw of 0.35 V), the 16/1 pair had a stage
+gain of only 1.64 at the top of the range, and its gate charge, which
+changes with its current, was 81 fF of each node. The extracted tail nodes'
+200 fF of wiring bent the curve further.
+
+Debug runs of the tuning deck at tt on the schematic core, 50 mV points,
+gave 1.79% for the 16/1 pair, 2.08% with 200 fF more on each tail node,
+2.58% with a 20 kOhm res_high_po across each load (and across the replica's
+stack), which straightens the load at low current but leaves the bend at
+the top, 2.00% and 1.67% with V_sw at 0.45 and 0.30 V, and 1.60%, 1.55% and
+1.07% with pairs of 32/1, 8/0.5 and 16/0.5. The pair is now 16/0.5 (stage
+gain 2.11, 39 fF), which the sizing model chooses under a gain of at least 2
+and at most 50 fF of gate, and the gate capacitors grew from 11.4/8 to 13.1/8
+to keep 33 MHz at tt. With the gate capacitors at 12.9/8 the extracted core
+gave 1.37% at tt (signoff sim of tuning), and 1.69% at ss_cold, 1.75% at ss,
+1.98 V, 0 C with high R and C and 1.17% at ff_hot (debug runs, 50 mV
+points). The lower overdrive of the pair costs phase noise: -111.13 dBc/Hz
+at ff_hot (pn_model) against -112.39 before.
+
+In those debug runs the macro's operating point at ss, 1.98 V, 0 C fell back
+to a snapshot of the oscillating ring, and vbp was still settling through
+its filter while the frequency was taken: one point ran 4.6% fast and read
+4.80%. The tuning bench now holds each stage's outputs together for DC with
+a 1e9 H inductor, starts the ring with a 2 ns current kick, and refuses a
+point whose vbp or vbn moves by more than 0.5 mV between the two halves of
+its window.
+
 Open failures
 -------------
 

@@ -35,7 +35,7 @@ Matching
 
    * - Group
      - Arrangement
-   * - Pair, 2 x 8/1 per side
+   * - Pair, 2 x 8/0.5 per side
      - dummy A B B A dummy, the right half mirrored, one finger a diffusion
    * - Loads, 3.6/0.5 low-Vt
      - dummy outp outn dummy, mirrored, in an n-well ring tied to vdd
@@ -43,7 +43,7 @@ Matching
      - one array of 5 x 27 per stage with a dummy at each row end
    * - Timing MIM, 2 x 5.8 x 5.8
      - side by side and mirrored, outp on the top plate of one and outn on the other
-   * - Gate capacitors, 11.4/8
+   * - Gate capacitors, 13.1/8
      - one on each output, placed symmetrically about the MIM pair's axis
 
 In the unit array every slot is paired with its point reflection about the

@@ -81,10 +81,11 @@ class Nodesets(unittest.TestCase):
         lines = open_loop.nodesets(state).splitlines()
         return {line.split()[1].split("=")[0]: float(line.split("=")[1]) for line in lines}
 
-    def test_ring_and_tails_at_their_own_means(self):
+    def test_ring_outputs_unseeded_and_tails_at_their_mean(self):
         seeds = self.seeds(self.STATE)
-        self.assertAlmostEqual(seeds["v(xtop.xcore.out1p)"], 1.53333, places=4)
-        self.assertAlmostEqual(seeds["v(xtop.outp)"], 1.53333, places=4)
+        self.assertNotIn("v(xtop.xcore.out1p)", seeds)
+        self.assertNotIn("v(xtop.xcore.out1n)", seeds)
+        self.assertNotIn("v(xtop.outp)", seeds)
         self.assertAlmostEqual(seeds["v(xtop.xcore.tail1)"], 0.83)
         self.assertAlmostEqual(seeds["v(xtop.xcore.tail2)"], 0.83)
         self.assertAlmostEqual(seeds["v(xtop.vbn)"], 0.797)

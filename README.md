@@ -20,14 +20,16 @@ The tail pair and the tail unit are sized from an analytical phase-noise
 variability model (`model/`): Abidi's white-noise expression for the
 differential ring and its derivatives with respect to the tail and pair
 thresholds, with sigma Vth = A_VT/sqrt(WL) from the kit's mismatch
-coefficients, together with a stage-gain bound that keeps the ring starting
-from noise at the top of its tuning range. The channel-noise factors are the
-largest that the pn_model bench measures by .noise of one stage at the ring's
-balanced point over the three corners (2.18 for the pair and 2.23 for the
-tail, at ff_hot). `make sizing` prints the choice, which these factors leave
-as it was with a factor of 1: a tail unit of 0.42/4 (68 units a stage plus the
-DAC), a pair of 16/1, an expected -113.3 dBc/Hz at 1 MHz from the ring alone
-and a trimmed spread of 0.007 dB (model figures).
+coefficients. Two bounds on the pair keep the tuning line straight: a stage
+gain of at least 2 at the top of the tuning range, so that each stage still
+switches, and at most 50 fF of gate, whose charge changes with the current.
+The channel-noise factors are the largest that the pn_model bench measures by
+.noise of one stage at the ring's balanced point over the three corners (2.18
+for the pair and 2.23 for the tail, at ff_hot). `make sizing` prints the
+choice, which these factors leave as it was with a factor of 1: a tail unit of
+0.42/4 (68 units a stage plus the DAC), a pair of 16/0.5, an expected
+-111.5 dBc/Hz at 1 MHz from the ring alone and a trimmed spread of 0.026 dB
+(model figures).
 
 ## Block diagram
 
@@ -42,9 +44,9 @@ and a trimmed spread of 0.007 dB (model figures).
 |---|---|---|
 | bosrin_bias | circuits/bosrin_bias.spice | reference current from a device near weak inversion across res_high_po, so that the swing falls about 0.15%/K and cancels the ring's own drift; cascoded low-Vt mirrors; start-up; vswref = vdd - V_sw with a small supply term, through a 75 kHz filter; amplifier biases; a slope detector on vbp behind a follower, a tails-on detector on vbn and a supply-ramp detector, which end boost on the biases' own settling and hold settle for about 0.3 us after it; settled |
 | bosrin_v2i | circuits/bosrin_v2i.spice | low-Vt five-transistor OTA, native follower across 15.0 kOhm, cascoded low-Vt mirror into the vbn diode, one-shot start of the mirror's gates, 250 kOhm vbn filter shorted during settle and driven by a four times larger copy and diode while boost is high |
-| bosrin_replica | circuits/bosrin_replica.spice | half-scale replica half-cell from the ring's own unit devices (two 3.6/0.5 loads in series in one well at their middle node, an 8/1 pair, 34 tail units), a folded-cascode amplifier whose output reaches about 0.1 V, with eleven more of each tail unit, fold source and cascode switched in while boost is high, and a 1.6 MOhm, 3.1 pF low-pass to vbp, shorted while settle is high |
+| bosrin_replica | circuits/bosrin_replica.spice | half-scale replica half-cell from the ring's own unit devices (two 3.6/0.5 loads in series in one well at their middle node, an 8/0.5 pair, 34 tail units), a folded-cascode amplifier whose output reaches about 0.1 V, with eleven more of each tail unit, fold source and cascode switched in while boost is high, and a 1.6 MOhm, 3.1 pF low-pass to vbp, shorted while settle is high |
 | bosrin_replica_dac | circuits/bosrin_replica_dac.spice | 0.5 to 16 unit tail segments behind trim switches, the replica's half-scale DAC |
-| bosrin_delay | circuits/bosrin_delay.spice | NMOS pair, low-Vt triode loads, 68-unit tail, opposed MIM halves and NMOS gate capacitance |
+| bosrin_delay | circuits/bosrin_delay.spice | 16/0.5 NMOS pair, low-Vt triode loads, 68-unit tail, opposed MIM halves and NMOS gate capacitance |
 | bosrin_dac | circuits/bosrin_dac.spice | 1 to 32 unit tail segments behind trim switches |
 | bosrin_conv | circuits/bosrin_conv.spice | two NMOS followers, Bazes amplifier with a low-Vt PMOS half, inverters into 0.5 pF, two latches that hold clk low until settled and release it on a falling edge of the amplifier, ready buffer |
 | bosrin_core | circuits/bosrin_core.spice, layout/bosrin_core.tcl | four delay cells and four DACs, stage 4 crossed into stage 1; drawn from the kit's device generators (doc/layout.rst) |
@@ -218,7 +220,9 @@ Other targets:
   stage 2's outputs over the last whole cycles, the replica's is vdd less its
   low level rl.
 - `make crossings` and `make drift` run the corner crossings and the
-  fixed-code drift table of doc/crossings.rst, outside CI.
+  fixed-code drift table of doc/crossings.rst, outside CI; `make
+  crossing-tuning`, part of the first, runs the tuning bench at 1.62 and
+  1.98 V and 0 and 70 C with the process and passives of each corner.
 
 ## Ports
 

@@ -348,6 +348,45 @@ bench compares circuits rather than giving an absolute match. Own wells lower
 the ring's swing by a further 4 to 13 mV, most at low control voltage and at
 ss_cold, and the ring runs 0.6 to 4.3% faster.
 
+Tuning
+------
+
+The tuning bench at code 32 at 1.62 and 1.98 V and 0 and 70 C, with the
+process and passives of each corner (``make crossing-tuning``, circuits of
+commit 7ab6033, whose circuits and tuning bench are those of commit 054d014,
+extracted core): the largest deviation from the least-squares line over the
+whole 16 to 48 MHz span, as a share of 32 MHz (%). The six runs of tt and of
+ss at 0 C were run again alone after they timed out beside a clean-clone CI
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, R and C
+     - 1.62 V, 0 C
+     - 1.98 V, 0 C
+     - 1.62 V, 70 C
+     - 1.98 V, 70 C
+   * - tt, typical
+     - 1.44
+     - 1.49
+     - 1.44
+     - 1.37
+   * - ss, high
+     - 1.68
+     - 1.72
+     - 1.82
+     - 1.57
+   * - ff, low
+     - 1.21
+     - 1.25
+     - 1.21
+     - 1.17
+
+Every crossing holds the row's 2%. The start-up, block, loop and replica
+figures on this page come from the circuits of commit 95a89fd, before the
+pair of 16/0.5, and were not run again.
+
 Fixed-code drift
 ----------------
 
@@ -365,51 +404,50 @@ the drift ±1.5% of its ±2.5%, beside half a trim step and the model's error.
      - 70 C, 1.62 V
      - 70 C, 1.98 V
    * - tt
-     - 32.742
-     - +0.53%
-     - +0.75%
-     - -0.52%
-     - -0.81%
+     - 32.915
+     - +0.76%
+     - +0.78%
+     - -0.03%
+     - -0.44%
    * - ss (high R and C)
-     - 28.497
-     - +0.59%
-     - +1.21%
-     - -0.21%
-     - -1.23%
+     - 28.517
+     - +0.92%
+     - +1.37% (a)
+     - +0.47% (a)
+     - -0.73%
    * - ff (low R and C)
-     - 38.279
-     - +0.64%
-     - +0.79%
-     - +0.36%
-     - +0.02%
+     - 38.791
+     - +0.65% (a)
+     - +0.49%
+     - +0.47%
+     - +0.01%
    * - fs
-     - 31.743
-     - +0.93%
-     - +1.21%
-     - +0.24%
-     - +0.15%
+     - 32.004
+     - +0.79%
+     - +0.87%
+     - +0.50%
+     - +0.29%
    * - sf
-     - 33.407
-     - +0.42%
-     - +5.65% (fixed_code), +0.77% (osc)
-     - +0.51%
-     - +0.13%
+     - 33.694
+     - +0.33%
+     - +0.39% (a)
+     - +0.62%
+     - +0.14%
 
-These figures come from ``make drift`` on the circuits of commit 95a89fd.
-Every point but one lies within ±1.5%, the worst being -1.23% at ss, 70 C,
-1.98 V; on the circuits of commit f67ac98 (the start-up on two timers) the
-worst was +1.34% at ss, 0 C, 1.98 V, and the first circuit drifted +3.4% and
--3.8% there (review of the first circuit, finding 1). At sf, 0 C, 1.98 V
-fixed_code reads +5.65%, while osc from enable at the same point gives
-33.665 MHz, +0.77% (``signoff sim crossings/crossings.toml osc --corner sf
---at vdd=1.98 --at temp=0 --at vctrl=0.3``). fixed_code starts from a DC
-operating point, and there vbp starts at 0.733 V and is still rising
-through its filter when the bench measures, with the swing at 0.351 V; the
-start from enable settles elsewhere. Why that operating point differs is
-not found yet, and trim and model_check start their fixed-code runs the
-same way, so the point stays open in signoff/pending (fixed_code_start).
-With each replica load in a well at its own source the worst point on the
-circuits of commit cfddb37 was +1.64% (doc/failures.rst).
+These figures come from ``make drift`` on the circuits of commit 054d014.
+Every point lies within ±1.5%, the worst being +1.37% at ss, 0 C, 1.98 V;
+on the circuits of commit 95a89fd (the 16/1 pair) the worst was -1.23% at
+ss, 70 C, 1.98 V, and the first circuit drifted +3.4% and -3.8% (review of
+the first circuit, finding 1). At the four points marked (a) the bench's DC
+operating point failed and ngspice fell back to its transient snapshot of
+the oscillating ring. fixed_code starts from that operating point, as the
+tuning bench did before it held each stage's outputs together for DC, and a
+point that starts this way can read a few tenths of a percent off, or more:
+on the circuits of commit 95a89fd sf at 0 C and 1.98 V read +5.65% while osc
+from enable gave +0.77%. trim and model_check start their fixed-code runs the
+same way, so the bench's start stays open in signoff/pending
+(fixed_code_start). With each replica load in a well at its own source the
+worst point on the circuits of commit cfddb37 was +1.64% (doc/failures.rst).
 
 Open cases
 ----------

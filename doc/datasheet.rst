@@ -243,7 +243,7 @@ figure is an estimate from .noise.
 Electrical characteristics
 --------------------------
 
-Figures from the .ci/run of commit 95a89fd on a clean clone, unless the row names another
+Figures from the .ci/run of commit 054d014 on a clean clone, unless the row names another
 source. Typical is tt (1.8 V, 27 C); min and max are the least and the greatest
 over the corners, the samples or the points named.
 
@@ -260,121 +260,122 @@ over the corners, the samples or the points named.
      - Source
    * - Frequency after the trim
      - trimmed at 27 C, 1.8 V; 0 and 70 C, 1.62 and 1.98 V, each process
-     - 31.87
+     - 31.77
      -
-     - 32.48
+     - 32.30
      - MHz
      - extracted core, trim
    * - Error from 32 MHz after the trim
-     - as above (codes 30, 48 and 13 at tt, ss_cold and ff_hot)
-     - -0.41
+     - as above (codes 29, 46 and 13 at tt, ss_cold and ff_hot)
+     - -0.73
      -
-     - +1.48
+     - +0.94
      - %
      - extracted core, trim
    * - Untrimmed frequency
      - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot)
-     - 28.76
-     - 32.73
-     - 38.36
+     - 28.88
+     - 33.01
+     - 38.89
      - MHz
      - extracted core, osc
    * - Trim step
      - 27 C, 1.8 V, codes 0 to 63, every process
-     - 0.56
-     - 0.87 at code 30, tt
-     - 1.45
+     - 0.59
+     - 0.93 at code 29, tt
+     - 1.54
      - %
      - model
    * - Untrimmed frequency that the trim reaches
      - 27 C, 1.8 V, every process
-     - 25.7
+     - 25.4
      -
-     - 44.7
+     - 45.5
      - MHz
      - model
    * - Tuning range
      - code 32, vctrl 0.10 to 0.60 V (ss_cold lowest, ff_hot highest)
-     - 12.61
-     - 13.87 to 56.79 at tt
-     - 67.44
+     - 12.16
+     - 13.41 to 58.92 at tt
+     - 69.75
      - MHz
      - extracted core, tuning
    * - Tuning nonlinearity
-     - 16 to 48 MHz span, share of 32 MHz
-     - 0.59
-     - 1.19
-     - 1.73
+     - code 32, largest deviation from the least-squares line over the
+       whole 16 to 48 MHz span, share of 32 MHz
+     - 1.17
+     - 1.37
+     - 1.68
      - %
      - extracted core, tuning
    * - Phase noise at 1 MHz
      - after the trim (ss_cold, tt, ff_hot)
-     - -113.71
-     - -113.09
-     - -112.39
+     - -112.38
+     - -111.78
+     - -111.23
      - dBc/Hz
      - model, schematic core
    * - Phase-noise sigma
      - 30 mismatch samples at tt, each trimmed
      -
-     - 0.154
+     - 0.192
      -
      - dB
      - model, schematic core
    * - Phase-noise sigma of eq. 8
      - stage thresholds only, same samples
-     - 0.0071
+     - 0.0248
      -
-     - 0.0088
+     - 0.0324
      - dB
      - model
    * - Duty cycle
      - 0.5 pF (ss_cold, tt, ff_hot)
-     - 49.42
-     - 50.06
-     - 50.61
+     - 49.40
+     - 50.09
+     - 50.66
      - %
      - extracted core, osc
    * - Duty cycle under mismatch
      - 10 samples at tt
-     - 49.06
+     - 48.41
      -
-     - 50.78
+     - 51.55
      - %
      - extracted core, osc
    * - Start-up from en to 1%
      - code 32, vctrl 0.10, 0.30 and 0.60 V (least at ff_hot, 0.60 V;
-       greatest at ss_cold, 0.60 V)
-     - 1.29
-     - 1.39 at 0.30 V
-     - 1.72
+       greatest at ss_cold, 0.10 V)
+     - 1.30
+     - 1.42 at 0.30 V
+     - 1.75
      - us
      - extracted core, osc
    * - ready after en
-     - as above (least at ff_hot, 0.30 V; greatest at ss_cold, 0.60 V)
-     - 1.26
-     - 1.34 at 0.30 V
-     - 1.69
+     - as above (least at ff_hot, 0.60 V; greatest at ss_cold, 0.60 V)
+     - 1.27
+     - 1.37 at 0.30 V
+     - 1.68
      - us
      - extracted core, osc
    * - First high pulse of clk
-     - code 32, vctrl 0.30 V; the steady high time is 13.19, 15.30 and
-       17.18 ns
-     - 13.08
-     - 15.24
-     - 17.14
+     - code 32, vctrl 0.30 V; the steady high time is 13.03, 15.17 and
+       17.11 ns
+     - 13.02
+     - 15.12
+     - 17.07
      - ns
      - extracted core, osc
    * - Start-up under mismatch
      - 10 samples at tt, vctrl 0.30 V
-     - 1.26
+     - 1.24
      -
      - 1.66
      - us
      - extracted core, osc
    * - Clock settled after a 20 us supply ramp
      - from the ramp's end (ss_cold, tt, ff_hot)
-     - 0.30
+     - 0.33
      - 0.34
      - 0.36
      - us
@@ -382,8 +383,8 @@ over the corners, the samples or the points named.
    * - Supply current
      - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot), averaged on the
        simulator's own points
-     - 0.434
-     - 0.508
+     - 0.435
+     - 0.509
      - 0.606
      - mA
      - extracted core, osc
@@ -396,17 +397,17 @@ over the corners, the samples or the points named.
      - schematic, v2i_loop
    * - Replica loop phase margin
      - vctrl 0.10 and 0.60 V
-     - 58.3
+     - 58.4
      -
-     - 92.9
+     - 93.0
      - deg
      - schematic, replica_loop
    * - Model against the macro
      - codes 32, 16, 48 and the trimmed code, vctrl 0.20 and 0.45 V; the
        worst point at each corner
-     - -0.30
+     - -0.55
      -
-     - +0.34
+     - +0.45
      - %
      - model and extracted core, model_check
    * - Trim search duration
@@ -435,7 +436,7 @@ over the corners, the samples or the points named.
 Curves
 ------
 
-Tuning at code 32 (tuning bench, extracted core, the .ci/run of commit 95a89fd). The grey band is
+Tuning at code 32 (tuning bench, extracted core, the .ci/run of commit 054d014). The grey band is
 the 16 to 48 MHz span over which the nonlinearity is taken.
 
 .. image:: tuning.png
@@ -450,14 +451,14 @@ and 13.
 
 Phase noise at tt after the trim, with the ring's term from Abidi's
 expression and the bias path's term from a .noise sweep (pn_model, model on
-the schematic core, the .ci/run of commit 95a89fd). The bias path takes over below about 150 kHz,
+the schematic core, the .ci/run of commit 054d014). The bias path takes over below about 170 kHz,
 where the flicker noise of the replica's amplifier reaches the loads through
 vbp below the 35 kHz pole of its filter.
 
 .. image:: phase_noise.png
 
 Start-up from en at tt at vctrl 0.10, 0.30 and 0.60 V (osc, extracted core,
-the .ci/run of commit 95a89fd): the clock's frequency cycle by cycle, which
+the .ci/run of commit 054d014): the clock's frequency cycle by cycle, which
 starts at the first whole pulse after ready rises (dashed).
 
 .. image:: startup.png
@@ -471,7 +472,7 @@ Verification
 
 Every figure above comes from ``signoff run signoff/bosrin.toml`` and
 ``signoff run signoff/bosrin_core.toml`` as ``.ci/run`` ran them (the .ci/run
-of commit 95a89fd), except the trim sweep, whose plot is from the circuits of
+of commit 054d014), except the trim sweep, whose plot is from the circuits of
 commit d76b957 and was not redrawn, and where a row names another run. osc,
 tuning, supply_ramp, trim, model_check and both loop benches simulate the
 extracted ring core with the other blocks as schematic. pn_model runs on the
@@ -482,21 +483,20 @@ The macro's configuration ends in SIGNOFF OPEN: every row of the
 specification is met at every corner but phase_noise_sigma_model, whose
 variability model of every device is not built yet and which stands in
 ``signoff/pending``. The core's configuration ends in SIGNOFF PASS. The
-stretch row, -114 dBc/Hz at 1 MHz, is missed at every corner (-113.71 to
--112.39 dBc/Hz); it gates nothing. The plan's own rule of 0.1 V of headroom
+stretch row, -114 dBc/Hz at 1 MHz, is missed at every corner (-112.38 to
+-111.23 dBc/Hz); it gates nothing. The plan's own rule of 0.1 V of headroom
 at the tuning crossings is missed by the bias and V2I mirrors at the 16 MHz
-crossing at ff_hot and by the V2I mirror at the 48 MHz crossing at ss_cold
-(README, Headroom), and stays open in ``signoff/pending``, as do the replica
+crossing at ff_hot (README, Headroom), and stays open in ``signoff/pending``, as do the replica
 loads' own wells, settle's end within 0.5 us of a 5 us supply ramp, a
 mismatch sample at ff with high R and C, 1.98 V and 70 C in which the clock
-never starts, and the fixed_code bench's start at sf, 0 C, 1.98 V
-(doc/crossings.rst). The
+never starts, and the fixed_code bench's start from a DC operating point
+that can fall back to a transient one (doc/crossings.rst). The
 start-up goal of 1.5 us is missed at ss_cold and at tt with vctrl 0.10 V.
 The crossings of the corners, start-up there under mismatch and the
 fixed-code drift are in doc/crossings.rst.
 
-The phase-noise sigma of the samples, 0.154 dB, is some twenty times the
-spread that eq. 8 gives for the stage's own thresholds (0.007 to 0.009 dB).
+The phase-noise sigma of the samples, 0.192 dB, is some seven times the
+spread that eq. 8 gives for the stage's own thresholds (0.025 to 0.032 dB).
 Each sample's bias path moves the swing (0.324 to 0.370 V over the 30
-samples) and the tail current at which the trimmed ring runs (64.8 to
-72.4 uA), and the ring term follows both.
+samples) and the tail current at which the trimmed ring runs (65.5 to
+73.2 uA), and the ring term follows both.

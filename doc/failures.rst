@@ -613,11 +613,12 @@ the top, 2.00% and 1.67% with V_sw at 0.45 and 0.30 V, and 1.60%, 1.55% and
 1.07% with pairs of 32/1, 8/0.5 and 16/0.5. The pair is now 16/0.5 (stage
 gain 2.11, 39 fF), which the sizing model chooses under a gain of at least 2
 and at most 50 fF of gate, and the gate capacitors grew from 11.4/8 to 13.1/8
-to keep 33 MHz at tt. With the gate capacitors at 12.9/8 the extracted core
-gave 1.37% at tt (signoff sim of tuning), and 1.69% at ss_cold, 1.75% at ss,
-1.98 V, 0 C with high R and C and 1.17% at ff_hot (debug runs, 50 mV
-points). The lower overdrive of the pair costs phase noise: -111.13 dBc/Hz
-at ff_hot (pn_model) against -112.39 before.
+to keep 33 MHz at tt. The tuning bench then gave 1.37%, 1.68% and 1.17% at
+tt, ss_cold and ff_hot (clean-clone run of commit 054d014, extracted core),
+and at most 1.82% at the crossings of supply and temperature (ss, 1.62 V,
+70 C, high R and C; doc/crossings.rst). The lower overdrive of the pair
+costs phase noise: -111.23 dBc/Hz at ff_hot (pn_model) against -112.39
+before, and the 30-sample spread rose from 0.154 to 0.192 dB.
 
 In those debug runs the macro's operating point at ss, 1.98 V, 0 C fell back
 to a snapshot of the oscillating ring, and vbp was still settling through

@@ -93,11 +93,11 @@ or damaged file fails. pn_model alone still runs on the schematic core,
 because it reads the operating point of stage 1's pair and tail by name.
 
 ``signoff run signoff/bosrin_core.toml`` in the clean-clone run of commit
-d62775f passed DRC (the kit's KLayout deck and Magic's rules), LVS,
+054d014 passed DRC (the kit's KLayout deck and Magic's rules), LVS,
 extraction (4.66 pF of wiring capacitance in all, 44357 um2 of area) and the
-row core_oscillation. The table sets its figures beside fixed_code of the
-macro on the merged netlist (``make drift``, commit f67ac98), both at code 32
-and vctrl 0.30 V with the other blocks as schematic:
+row core_oscillation. The table sets its figures beside osc of the macro on
+the merged netlist in the same run, both at code 32 and vctrl 0.30 V with the
+other blocks as schematic:
 
 .. list-table::
    :header-rows: 1
@@ -106,16 +106,16 @@ and vctrl 0.30 V with the other blocks as schematic:
      - signoff's extraction, one device a finger (MHz)
      - merged netlist (MHz)
    * - tt
-     - 32.64
-     - 32.64
+     - 32.99
+     - 33.01
    * - ss_cold
-     - 29.02
-     - 28.68
+     - 29.13
+     - 28.88
    * - ff_hot
-     - 38.28
-     - 38.30
+     - 38.84
+     - 38.89
 
-The two agree at tt and ff_hot and differ by 1.2% at ss_cold, because the
+The two agree at tt and ff_hot and differ by 0.9% at ss_cold, because the
 kit's continuous models scale a corner's threshold shift by
 (0.035 * 7 / w + 0.965) of the instance's w: for a finger of Magic's
 extraction w is 0.42 um, for a merged device (and for every multi-finger

@@ -56,17 +56,18 @@ choice, which these factors leave as it was with a factor of 1: a tail unit of
 ## Results
 
 Figures from `signoff run signoff/bosrin.toml` as `.ci/run` ran it on a clean
-clone of commit 95a89fd with ../shared beside it and an empty HOME. The whole
-run took 36 minutes on 8 cores (2176 s, while make crossings ran beside it
-at the lowest priority): the macro's configuration ran 90 simulations for its
-rows in 1822 s (pn_model 33, osc 22, trim 12, the two loop benches 6 each,
-tuning, model_check and supply_ramp 3 each, logic_bench and logic_flow 1
-each) and 5 for its three planted faults in 333 s, and the drawn core's
-configuration ran beside it (DRC, LVS, extraction, core_oscillation at the
-three corners and its fault, 154 s for its rows). The longest single runs
-were model_check at tt (446 s), supply_ramp (355 s) and tuning (349 s). The
-macro's configuration ends in SIGNOFF OPEN, with phase_noise_sigma_model its
-one open row (signoff/pending), and the core's in SIGNOFF PASS. osc, tuning,
+clone of commit 054d014 with ../shared beside it and an empty HOME. The whole
+run took 56 minutes on 8 cores (3377 s, while six tuning runs of `make
+crossing-tuning` ran beside it at the lowest priority): the macro's
+configuration ran 90 simulations for its rows in 2949 s (pn_model 33, osc 22,
+trim 12, the two loop benches 6 each, tuning, model_check and supply_ramp 3
+each, logic_bench and logic_flow 1 each) and 5 for its three planted faults in
+403 s, and the drawn core's configuration ran beside it (DRC, LVS,
+extraction, core_oscillation at the three corners and its fault, 852 s for its
+rows). The longest single runs were tuning (827 to 853 s, 21 points each),
+model_check at tt (557 s) and supply_ramp at tt (462 s). The macro's
+configuration ends in SIGNOFF OPEN, with phase_noise_sigma_model its one open
+row (signoff/pending), and the core's in SIGNOFF PASS. osc, tuning,
 supply_ramp, trim, model_check and the loop benches run on the ring core
 extracted from its layout (the merged netlist of `make layout`) with the other
 blocks as schematic; signoff labels these runs "on the schematic", because not
@@ -75,23 +76,23 @@ times count from the end of a 20 us ramp, and 0 means settled before it ended.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Frequency error after a trim at 27 C, 1.8 V, over 1.62 to 1.98 V and 0 to 70 C (%), extracted core | within 2.5 | -0.41 to +1.13 (code 30) | -0.38 to +1.48 (code 48) | -0.37 to +0.67 (code 13) | met |
-| Untrimmed frequency at code 32, vctrl 0.30 V (MHz), extracted core | 30.4 to 33.6 at tt, 25 to 45 | 32.73 | 28.76 | 38.36 | met |
-| Tuning nonlinearity, 16 to 48 MHz, share of 32 MHz (%), extracted core | at most 2 | 1.19 | 1.73 | 0.59 | met |
-| Phase noise at 1 MHz after the trim (dBc/Hz), estimate from .noise (model) | at most -110 | -113.09 (code 29) | -113.71 (code 47) | -112.39 (code 12) | met |
-| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -113.09 | -113.71 | -112.39 | missed (stretch) |
-| Phase-noise sigma, 30 mismatch samples, each trimmed (dB), model | at most 0.5 | 0.154 (eq. 8: 0.007 to 0.009) | | | met |
+| Frequency error after a trim at 27 C, 1.8 V, over 1.62 to 1.98 V and 0 to 70 C (%), extracted core | within 2.5 | -0.73 to +0.47 (code 29) | -0.67 to +0.94 (code 46) | -0.16 to +0.60 (code 13) | met |
+| Untrimmed frequency at code 32, vctrl 0.30 V (MHz), extracted core | 30.4 to 33.6 at tt, 25 to 45 | 33.01 | 28.88 | 38.89 | met |
+| Tuning nonlinearity at code 32, largest deviation from the least-squares line over the whole 16 to 48 MHz span, share of 32 MHz (%), extracted core | at most 2 | 1.37 | 1.68 | 1.17 | met |
+| Phase noise at 1 MHz after the trim (dBc/Hz), estimate from .noise (model) | at most -110 | -111.78 (code 29) | -112.38 (code 47) | -111.23 (code 13) | met |
+| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -111.78 | -112.38 | -111.23 | missed (stretch) |
+| Phase-noise sigma, 30 mismatch samples, each trimmed (dB), model | at most 0.5 | 0.192 (eq. 8: 0.025 to 0.032) | | | met |
 | Phase-noise sigma from the variability model of every device (dB) | at most 0.5 | not built | | | pending |
-| Duty cycle into 0.5 pF (%) | 45 to 55 | 50.06 | 49.42 | 50.61 | met |
-| Duty cycle, 10 mismatch samples (%) | 45 to 55 each | 49.06 to 50.78 | | | met |
-| Start-up from en to 1% of the final frequency (us), vctrl 0.10 / 0.30 / 0.60 V | at most 2 | 1.64 / 1.39 / 1.41 | 1.72 / 1.61 / 1.72 | 1.37 / 1.30 / 1.29 | met |
-| Start-up, 10 mismatch samples (us) | at most 2 each | 1.26 to 1.66 | | | met |
-| Supply current (mA) | at most 0.6 at tt | 0.508 | | | met |
-| Model against the macro, frequency (%), worst of six points | within 1 | +0.34 | +0.24 | -0.30 | met |
+| Duty cycle into 0.5 pF (%) | 45 to 55 | 50.09 | 49.40 | 50.66 | met |
+| Duty cycle, 10 mismatch samples (%) | 45 to 55 each | 48.41 to 51.55 | | | met |
+| Start-up from en to 1% of the final frequency (us), vctrl 0.10 / 0.30 / 0.60 V | at most 2 | 1.60 / 1.42 / 1.42 | 1.75 / 1.61 / 1.71 | 1.39 / 1.31 / 1.30 | met |
+| Start-up, 10 mismatch samples (us) | at most 2 each | 1.24 to 1.66 | | | met |
+| Supply current (mA) | at most 0.6 at tt | 0.509 | | | met |
+| Model against the macro, frequency (%), worst of six points | within 1 | -0.55 | -0.28 | +0.45 | met |
 | V2I loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 80.3 / 78.0 | 81.1 / 79.7 | 80.5 / 76.8 | met |
-| Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 73.9 / 90.5 | 58.3 / 89.2 | 84.0 / 92.9 | met |
+| Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 73.9 / 90.6 | 58.4 / 89.2 | 84.0 / 93.0 | met |
 | Reference settled after a 20 us supply ramp (us) | at most 2 | 0.00 | 0.00 | 0.00 | met |
-| Clock settled after a 20 us supply ramp (us) | at most 2 | 0.34 | 0.30 | 0.36 | met |
+| Clock settled after a 20 us supply ramp (us) | at most 2 | 0.34 | 0.33 | 0.36 | met |
 | Trim search in Icarus: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Trim search after the stock flow: violations, setup and hold slack (ns) | 0, at least 0 | 0, 1.894, 0.087 | | | met |
 
@@ -102,9 +103,9 @@ tails on, and a hold timed from the reference current keeps the bypasses
 closed for about 0.3 us after it.
 
 The drawn core's own configuration (signoff/bosrin_core.toml) passed DRC, LVS,
-extraction, core_oscillation and its planted fault in the same run: 32.64,
-29.01 and 38.27 MHz at code 32 on signoff's extraction with one device a finger (doc/layout.rst
-explains the 1.2% between that and the merged netlist at ss_cold).
+extraction, core_oscillation and its planted fault in the same run: 32.99,
+29.13 and 38.84 MHz at code 32 on signoff's extraction with one device a finger (doc/layout.rst
+explains the 0.9% between that and the merged netlist at ss_cold).
 
 The trim bench runs the trim search (rtl/bosrin_trim.sv) in Icarus on the
 frequency model's 64 frequencies at the row's process, 27 C and 1.8 V, and
@@ -126,18 +127,18 @@ model of Khalek, Mostafa and Anis (section 3.1, eq. 8 for a trimmed ring): the
 derivatives of Abidi's expression with respect to the pair and tail
 thresholds at the sample's own operating point, with A_VT measured in the same
 run from 64 copies of stage 1's pair and tail devices at their balanced bias.
-That model covers the stage's own thresholds only, and gives 0.007 to
-0.009 dB. The spread that the row measures, 0.154 dB, is larger, because a
+That model covers the stage's own thresholds only, and gives 0.025 to
+0.032 dB. The spread that the row measures, 0.192 dB, is larger, because a
 sample's bias path moves the swing (0.324 to 0.370 V over the 30 samples) and
-the tail current (64.8 to 72.4 uA) at which the trimmed ring runs, and the
+the tail current (65.5 to 73.2 uA) at which the trimmed ring runs, and the
 ring term follows both. pn_model's model runs on the schematic core, whose
-search ends one code below the extracted core's at every corner (29, 47 and
-12 against 30, 48 and 13).
+search ends on the extracted core's code at tt and ff_hot and one code above
+it at ss_cold (29, 47 and 13 against 29, 46 and 13).
 
 pn_model also writes pn_spectrum.csv in its run folder, from 10 kHz to
 10 MHz: the ring term falls as 1/offset^2, and the bias term comes from a .noise
 sweep of the same path. At tt the bias path, with its flicker noise, takes over
-below about 150 kHz, and at 10 kHz nearly all of it comes through vbp, below
+below about 170 kHz, and at 10 kHz nearly all of it comes through vbp, below
 the 35 kHz pole of its filter (doc/phase_noise.png).
 
 The planted faults are [[fault]] entries of signoff/bosrin.toml, each a patch
@@ -151,11 +152,12 @@ missing bit-5 via (tests/faults/dac_msb_via.patch, LVS of
 signoff/bosrin_core.toml).
 
 The fixed-code drift that the frequency row allows for (finding 1 of the
-first circuit's review) is within ±1.5% at every process, worst -1.23% at
-ss, 70 C, 1.98 V (`make drift`, extracted core, circuits of commit 95a89fd;
-table in doc/crossings.rst), but for sf at 0 C and 1.98 V, where fixed_code
-reads +5.65% while osc from enable gives +0.77%; that bench start stands
-open in `signoff/pending`.
+first circuit's review) is within ±1.5% at every process, worst +1.37% at
+ss, 0 C, 1.98 V (`make drift`, extracted core, circuits of commit 054d014;
+table in doc/crossings.rst). At four of its 25 points, and at two trim points
+and one model_check point of the clean-clone run, the bench's DC operating
+point fell back to ngspice's transient snapshot of the oscillating ring;
+that start of the fixed-code runs stands open in `signoff/pending`.
 
 ![Tuning at code 32](doc/tuning.png) ![Start-up at tt](doc/startup.png)
 
@@ -186,7 +188,8 @@ not judge: the plan's headroom rule (below), the replica loads' own wells
 (doc/failures.rst), settle's end within 0.5 us of a 5 us supply ramp, which
 is missed at ff_hot and ss_cold (doc/design_review.rst), a mismatch sample
 at ff with high R and C that never starts, and the fixed_code bench's start
-at sf, 0 C, 1.98 V (doc/crossings.rst).
+from a DC operating point that can fall back to a transient one
+(doc/crossings.rst).
 
 Other targets:
 
@@ -247,13 +250,13 @@ latch's state, buffered for one gate and its wire. doc/datasheet.rst
 The osc bench prints ready_us, from en to ready, and first_pulse_ns, the
 width of clk's first high pulse, both at vdd/2. A run in which settle rises
 again after ready fails. At code 32 (osc, extracted core, the clean-clone run
-of commit 95a89fd):
+of commit 054d014):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ready after en (us), vctrl 0.10 / 0.30 / 0.60 V | 1.53 / 1.34 / 1.39 | 1.60 / 1.56 / 1.69 | 1.28 / 1.26 / 1.27 |
-| first high pulse of clk (ns), vctrl 0.30 V | 15.24 | 17.14 | 13.08 |
-| high time of the steady clock (ns), vctrl 0.30 V | 15.30 | 17.18 | 13.19 |
+| ready after en (us), vctrl 0.10 / 0.30 / 0.60 V | 1.49 / 1.37 / 1.39 | 1.62 / 1.56 / 1.68 | 1.29 / 1.27 / 1.27 |
+| first high pulse of clk (ns), vctrl 0.30 V | 15.12 | 17.07 | 13.02 |
+| high time of the steady clock (ns), vctrl 0.30 V | 15.17 | 17.11 | 13.03 |
 
 The conv_block bench runs the converter alone from 32 MHz sine inputs, with
 settled raised through 1 kOhm at a crest of the input, and prints ready_ns
@@ -278,7 +281,7 @@ The trim search, bosrin_trim (rtl/bosrin_trim.sv), sits beside the macro:
 The plan asks every device to keep 0.1 V beyond its saturation or triode edge
 at code 32 at the 48 MHz crossing of the tuning sweep at ss_cold and at its
 16 MHz crossing at ff_hot (vctrl interpolated between the tuning bench's
-points in the signoff run of commit d62775f). Its two extremes, ss_cold at
+points in the clean-clone run of commit 054d014). Its two extremes, ss_cold at
 vctrl 0.60 V with code 63 and ff_hot at 0.10 V with code 0, are only required
 to oscillate, and the table gives them for reference. It lists, for each
 block and case, the two devices nearest their edge, with the margin taken as
@@ -287,7 +290,7 @@ capacitors, closed switches (under 50 mV) and logic gates are left out, and
 so are the comparators and timer switches of the start-up sequence, the V2I's
 mirror kick and the replica's boost switches, which sit at a rail or at their
 trip point. The table is printed by `make headroom` (benches/headroom.py, run
-on commit 1e153cb, whose circuits are the ones here) from DC operating points
+on commit 054d014, whose circuits are the ones here) from DC operating points
 of the whole macro with the benches' stimulus, on the schematic, seeded from
 a settling transient so that the ring sits at balance.
 
@@ -296,15 +299,17 @@ The rule is missed at the crossings in these places, which stand in
 
 - At the 16 MHz crossing at ff_hot the bias block's cascoded mirror (xdiode,
   xcopy) keeps 0.048 and 0.059 V, and the V2I's diode-side cascode (xdiodec)
-  runs in triode 0.067 V from its edge. On the diode side of these mirrors
+  runs in triode 0.065 V from its edge. On the diode side of these mirrors
   the two devices' margins add up to the mirror's own gate voltage, which is
   small at that low current and 70 C. Four attempts that raised it are in
   doc/failures.rst. The two that repaired the bias block were taken out,
   because its reference then settled more slowly after its start-up kick:
   start-up took 3.49 us at ss with low R and C under the former timers, and
   4.62 us at ff_hot and vctrl 0.60 V under the present sequence.
-- At the 48 MHz crossing at ss_cold the V2I's control mirror keeps 0.099 and
-  0.100 V (xcopy, xdiode).
+
+At the 48 MHz crossing at ss_cold, which the straighter tuning line moved
+from 0.58 to 0.56 V, every device keeps its 0.1 V; the nearest are the bias
+mirror (0.101 V) and the V2I's control mirror (0.104 V).
 
 At the extremes, the replica amplifier's cascode keeps 0.013 V and the replica
 load 0.074 V at ff_hot, code 0 and vctrl 0.10 V, and at ss_cold, code 63 and
@@ -319,15 +324,15 @@ crossing.
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_v2i | xv2i.xdiode | sat | 0.240 | 0.144 | 0.096 (short) |
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_bias | xbias.xcopy | sat | 0.183 | 0.083 | 0.101 |
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_bias | xbias.xdiode | sat | 0.187 | 0.083 | 0.105 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica | xreplica.xsrcb | sat | 0.344 | 0.158 | 0.186 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica | xreplica.xsrcb | sat | 0.344 | 0.158 | 0.185 |
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_replica_dac | xrdac.xseg0b | triode | 0.090 | 0.301 | 0.211 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_dac | xcore.xdac1.xseg5 | sat | 0.524 | 0.308 | 0.216 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_dac | xcore.xdac2.xseg5 | sat | 0.524 | 0.308 | 0.216 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_delay | xcore.xstage1.xtail | sat | 0.531 | 0.308 | 0.223 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_delay | xcore.xstage2.xtail | sat | 0.531 | 0.308 | 0.223 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica | xreplica.xsrca | sat | 0.423 | 0.158 | 0.265 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica_dac | xrdac.xseg5 | sat | 0.600 | 0.308 | 0.292 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_conv | xconv.xpairpp | sat | 0.566 | 0.144 | 0.422 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_dac | xcore.xdac1.xseg5 | sat | 0.552 | 0.308 | 0.244 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_dac | xcore.xdac2.xseg5 | sat | 0.552 | 0.308 | 0.244 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_delay | xcore.xstage1.xtail | sat | 0.560 | 0.308 | 0.251 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_delay | xcore.xstage2.xtail | sat | 0.560 | 0.308 | 0.251 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica | xreplica.xsrca | sat | 0.425 | 0.158 | 0.267 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica_dac | xrdac.xseg0a | sat | 0.543 | 0.214 | 0.329 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_conv | xconv.xpairpp | sat | 0.565 | 0.144 | 0.421 |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_replica | xreplica.xcasa | sat | 0.196 | 0.183 | 0.013 (short) |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_bias | xbias.xdiode | sat | 0.156 | 0.108 | 0.048 (short) |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_bias | xbias.xcopy | sat | 0.167 | 0.108 | 0.059 (short) |
@@ -335,35 +340,35 @@ crossing.
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_replica | xreplica.xloadbottom | triode | 0.216 | 0.290 | 0.074 (short) |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_v2i | xv2i.xloadn | sat | 0.195 | 0.089 | 0.106 |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_conv | xconv.xtailn | sat | 0.288 | 0.141 | 0.148 |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.109 | 0.370 | 0.261 |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.109 | 0.370 | 0.261 |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.109 | 0.371 | 0.261 |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.109 | 0.371 | 0.261 |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_conv | xconv.xpairnn | sat | 0.523 | 0.175 | 0.349 |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_v2i | xv2i.xcopy | sat | 0.241 | 0.142 | 0.099 (short) |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_v2i | xv2i.xdiode | sat | 0.242 | 0.142 | 0.100 (short) |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_bias | xbias.xcopy | sat | 0.183 | 0.083 | 0.101 |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_bias | xbias.xdiode | sat | 0.187 | 0.083 | 0.105 |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_conv | xconv.xtailp | triode | 0.101 | 0.209 | 0.109 |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_replica | xreplica.xsrcb | sat | 0.369 | 0.158 | 0.211 |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_replica | xreplica.xsrca | sat | 0.378 | 0.158 | 0.220 |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 0.562 | 0.303 | 0.258 |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_dac | xcore.xdac2.xseg5 | sat | 0.562 | 0.303 | 0.258 |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_delay | xcore.xstage1.xtail | sat | 0.569 | 0.303 | 0.266 |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_delay | xcore.xstage2.xtail | sat | 0.569 | 0.303 | 0.266 |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_replica_dac | xrdac.xseg5 | sat | 0.630 | 0.303 | 0.327 |
-| ss_cold, vctrl 0.5805 V, code 32 | bosrin_conv | xconv.xpairpp | sat | 0.615 | 0.150 | 0.465 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_bias | xbias.xdiode | sat | 0.156 | 0.108 | 0.048 (short) |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_bias | xbias.xcopy | sat | 0.167 | 0.108 | 0.059 (short) |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_v2i | xv2i.xdiodec | triode | 0.052 | 0.119 | 0.067 (short) |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_v2i | xv2i.xloadn | sat | 0.198 | 0.089 | 0.109 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_replica | xreplica.xcasa | sat | 0.287 | 0.175 | 0.111 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_conv | xconv.xtailn | sat | 0.279 | 0.142 | 0.137 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_replica | xreplica.xloadbottom | triode | 0.205 | 0.359 | 0.153 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.118 | 0.447 | 0.328 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.118 | 0.447 | 0.328 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_conv | xconv.xpairnn | sat | 0.536 | 0.176 | 0.360 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 1.052 | 0.162 | 0.890 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_dac | xcore.xdac2.xseg5 | sat | 1.052 | 0.162 | 0.890 |
-| ff_hot, vctrl 0.1017 V, code 32 | bosrin_replica_dac | xrdac.xseg5 | sat | 1.113 | 0.162 | 0.951 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_bias | xbias.xcopy | sat | 0.183 | 0.083 | 0.101 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_v2i | xv2i.xcopy | sat | 0.243 | 0.139 | 0.104 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_v2i | xv2i.xdiode | sat | 0.244 | 0.139 | 0.104 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_bias | xbias.xdiode | sat | 0.187 | 0.083 | 0.105 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_conv | xconv.xtailp | triode | 0.100 | 0.211 | 0.111 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_replica | xreplica.xsrcb | sat | 0.369 | 0.158 | 0.211 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_replica | xreplica.xsrca | sat | 0.377 | 0.158 | 0.219 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 0.588 | 0.298 | 0.290 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_dac | xcore.xdac2.xseg5 | sat | 0.588 | 0.298 | 0.290 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_delay | xcore.xstage1.xtail | sat | 0.597 | 0.298 | 0.299 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_delay | xcore.xstage2.xtail | sat | 0.597 | 0.298 | 0.299 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_replica_dac | xrdac.xseg5 | sat | 0.666 | 0.298 | 0.368 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_conv | xconv.xpairpp | sat | 0.619 | 0.151 | 0.468 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_bias | xbias.xdiode | sat | 0.156 | 0.108 | 0.048 (short) |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_bias | xbias.xcopy | sat | 0.167 | 0.108 | 0.059 (short) |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_v2i | xv2i.xdiodec | triode | 0.054 | 0.119 | 0.065 (short) |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_v2i | xv2i.xloadn | sat | 0.203 | 0.089 | 0.114 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica | xreplica.xcasa | sat | 0.294 | 0.175 | 0.119 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_conv | xconv.xtailn | sat | 0.279 | 0.142 | 0.136 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica | xreplica.xloadbottom | triode | 0.204 | 0.364 | 0.160 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.119 | 0.453 | 0.334 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.119 | 0.453 | 0.334 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_conv | xconv.xpairnn | sat | 0.537 | 0.176 | 0.361 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 1.067 | 0.164 | 0.903 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_dac | xcore.xdac2.xseg5 | sat | 1.067 | 0.164 | 0.903 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica_dac | xrdac.xseg5 | sat | 1.132 | 0.164 | 0.967 |
 
 ## Documents
 

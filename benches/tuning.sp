@@ -26,7 +26,7 @@ xreadyn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 
 * each point starts from its settled operating point. without the dc-only shorts
 * across the stages' outputs the macro's operating point falls back to a snapshot of
-* the oscillating ring, which left vbp up to 20 mV off and moved a point by 0.3 to 6%.
+* the oscillating ring, which left vbp up to 33 mV off and moved a point by 0.3 to 5%.
 * a 2 ns kick then starts the ring
 lbalance1 xtop.xcore.out1p xtop.xcore.out1n 1e9
 lbalance2 xtop.xcore.out2p xtop.xcore.out2n 1e9

@@ -622,8 +622,8 @@ before, and the 30-sample spread rose from 0.154 to 0.192 dB.
 
 In those debug runs the macro's operating point at ss, 1.98 V, 0 C fell back
 to a snapshot of the oscillating ring, and vbp was still settling through
-its filter while the frequency was taken: one point ran 4.6% fast and read
-4.80%. The tuning bench now holds each stage's outputs together for DC with
+its filter while the frequency was taken: one point ran 5.4% fast and the
+sweep read 4.80%. The tuning bench now holds each stage's outputs together for DC with
 a 1e9 H inductor, starts the ring with a 2 ns current kick, and refuses a
 point whose vbp or vbn moves by more than 0.5 mV between the two halves of
 its window.

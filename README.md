@@ -56,16 +56,18 @@ choice, which these factors leave as it was with a factor of 1: a tail unit of
 ## Results
 
 Figures from `signoff run signoff/bosrin.toml` as `.ci/run` ran it on a clean
-clone of commit 054d014 with ../shared beside it and an empty HOME. The whole
-run took 56 minutes on 8 cores (3377 s, while six tuning runs of `make
-crossing-tuning` ran beside it at the lowest priority): the macro's
-configuration ran 90 simulations for its rows in 2949 s (pn_model 33, osc 22,
-trim 12, the two loop benches 6 each, tuning, model_check and supply_ramp 3
-each, logic_bench and logic_flow 1 each) and 5 for its three planted faults in
-403 s, and the drawn core's configuration ran beside it (DRC, LVS,
-extraction, core_oscillation at the three corners and its fault, 852 s for its
-rows). The longest single runs were tuning (827 to 853 s, 21 points each),
-model_check at tt (557 s) and supply_ramp at tt (462 s). The macro's
+clone of commit 054d014 with ../shared beside it and an empty HOME; the
+clean-clone run of commit c35a2ad, whose circuits and benches are the same,
+gave the same figures. That second run took 50 minutes on 8 cores (2974 s,
+with nothing beside it): the macro's configuration ran 90 simulations for its
+rows in 2538 s (pn_model 33, osc 22, trim 12, the two loop benches 6 each,
+tuning, model_check and supply_ramp 3 each, logic_bench and logic_flow 1
+each) and 5 for its three planted faults in 410 s, and the drawn core's
+configuration ran beside it (DRC, LVS, extraction, core_oscillation at the
+three corners and its fault, 637 s for its rows). The longest single runs
+were tuning (666 to 690 s, 21 points each), model_check at tt (600 s) and
+supply_ramp at ff_hot (454 s). The first run took 56 minutes, with six
+tuning runs of `make crossing-tuning` beside it at the lowest priority. The macro's
 configuration ends in SIGNOFF OPEN, with phase_noise_sigma_model its one open
 row (signoff/pending), and the core's in SIGNOFF PASS. osc, tuning,
 supply_ramp, trim, model_check and the loop benches run on the ring core

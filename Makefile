@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typical test unit signoff gds layout layout-plot sizing model-reference trim-sweep headroom plots corners blocks crossings crossing-tuning drift clean
+.PHONY: typical test unit signoff gds layout layout-plot sizing model-reference trim-sweep headroom plots corners blocks crossings crossing-tuning crossing-startup drift clean
 
 typical: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0 --at vctrl=0.3
@@ -112,13 +112,20 @@ CROSSING_BENCHES = bias_block conv_block fixed_code osc
 # rule, whose prerequisites make expands as it reads them
 MISMATCH_CROSSINGS = ss_low_passives ff_high_passives
 
-crossings: $(addprefix crossing-,$(CROSSINGS)) $(addprefix crossing-mismatch-,$(MISMATCH_CROSSINGS)) crossing-tuning
+crossings: $(addprefix crossing-,$(CROSSINGS)) $(addprefix crossing-mismatch-,$(MISMATCH_CROSSINGS)) crossing-tuning \
+  crossing-startup
 
 # tuning at both supplies and both temperatures with each corner's process and passives
 crossing-tuning:
 	mkdir -p build/crossings
 	-signoff sim crossings/crossings.toml tuning --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=0,70 \
 	  --samples 0 -j 6 --out build/crossings/tuning > build/crossings/tuning.log 2>&1
+
+# the crossings' row of start-up against the settled frequency, 20 us from en
+crossing-startup:
+	mkdir -p build/crossings
+	-signoff sim crossings/crossings.toml startup_settled --corner ss_low_passives,ff_hot_low_supply \
+	  --at vctrl=0.535,0.57 --samples 0 -j 4 --out build/crossings/startup > build/crossings/startup.log 2>&1
 
 crossing-mismatch-%:
 	mkdir -p build/crossings

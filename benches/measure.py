@@ -226,6 +226,28 @@ def drift(time, signal, window):
     return float(halves[1] - halves[0])
 
 
+def frequency_creep(edges, window):
+    """Mean frequency over the second half of the last window against the first half, less one.
+
+    A clock still speeding up gives a positive creep, one slowing down a negative one.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError("an edge time is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    if edges.size < 2 or not 0 < window <= edges[-1] - edges[0]:
+        raise MeasureError(f"a window of {window:g} s does not fit in the edges")
+    stop = edges[-1]
+    middle = stop - window / 2
+    halves = (edges[(edges >= stop - window) & (edges <= middle)], edges[edges >= middle])
+    for half in halves:
+        if half.size < 3:
+            raise MeasureError(f"fewer than three edges in half of a {window:g} s window")
+    first, second = ((half.size - 1) / (half[-1] - half[0]) for half in halves)
+    return float(second / first - 1.0)
+
+
 def tuning_nonlinearity(control, freq, low=16e6, high=48e6, full_scale=32e6, samples=4001):
     """Largest deviation from the least-squares line over the whole span from low to high.
 

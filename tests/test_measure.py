@@ -316,6 +316,39 @@ class Drift(unittest.TestCase):
                 measure.drift(*args)
 
 
+class FrequencyCreep(unittest.TestCase):
+
+    # 50 MHz from -1 to 1 us, then 50 cycles at 50.5 or 49.5 MHz, and a window that puts
+    # its middle at 1 us
+    slow = np.arange(-1e-6, 1e-6 + 1e-12, 20e-9)
+    fast = 1e-6 + np.arange(1, 51) / 50.5e6
+
+    def test_known_step_of_one_percent_and_its_sign(self):
+        rising = np.concatenate([self.slow, self.fast])
+        window = 2 * (rising[-1] - 1e-6)
+        self.assertAlmostEqual(measure.frequency_creep(rising, window), 0.01, delta=1e-9)
+        falling = np.concatenate([self.slow, 1e-6 + np.arange(1, 51) / 49.5e6])
+        window = 2 * (falling[-1] - 1e-6)
+        self.assertAlmostEqual(measure.frequency_creep(falling, window), -0.01, delta=1e-9)
+
+    def test_steady_clock_gives_zero(self):
+        steady = np.arange(0, 5e-6, 1 / 32e6)
+        self.assertAlmostEqual(measure.frequency_creep(steady, 2e-6), 0.0, delta=1e-9)
+
+    def test_only_the_last_window_counts(self):
+        early = np.concatenate([np.arange(0, 1e-6, 25e-9), 1e-6 + np.arange(0, 4e-6, 20e-9)])
+        self.assertAlmostEqual(measure.frequency_creep(early, 2e-6), 0.0, delta=1e-9)
+
+    def test_garbled_input_fails(self):
+        steady = np.arange(0, 5e-6, 1 / 32e6)
+        broken = steady.copy()
+        broken[-3] = np.nan
+        for edges, window in ((broken, 2e-6), (steady[::-1], 2e-6), (steady, 6e-6), (steady[:4], 1e-7),
+                              (np.array([]), 2e-6)):
+            with self.assertRaises(measure.MeasureError):
+                measure.frequency_creep(edges, window)
+
+
 class Tuning(unittest.TestCase):
 
     # a line through 16 MHz at 0.122 V and 48 MHz at 0.486 V, and a bow that is zero

@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typical test unit signoff gds layout layout-plot sizing model-reference trim-sweep headroom plots corners blocks crossings crossing-tuning crossing-startup drift clean
+.PHONY: typical test unit signoff gds layout layout-plot sizing model-reference trim-sweep headroom plots corners blocks crossings crossing-tuning crossing-startup startup-sweep drift clean
 
 typical: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0 --at vctrl=0.3
@@ -126,6 +126,15 @@ crossing-startup:
 	mkdir -p build/crossings
 	-signoff sim crossings/crossings.toml startup_settled --corner ss_low_passives,ff_hot_low_supply \
 	  --at vctrl=0.535,0.57 --samples 0 -j 4 --out build/crossings/startup > build/crossings/startup.log 2>&1
+
+# start-up (osc) over the control range at the three corners and the four crossings of supply
+# and passives
+STARTUP_CORNERS = tt,ss_cold,ff_hot,ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives
+startup-sweep:
+	mkdir -p build/crossings
+	-signoff sim crossings/crossings.toml osc --corner $(STARTUP_CORNERS) \
+	  --at vctrl=0.1,0.2,0.3,0.4,0.45,0.5,0.55,0.6 --samples 0 -j 8 --out build/crossings/startup_sweep \
+	  > build/crossings/startup_sweep.log 2>&1
 
 crossing-mismatch-%:
 	mkdir -p build/crossings

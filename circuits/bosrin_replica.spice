@@ -16,18 +16,25 @@ xstinvn settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xbsinvp boostb boost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbsinvn boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* amplifier biases from the 10 uA at ibr
+* the amplifier's tail and fold sources are copies of the ring's tail units at vbn, so that its
+* transconductance follows the ring's current: the replica's gain from vbpr to rl falls about
+* fourfold from the bottom of the control range to the top, and with a fixed 5 uA the loop's
+* bandwidth fell with it, so that at 1.62 V with low R and C the loop had not settled vbp when
+* settle fell. the cascode gate and the boost stay on the 10 uA at ibr
 xibr ibr ibr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half-width diode, so that 2.5 uA sets the 5 uA fold sources
-xsink pbias ibr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascode gate: a diode at 16 times the cascodes' density puts the fold nodes 3 overdrives below vdd
+* 3.5 tail units, half the amplifier's tail, into a diode that the fold sources copy twice over
+xsink pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=4 ad=0.4263 as=0.4263 pd=4.88 ps=4.88
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascode gate: a diode at 30 times the cascodes' density at tt puts the fold nodes about 3 overdrives
+* below vdd. 0.54 rather than 0.5 um wide, which lifts the fold nodes about 10 mV, so that the output
+* cascode keeps 0.1 V at the 16 MHz crossing at ff_hot and the sources keep it at the 48 MHz one at ss_cold
 xcsink pcas ibr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l=2 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 
-* boost, eleven more of each tail unit, source and cascode while vbp slews, so that every device
-* keeps its current density. scaling the bias alone took the fold nodes below the input pair's
-* drain limit, and the boosted loop ran at a third of its intended gain. the boost devices are
+* boost, eleven units of 5 uA tail, fold source and cascode from ibr while vbp slews, each unit
+* sized for a 5 uA tail, so that no device is pushed far past its current density. scaling the
+* bias alone took the fold nodes below the input pair's drain limit, and the boosted loop ran at a
+* third of its intended gain. the boost devices are
 * switched at their own bias diodes' gates and sit off otherwise. they reach the fold nodes through
 * switches, because their junctions and channels there cost the loop 12 to 34 degrees of margin
 * at ss_cold and vctrl 0.10 V
@@ -47,16 +54,20 @@ xboostoff ibrboost boostb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 
 xpboostoff pboost boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpcasboostoff pcasboost boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, 5 uA tail; rl on the side of the mirror diode so that vbpr rises with rl
-xatail atail ibr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair; rl on the side of the mirror diode so that vbpr rises with rl
+* tail of seven of the ring's tail units at vbn: 5 uA at tt and vctrl 0.30 V, a third of it at 0.10 V
+* and twice it at 0.60 V
+xatail atail vbn vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=4 nf=7 ad=0.8526 as=0.8526 pd=9.94 ps=9.94
 xinref folda vswref atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinrl foldb rl atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* folded cascode, 5 uA sources wide enough to stay saturated at ss_cold, 2.5 uA branches
-xsrca folda pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrcb foldb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcasa vbpr pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcasb mirror pcas foldb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* folded cascode, sources at the amplifier's tail current and branches at half of it. at the
+* 48 MHz crossing at ss_cold the branches carry about twice their tt current under the fixed cascode
+* gate: 8/2 sources and 4/1 cascodes left the sources 0.035 V from triode there, 16/2 and 8/1 keep 0.12 V
+xsrca folda pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xsrcb foldb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xcasa vbpr pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcasb mirror pcas foldb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * uncascoded mirror, wide enough that vbpr reaches down to about 0.1 V
 xmirrora vbpr mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirrorb mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -55,9 +55,11 @@ xdiodeoff diodegate boostb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 * vbn filter, pole near 60 kHz with the tail gates, shorted while settle is high
 * most of the capacitance is the tails' own gates, so that vbn slews and settles quickly through the bypass
 xfilter dn vbn vss sky130_fd_pr__res_high_po w=0.35 l=250
-* small switches, because their channel charge lands on about 10 pF when they open
-xbypassn dn settle vbn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbypassp dn settleb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* at 1.62 V and the top of the control range vbn lies near mid-supply, where both switches carry
+* body effect: at 2 um they left vbn 12 mV behind dn while boost drove it, and the replica loop
+* followed vbn late. their channel charge, about 2 fF, lands on about 10 pF when they open
+xbypassn dn settle vbn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbypassp dn settleb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfiltcap vbn vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * mirror start

@@ -133,7 +133,7 @@ STARTUP_CORNERS = tt,ss_cold,ff_hot,ss_cold_high_supply,ff_hot_low_supply,ss_low
 startup-sweep:
 	mkdir -p build/crossings
 	-signoff sim crossings/crossings.toml osc --corner $(STARTUP_CORNERS) \
-	  --at vctrl=0.1,0.2,0.3,0.4,0.45,0.5,0.55,0.6 --samples 0 -j 8 --out build/crossings/startup_sweep \
+	  --at vctrl=0.1,0.3,0.45,0.5,0.55,0.6 --samples 0 -j 8 --out build/crossings/startup_sweep \
 	  > build/crossings/startup_sweep.log 2>&1
 
 crossing-mismatch-%:

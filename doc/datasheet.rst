@@ -37,6 +37,11 @@ The bias block makes the swing reference vswref = vdd - V_sw from a current
 through res_high_po, the boost and settle pulses that shorten start-up and
 end on the biases' own settling, and settled, which tells the converter when
 to start the clock.
+The replica's single-stage amplifier takes its tail and fold-source
+currents from copies of the ring's tail units at vbn, so that its
+transconductance follows the ring's current: the replica's own gain from
+the loads' gate to its low level falls about fourfold from the bottom of the
+control range to the top, and the loop's bandwidth would fall with it.
 The ring's frequency is close to I_tail / (2 N ln2 C_node V_sw) with N = 4,
 and because the swing is held, it follows the tail current,
 I_tail = I_unit (68 + code).
@@ -151,9 +156,8 @@ settle. While settle is high, switches short the resistors of the vbn, vbp
 and vswref filters, so that each filtered node follows its fast node. While
 boost is high, the V2I drives vbn through a four times larger copy into a
 four times larger diode, a one-shot pull-down brings the V2I mirror's gates
-to their threshold, and the replica amplifier runs with eleven more of each
-tail unit, fold source and cascode switched in, at twelve times its current
-and the same current density.
+to their threshold, and the replica amplifier runs with eleven 5 uA units
+of tail, fold source and cascode from the reference switched in.
 
 Boost ends on the biases' own settling. A low-Vt follower copies vbp onto a
 0.75 pF capacitor into a biased diode, whose copies flag a slew of vbp faster

@@ -547,3 +547,8 @@ Found after the reviews
      - serious
      - Pair of 16/0.5 under sizing bounds on gain and gate charge; whole-span fit.
      - tuning at every corner; make crossing-tuning.
+   * - 2
+     - Start-up 6.09 us at ss, 1.62 V, 0 C, low R and C, vctrl 0.535 V: vbp still settling.
+     - serious
+     - Replica amplifier biased from vbn; wider vbn bypass switches.
+     - make crossing-startup; make startup-sweep.

@@ -628,6 +628,49 @@ a 1e9 H inductor, starts the ring with a 2 ns current kick, and refuses a
 point whose vbp or vbn moves by more than 0.5 mV between the two halves of
 its window.
 
+Start-up creep at the top of the control range
+----------------------------------------------
+
+The crossings ran osc at vctrl 0.10, 0.30 and 0.60 V, and osc takes the
+final frequency from the last microsecond of a 5 us run. Between those
+points, at 1.62 V with low R and C, the clock crept up by 1 to 1.6% for
+18 us after ready: start-up against the frequency that the macro settles to
+took 6.09 us at ss, 0 C and vctrl 0.535 V and 3.13 us at ff, 70 C and
+vctrl 0.57 V (startup_settled, 20 us, extracted core, circuits of commit
+649d0bb). When settle fell, vbp lay 13 to 18 mV above its final level and
+then followed vbpr through its 5 us filter. Two causes added up. The
+replica's gain from vbpr to rl falls about fourfold from the bottom of the
+control range to the top, where vbp lies within 0.2 V of ground, and with a
+fixed 5 uA amplifier the loop's bandwidth fell with it: its unity gain at
+ss with low R and C was 6.1 MHz at vctrl 0.30 V and 2.6 MHz at 0.50 V
+(replica_loop). Boost raises the amplifier's current twelvefold but its
+transconductance only about threefold, and the boosted loop settled no
+faster. And at 1.62 V vbn lies near mid-supply, where both of the V2I's
+2 um bypass switches carry body effect: vbn lagged the diode node by 12 mV
+while boost drove it, and the replica loop chased a moving tail current.
+
+Debug runs of the osc deck at 5 us (schematic blocks, extracted core) at ss
+with low R and C and vctrl 0.50 V gave vbp's distance from its final level
+when settle fell: 13.4 mV as drawn, 12.6 mV with eleven more mirror devices
+switched in while boost is high, 7.1 mV with 8 um bypass switches, 8.1 mV
+with the amplifier's tail and fold sources copied from vbn, and 3.4 mV with
+both. The amplifier's tail and fold sources are now copies of the ring's
+tail units at vbn, so that its transconductance follows the ring's current,
+and the V2I's bypass switches are 8 um wide. At about twice their tt
+current at the 48 MHz crossing at ss_cold, 8/2 fold sources under the fixed
+cascode gate kept 0.035 V from triode (make headroom); with 16/2 sources and
+8/1 cascodes they keep 0.12 V, but the output cascode then kept 0.096 V at
+the 16 MHz crossing at ff_hot; a cascode diode of 0.54/2 in place of 0.5/2
+lifts the fold nodes about 10 mV, and the two keep 0.110 and 0.108 V. Two other arrangements failed: the cascode
+gate from vbn as well left its sink 2 mV from triode at ss_cold, and 32/2
+sources under 4/1 cascodes left the replica loop's operating point at
+ss_cold and vctrl 0.10 V unsolved.
+
+The scaled amplifier has less DC gain at the top of the range, where its
+mirror carries about four times its former current: the loop gain at
+ss_cold and vctrl 0.55 V is 59 against 172 (replica_loop), vbp sits 3 mV
+higher and the ring runs 0.3 to 0.5% slower there. FIGURES_TUNING
+
 Open failures
 -------------
 

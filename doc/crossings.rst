@@ -45,8 +45,9 @@ includes signoff/bosrin.toml and adds these corners:
      - 27
      - typical
 
-Every figure below but the fixed-code drift and the replica match comes from
-``make crossings`` on the circuits of commit 95a89fd, with the ring core
+Every figure below but those of start-up over the control range, the
+replica match, tuning and the fixed-code drift, whose sections name their
+own runs, comes from ``make crossings`` on the circuits of commit 95a89fd, with the ring core
 extracted from its layout (``make layout``) and the other blocks as
 schematic; it ran at the lowest priority beside that commit's clean-clone CI
 run, and the four mismatch samples at ff with high R and C and vctrl 0.10 V
@@ -151,6 +152,86 @@ copy's channel-length modulation at its high drain and the mismatch of the
 0.5 um sinks take that margin. The other nine samples there start in 1.59
 to 1.97 us, all above the goal of 1.5 us. This stands open in
 signoff/pending (startup_crossing) and in doc/failures.rst.
+
+Start-up over the control range
+-------------------------------
+
+The crossings' row startup_settled_low_r (``make crossing-startup``) takes
+start-up against the frequency that the macro settles to: a run of 20 us
+from en, refused when its clock moves by more than 0.1% between the halves
+of its last 2 us, with the start-up measured to the cycle after which every
+cycle stays within 1% of the mean of those 2 us. It runs with low R and C
+at 1.62 V and vctrl 0.535 and 0.57 V, where vbp lies within 0.1 V of
+ground. On the circuits of commit 649d0bb it missed 2 us: 6.09 us at
+ss_low_passives and 0.535 V, 3.13 us at ff_hot_low_supply and 0.57 V
+(doc/failures.rst). On the circuits of commit ed47247 (extracted core, the
+other blocks as schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, vctrl
+     - start-up (us)
+     - ready (us)
+     - MHz
+     - creep over the last 2 us (%)
+   * - ss_low_passives, 0.535 V
+     - 1.37
+     - 1.34
+     - 60.67
+     - +0.0074
+   * - ss_low_passives, 0.570 V
+     - 1.37
+     - 1.35
+     - 62.25
+     - +0.0042
+   * - ff_hot_low_supply, 0.535 V
+     - 1.38
+     - 1.35
+     - 63.13
+     - +0.0039
+   * - ff_hot_low_supply, 0.570 V
+     - 1.37
+     - 1.34
+     - 65.58
+     - +0.0012
+
+``make startup-sweep`` runs osc over the control range at the three corners
+and the four crossings of supply and passives, on the circuits of commit
+ed47247 (extracted core; run as two signoff sim commands, the crossings
+and then the corners, with -j 4): start-up from en (us), then the
+frequency (MHz), at vctrl 0.10 / 0.30 / 0.45 / 0.50 / 0.55 / 0.60 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - start-up (us)
+     - MHz
+   * - tt
+     - 1.60 / 1.42 / 1.39 / 1.40 / 1.40 / 1.41
+     - 13.5 / 33.0 / 46.4 / 50.6 / 54.8 / 58.8
+   * - ss_cold
+     - 1.75 / 1.63 / 1.63 / 1.64 / 1.65 / 1.69
+     - 12.3 / 28.8 / 40.1 / 43.7 / 47.2 / 50.6
+   * - ff_hot
+     - 1.39 / 1.29 / 1.30 / 1.30 / 1.30 / 1.30
+     - 15.5 / 38.9 / 54.9 / 60.0 / 64.9 / 69.6
+   * - ss_cold_high_supply
+     - 1.53 / 1.40 / 1.40 / 1.40 / 1.41 / 1.42
+     - 12.4 / 28.9 / 40.2 / 43.8 / 47.3 / 50.7
+   * - ff_hot_low_supply
+     - 1.50 / 1.35 / 1.39 / 1.38 / 1.38 / 1.36
+     - 15.5 / 39.1 / 55.1 / 60.0 / 64.2 / 66.9
+   * - ss_low_passives
+     - 1.40 / 1.33 / 1.36 / 1.37 / 1.38 / 1.38
+     - 16.4 / 38.7 / 53.6 / 58.0 / 61.4 / 63.0
+   * - ff_high_passives
+     - 1.88 / 1.76 / 1.73 / 1.72 / 1.71 / 1.71
+     - 11.4 / 28.7 / 40.8 / 44.6 / 48.4 / 52.2
+
+Every start-up holds 2 us; the longest is 1.88 us at ff_high_passives and
+0.10 V, where boost and the hold run longest.
 
 Blocks
 ------
@@ -383,9 +464,10 @@ run.
      - 1.21
      - 1.17
 
-Every crossing holds the row's 2%. The start-up, block, loop and replica
-figures on this page come from the circuits of commit 95a89fd, before the
-pair of 16/0.5, and were not run again.
+Every crossing holds the row's 2%. The start-up figures of its first
+section, and the block, loop and replica-match figures on this page, come
+from the circuits of commit 95a89fd or earlier, before the pair of 16/0.5
+and the replica amplifier biased from vbn, and were not run again.
 
 Fixed-code drift
 ----------------
@@ -457,7 +539,8 @@ Open cases
   replica's swing: the replica amplifier's output rests near its floor, the
   loop has no gain, and replica_loop gives no margin. The ring still runs
   there, beyond the 48 MHz end of the tuning span: osc at ss_low_passives
-  and vctrl 0.60 V gives 61.98 MHz, a duty cycle of 50.36% and 1.020 mA, and
-  now starts in 1.47 us (5.23 us on the former timers). No row asks for this
-  point; it stays listed here.
+  and vctrl 0.60 V gives 63.02 MHz, a duty cycle of 50.15% and 1.045 mA, and
+  starts in 1.38 us (``make startup-sweep`` on the circuits of commit
+  ed47247; replica_loop there still finds the loop gain below one). No row
+  asks for this point; it stays listed here.
 - Mismatch sample 5 at ff with high R and C never starts (Start-up, above).

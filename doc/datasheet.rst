@@ -247,7 +247,7 @@ figure is an estimate from .noise.
 Electrical characteristics
 --------------------------
 
-Figures from the .ci/run of commit 054d014 on a clean clone, unless the row names another
+Figures from the .ci/run of commit 65b3742 on a clean clone, unless the row names another
 source. Typical is tt (1.8 V, 27 C); min and max are the least and the greatest
 over the corners, the samples or the points named.
 
@@ -264,23 +264,23 @@ over the corners, the samples or the points named.
      - Source
    * - Frequency after the trim
      - trimmed at 27 C, 1.8 V; 0 and 70 C, 1.62 and 1.98 V, each process
-     - 31.77
+     - 31.79
      -
-     - 32.30
+     - 32.31
      - MHz
      - extracted core, trim
    * - Error from 32 MHz after the trim
      - as above (codes 29, 46 and 13 at tt, ss_cold and ff_hot)
-     - -0.73
+     - -0.65
      -
-     - +0.94
+     - +0.98
      - %
      - extracted core, trim
    * - Untrimmed frequency
      - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot)
-     - 28.88
-     - 33.01
-     - 38.89
+     - 28.84
+     - 33.00
+     - 38.87
      - MHz
      - extracted core, osc
    * - Trim step
@@ -299,22 +299,22 @@ over the corners, the samples or the points named.
      - model
    * - Tuning range
      - code 32, vctrl 0.10 to 0.60 V (ss_cold lowest, ff_hot highest)
-     - 12.16
-     - 13.41 to 58.92 at tt
-     - 69.75
+     - 12.17
+     - 13.43 to 58.77 at tt
+     - 69.67
      - MHz
      - extracted core, tuning
    * - Tuning nonlinearity
      - code 32, largest deviation from the least-squares line over the
        whole 16 to 48 MHz span, share of 32 MHz
-     - 1.17
-     - 1.37
-     - 1.68
+     - 1.18
+     - 1.43
+     - 1.81
      - %
      - extracted core, tuning
    * - Phase noise at 1 MHz
      - after the trim (ss_cold, tt, ff_hot)
-     - -112.38
+     - -112.39
      - -111.78
      - -111.23
      - dBc/Hz
@@ -322,7 +322,7 @@ over the corners, the samples or the points named.
    * - Phase-noise sigma
      - 30 mismatch samples at tt, each trimmed
      -
-     - 0.192
+     - 0.194
      -
      - dB
      - model, schematic core
@@ -336,60 +336,60 @@ over the corners, the samples or the points named.
    * - Duty cycle
      - 0.5 pF (ss_cold, tt, ff_hot)
      - 49.40
-     - 50.09
-     - 50.66
+     - 50.10
+     - 50.67
      - %
      - extracted core, osc
    * - Duty cycle under mismatch
      - 10 samples at tt
-     - 48.41
+     - 48.43
      -
-     - 51.55
+     - 51.64
      - %
      - extracted core, osc
    * - Start-up from en to 1%
-     - code 32, vctrl 0.10, 0.30 and 0.60 V (least at ff_hot, 0.60 V;
+     - code 32, vctrl 0.10, 0.30 and 0.60 V (least at ff_hot, 0.30 V;
        greatest at ss_cold, 0.10 V)
-     - 1.30
+     - 1.29
      - 1.42 at 0.30 V
      - 1.75
      - us
      - extracted core, osc
    * - ready after en
-     - as above (least at ff_hot, 0.60 V; greatest at ss_cold, 0.60 V)
-     - 1.27
+     - as above (least at ff_hot, 0.30 V; greatest at ss_cold, 0.60 V)
+     - 1.25
      - 1.37 at 0.30 V
-     - 1.68
+     - 1.66
      - us
      - extracted core, osc
    * - First high pulse of clk
-     - code 32, vctrl 0.30 V; the steady high time is 13.03, 15.17 and
-       17.11 ns
-     - 13.02
-     - 15.12
-     - 17.07
+     - code 32, vctrl 0.30 V; the steady high time is 13.04, 15.18 and
+       17.13 ns
+     - 13.04
+     - 15.16
+     - 17.12
      - ns
      - extracted core, osc
    * - Start-up under mismatch
      - 10 samples at tt, vctrl 0.30 V
-     - 1.24
+     - 1.25
      -
      - 1.66
      - us
      - extracted core, osc
    * - Clock settled after a 20 us supply ramp
      - from the ramp's end (ss_cold, tt, ff_hot)
+     - 0.30
      - 0.33
-     - 0.34
-     - 0.36
+     - 0.35
      - us
      - extracted core, supply_ramp
    * - Supply current
      - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot), averaged on the
        simulator's own points
-     - 0.435
-     - 0.509
-     - 0.606
+     - 0.438
+     - 0.511
+     - 0.608
      - mA
      - extracted core, osc
    * - V2I loop phase margin
@@ -401,17 +401,17 @@ over the corners, the samples or the points named.
      - schematic, v2i_loop
    * - Replica loop phase margin
      - vctrl 0.10 and 0.60 V
-     - 58.4
+     - 72.8
      -
-     - 93.0
+     - 91.9
      - deg
      - schematic, replica_loop
    * - Model against the macro
      - codes 32, 16, 48 and the trimmed code, vctrl 0.20 and 0.45 V; the
        worst point at each corner
-     - -0.55
+     - -0.70
      -
-     - +0.45
+     - +0.47
      - %
      - model and extracted core, model_check
    * - Trim search duration
@@ -440,7 +440,7 @@ over the corners, the samples or the points named.
 Curves
 ------
 
-Tuning at code 32 (tuning bench, extracted core, the .ci/run of commit 054d014). The grey band is
+Tuning at code 32 (tuning bench, extracted core, the .ci/run of commit 65b3742). The grey band is
 the 16 to 48 MHz span over which the nonlinearity is taken.
 
 .. image:: tuning.png
@@ -455,14 +455,14 @@ and 13.
 
 Phase noise at tt after the trim, with the ring's term from Abidi's
 expression and the bias path's term from a .noise sweep (pn_model, model on
-the schematic core, the .ci/run of commit 054d014). The bias path takes over below about 170 kHz,
+the schematic core, the .ci/run of commit 65b3742). The bias path takes over below about 170 kHz,
 where the flicker noise of the replica's amplifier reaches the loads through
 vbp below the 35 kHz pole of its filter.
 
 .. image:: phase_noise.png
 
 Start-up from en at tt at vctrl 0.10, 0.30 and 0.60 V (osc, extracted core,
-the .ci/run of commit 054d014): the clock's frequency cycle by cycle, which
+the .ci/run of commit 65b3742): the clock's frequency cycle by cycle, which
 starts at the first whole pulse after ready rises (dashed).
 
 .. image:: startup.png
@@ -476,7 +476,7 @@ Verification
 
 Every figure above comes from ``signoff run signoff/bosrin.toml`` and
 ``signoff run signoff/bosrin_core.toml`` as ``.ci/run`` ran them (the .ci/run
-of commit 054d014), except the trim sweep, whose plot is from the circuits of
+of commit 65b3742), except the trim sweep, whose plot is from the circuits of
 commit d76b957 and was not redrawn, and where a row names another run. osc,
 tuning, supply_ramp, trim, model_check and both loop benches simulate the
 extracted ring core with the other blocks as schematic. pn_model runs on the
@@ -487,7 +487,7 @@ The macro's configuration ends in SIGNOFF OPEN: every row of the
 specification is met at every corner but phase_noise_sigma_model, whose
 variability model of every device is not built yet and which stands in
 ``signoff/pending``. The core's configuration ends in SIGNOFF PASS. The
-stretch row, -114 dBc/Hz at 1 MHz, is missed at every corner (-112.38 to
+stretch row, -114 dBc/Hz at 1 MHz, is missed at every corner (-112.39 to
 -111.23 dBc/Hz); it gates nothing. The plan's own rule of 0.1 V of headroom
 at the tuning crossings is missed by the bias and V2I mirrors at the 16 MHz
 crossing at ff_hot (README, Headroom), and stays open in ``signoff/pending``, as do the replica
@@ -499,7 +499,7 @@ start-up goal of 1.5 us is missed at ss_cold and at tt with vctrl 0.10 V.
 The crossings of the corners, start-up there under mismatch and the
 fixed-code drift are in doc/crossings.rst.
 
-The phase-noise sigma of the samples, 0.192 dB, is some seven times the
+The phase-noise sigma of the samples, 0.194 dB, is some seven times the
 spread that eq. 8 gives for the stage's own thresholds (0.025 to 0.032 dB).
 Each sample's bias path moves the swing (0.324 to 0.370 V over the 30
 samples) and the tail current at which the trimmed ring runs (65.5 to

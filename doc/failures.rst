@@ -669,15 +669,24 @@ ss_cold and vctrl 0.10 V unsolved.
 The scaled amplifier has less DC gain at the top of the range, where its
 mirror carries about four times its former current: the loop gain at
 ss_cold and vctrl 0.55 V is 59 against 172 (replica_loop), vbp sits 3 mV
-higher and the ring runs 0.3 to 0.5% slower there. FIGURES_TUNING
+higher and the ring runs 0.3 to 0.5% slower there. The tuning bench reads
+1.43, 1.81 and 1.18% at tt, ss_cold and ff_hot (clean-clone run of commit
+65b3742, extracted core) against 1.37, 1.68 and 1.17% before, and the model
+agrees within -0.70% at tt (-0.55% before). The replica's match to the
+ring's swing moves by at most 1.1 mV at code 32 and vctrl 0.10, 0.30 and
+0.60 V (``make replica-match``). At the bottom of the range the loop is
+slower and keeps more margin: replica_loop reads 79.6, 72.8 and 85.5
+degrees at vctrl 0.10 V against 73.9, 58.4 and 84.0 before. Start-up holds
+2 us over the whole control range at the three corners and the four
+crossings of supply and passives (doc/crossings.rst).
 
 Open failures
 -------------
 
 - At vctrl 0.60 V with low R (ff, 70 C, 1.62 V and ss, 0 C, 1.62 V) the
   replica amplifier's output rests at its floor and the replica loop has no
-  gain. The ring runs at 62 MHz there, beyond the tuning span
-  (doc/crossings.rst).
+  gain. The ring runs at 63 MHz there, beyond the tuning span, and starts
+  in 1.38 us (doc/crossings.rst).
 - The plan's 0.1 V headroom rule is still missed by the devices that
   ``signoff/pending`` lists under headroom.
 - The replica's two loads share one well at their middle node, whose upper

@@ -93,7 +93,7 @@ or damaged file fails. pn_model alone still runs on the schematic core,
 because it reads the operating point of stage 1's pair and tail by name.
 
 ``signoff run signoff/bosrin_core.toml`` in the clean-clone run of commit
-054d014 passed DRC (the kit's KLayout deck and Magic's rules), LVS,
+65b3742 passed DRC (the kit's KLayout deck and Magic's rules), LVS,
 extraction (4.66 pF of wiring capacitance in all, 44357 um2 of area) and the
 row core_oscillation. The table sets its figures beside osc of the macro on
 the merged netlist in the same run, both at code 32 and vctrl 0.30 V with the
@@ -106,14 +106,14 @@ other blocks as schematic:
      - signoff's extraction, one device a finger (MHz)
      - merged netlist (MHz)
    * - tt
-     - 32.99
-     - 33.01
+     - 32.92
+     - 33.00
    * - ss_cold
-     - 29.13
-     - 28.88
+     - 29.10
+     - 28.84
    * - ff_hot
-     - 38.84
-     - 38.89
+     - 38.85
+     - 38.87
 
 The two agree at tt and ff_hot and differ by 0.9% at ss_cold, because the
 kit's continuous models scale a corner's threshold shift by

@@ -56,18 +56,19 @@ choice, which these factors leave as it was with a factor of 1: a tail unit of
 ## Results
 
 Figures from `signoff run signoff/bosrin.toml` as `.ci/run` ran it on a clean
-clone of commit 054d014 with ../shared beside it and an empty HOME; the
-clean-clone run of commit c35a2ad, whose circuits and benches are the same,
-gave the same figures. That second run took 50 minutes on 8 cores (2974 s,
-with nothing beside it): the macro's configuration ran 90 simulations for its
-rows in 2538 s (pn_model 33, osc 22, trim 12, the two loop benches 6 each,
-tuning, model_check and supply_ramp 3 each, logic_bench and logic_flow 1
-each) and 5 for its three planted faults in 410 s, and the drawn core's
-configuration ran beside it (DRC, LVS, extraction, core_oscillation at the
-three corners and its fault, 637 s for its rows). The longest single runs
-were tuning (666 to 690 s, 21 points each), model_check at tt (600 s) and
-supply_ramp at ff_hot (454 s). The first run took 56 minutes, with six
-tuning runs of `make crossing-tuning` beside it at the lowest priority. The macro's
+clone of commit 65b3742 with ../shared beside it and an empty HOME. The run
+took 74 minutes on 8 cores (4450 s), with nine replica_match runs of `make
+replica-match` beside it at the lowest priority for all of it and the last
+osc runs of `make startup-sweep` for its first minutes: the macro's
+configuration ran 90 simulations for its rows in 3747 s (pn_model 33, osc 22,
+trim 12, the two loop benches 6 each, tuning, model_check and supply_ramp 3
+each, logic_bench and logic_flow 1 each) and 5 for its three planted faults
+in 672 s, and the drawn core's configuration ran beside it (DRC, LVS,
+extraction, core_oscillation at the three corners and its fault, 448 s for
+its rows). The clean-clone run of commit c35a2ad, with nothing beside it and
+the former amplifier, took 50 minutes for the same simulations, the longest single runs being
+tuning (666 to 690 s, 21 points each), model_check at tt (600 s) and
+supply_ramp at ff_hot (454 s). The macro's
 configuration ends in SIGNOFF OPEN, with phase_noise_sigma_model its one open
 row (signoff/pending), and the core's in SIGNOFF PASS. osc, tuning,
 supply_ramp, trim, model_check and the loop benches run on the ring core
@@ -78,23 +79,23 @@ times count from the end of a 20 us ramp, and 0 means settled before it ended.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Frequency error after a trim at 27 C, 1.8 V, over 1.62 to 1.98 V and 0 to 70 C (%), extracted core | within 2.5 | -0.73 to +0.47 (code 29) | -0.67 to +0.94 (code 46) | -0.16 to +0.60 (code 13) | met |
-| Untrimmed frequency at code 32, vctrl 0.30 V (MHz), extracted core | 30.4 to 33.6 at tt, 25 to 45 | 33.01 | 28.88 | 38.89 | met |
-| Tuning nonlinearity at code 32, largest deviation from the least-squares line over the whole 16 to 48 MHz span, share of 32 MHz (%), extracted core | at most 2 | 1.37 | 1.68 | 1.17 | met |
-| Phase noise at 1 MHz after the trim (dBc/Hz), estimate from .noise (model) | at most -110 | -111.78 (code 29) | -112.38 (code 47) | -111.23 (code 13) | met |
-| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -111.78 | -112.38 | -111.23 | missed (stretch) |
-| Phase-noise sigma, 30 mismatch samples, each trimmed (dB), model | at most 0.5 | 0.192 (eq. 8: 0.025 to 0.032) | | | met |
+| Frequency error after a trim at 27 C, 1.8 V, over 1.62 to 1.98 V and 0 to 70 C (%), extracted core | within 2.5 | -0.65 to +0.57 (code 29) | -0.59 to +0.98 (code 46) | -0.13 to +0.62 (code 13) | met |
+| Untrimmed frequency at code 32, vctrl 0.30 V (MHz), extracted core | 30.4 to 33.6 at tt, 25 to 45 | 33.00 | 28.84 | 38.87 | met |
+| Tuning nonlinearity at code 32, largest deviation from the least-squares line over the whole 16 to 48 MHz span, share of 32 MHz (%), extracted core | at most 2 | 1.43 | 1.81 | 1.18 | met |
+| Phase noise at 1 MHz after the trim (dBc/Hz), estimate from .noise (model) | at most -110 | -111.78 (code 29) | -112.39 (code 47) | -111.23 (code 13) | met |
+| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -111.78 | -112.39 | -111.23 | missed (stretch) |
+| Phase-noise sigma, 30 mismatch samples, each trimmed (dB), model | at most 0.5 | 0.194 (eq. 8: 0.025 to 0.032) | | | met |
 | Phase-noise sigma from the variability model of every device (dB) | at most 0.5 | not built | | | pending |
-| Duty cycle into 0.5 pF (%) | 45 to 55 | 50.09 | 49.40 | 50.66 | met |
-| Duty cycle, 10 mismatch samples (%) | 45 to 55 each | 48.41 to 51.55 | | | met |
-| Start-up from en to 1% of the final frequency (us), vctrl 0.10 / 0.30 / 0.60 V | at most 2 | 1.60 / 1.42 / 1.42 | 1.75 / 1.61 / 1.71 | 1.39 / 1.31 / 1.30 | met |
-| Start-up, 10 mismatch samples (us) | at most 2 each | 1.24 to 1.66 | | | met |
-| Supply current (mA) | at most 0.6 at tt | 0.509 | | | met |
-| Model against the macro, frequency (%), worst of six points | within 1 | -0.55 | -0.28 | +0.45 | met |
+| Duty cycle into 0.5 pF (%) | 45 to 55 | 50.10 | 49.40 | 50.67 | met |
+| Duty cycle, 10 mismatch samples (%) | 45 to 55 each | 48.43 to 51.64 | | | met |
+| Start-up from en to 1% of the final frequency (us), vctrl 0.10 / 0.30 / 0.60 V | at most 2 | 1.60 / 1.42 / 1.41 | 1.75 / 1.63 / 1.69 | 1.39 / 1.29 / 1.30 | met |
+| Start-up, 10 mismatch samples (us) | at most 2 each | 1.25 to 1.66 | | | met |
+| Supply current (mA) | at most 0.6 at tt | 0.511 | | | met |
+| Model against the macro, frequency (%), worst of six points | within 1 | -0.70 | -0.31 | +0.47 | met |
 | V2I loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 80.3 / 78.0 | 81.1 / 79.7 | 80.5 / 76.8 | met |
-| Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 73.9 / 90.6 | 58.4 / 89.2 | 84.0 / 93.0 | met |
+| Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 79.6 / 90.5 | 72.8 / 90.7 | 85.5 / 91.9 | met |
 | Reference settled after a 20 us supply ramp (us) | at most 2 | 0.00 | 0.00 | 0.00 | met |
-| Clock settled after a 20 us supply ramp (us) | at most 2 | 0.34 | 0.33 | 0.36 | met |
+| Clock settled after a 20 us supply ramp (us) | at most 2 | 0.33 | 0.30 | 0.35 | met |
 | Trim search in Icarus: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Trim search after the stock flow: violations, setup and hold slack (ns) | 0, at least 0 | 0, 1.894, 0.087 | | | met |
 
@@ -105,8 +106,8 @@ tails on, and a hold timed from the reference current keeps the bypasses
 closed for about 0.3 us after it.
 
 The drawn core's own configuration (signoff/bosrin_core.toml) passed DRC, LVS,
-extraction, core_oscillation and its planted fault in the same run: 32.99,
-29.13 and 38.84 MHz at code 32 on signoff's extraction with one device a finger (doc/layout.rst
+extraction, core_oscillation and its planted fault in the same run: 32.92,
+29.10 and 38.85 MHz at code 32 on signoff's extraction with one device a finger (doc/layout.rst
 explains the 0.9% between that and the merged netlist at ss_cold).
 
 The trim bench runs the trim search (rtl/bosrin_trim.sv) in Icarus on the
@@ -130,7 +131,7 @@ derivatives of Abidi's expression with respect to the pair and tail
 thresholds at the sample's own operating point, with A_VT measured in the same
 run from 64 copies of stage 1's pair and tail devices at their balanced bias.
 That model covers the stage's own thresholds only, and gives 0.025 to
-0.032 dB. The spread that the row measures, 0.192 dB, is larger, because a
+0.032 dB. The spread that the row measures, 0.194 dB, is larger, because a
 sample's bias path moves the swing (0.324 to 0.370 V over the 30 samples) and
 the tail current (65.5 to 73.2 uA) at which the trimmed ring runs, and the
 ring term follows both. pn_model's model runs on the schematic core, whose
@@ -257,13 +258,13 @@ latch's state, buffered for one gate and its wire. doc/datasheet.rst
 The osc bench prints ready_us, from en to ready, and first_pulse_ns, the
 width of clk's first high pulse, both at vdd/2. A run in which settle rises
 again after ready fails. At code 32 (osc, extracted core, the clean-clone run
-of commit 054d014):
+of commit 65b3742):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ready after en (us), vctrl 0.10 / 0.30 / 0.60 V | 1.49 / 1.37 / 1.39 | 1.62 / 1.56 / 1.68 | 1.29 / 1.27 / 1.27 |
-| first high pulse of clk (ns), vctrl 0.30 V | 15.12 | 17.07 | 13.02 |
-| high time of the steady clock (ns), vctrl 0.30 V | 15.17 | 17.11 | 13.03 |
+| ready after en (us), vctrl 0.10 / 0.30 / 0.60 V | 1.49 / 1.37 / 1.39 | 1.63 / 1.57 / 1.66 | 1.29 / 1.25 / 1.28 |
+| first high pulse of clk (ns), vctrl 0.30 V | 15.16 | 17.12 | 13.04 |
+| high time of the steady clock (ns), vctrl 0.30 V | 15.18 | 17.13 | 13.04 |
 
 The conv_block bench runs the converter alone from 32 MHz sine inputs, with
 settled raised through 1 kOhm at a crest of the input, and prints ready_ns

@@ -17,8 +17,8 @@ xbsinvp boostb boost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0
 xbsinvn boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * the amplifier's tail and fold sources are copies of the ring's tail units at vbn, so that its
-* transconductance follows the ring's current: the replica's gain from vbpr to rl falls about
-* fourfold from the bottom of the control range to the top, and with a fixed 5 uA the loop's
+* transconductance follows the ring's current: the replica's gain from vbpr to rl falls several
+* times over from the bottom of the control range to the top, and with a fixed 5 uA the loop's
 * bandwidth fell with it, so that at 1.62 V with low R and C the loop had not settled vbp when
 * settle fell. the cascode gate and the boost stay on the 10 uA at ibr
 xibr ibr ibr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -34,8 +34,8 @@ xcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l=2 ad=0.1566 as=0.
 * boost, eleven units of 5 uA tail, fold source and cascode from ibr while vbp slews, each unit
 * sized for a 5 uA tail, so that no device is pushed far past its current density. scaling the
 * bias alone took the fold nodes below the input pair's drain limit, and the boosted loop ran at a
-* third of its intended gain. the boost devices are
-* switched at their own bias diodes' gates and sit off otherwise. they reach the fold nodes through
+* third of its intended gain. the boost devices are switched at their own bias diodes' gates and
+* sit off otherwise. they reach the fold nodes through
 * switches, because their junctions and channels there cost the loop 12 to 34 degrees of margin
 * at ss_cold and vctrl 0.10 V
 xatailboost atail ibrboost vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 nf=11 ad=3.19 as=3.19 pd=28.38 ps=28.38
@@ -63,7 +63,7 @@ xinrl foldb rl atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * folded cascode, sources at the amplifier's tail current and branches at half of it. at the
 * 48 MHz crossing at ss_cold the branches carry about twice their tt current under the fixed cascode
-* gate: 8/2 sources and 4/1 cascodes left the sources 0.035 V from triode there, 16/2 and 8/1 keep 0.12 V
+* gate: 8/2 sources and 4/1 cascodes left the sources 0.035 V from triode there, 16/2 and 8/1 keep 0.11 V
 xsrca folda pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xsrcb foldb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xcasa vbpr pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

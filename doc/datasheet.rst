@@ -40,8 +40,9 @@ to start the clock.
 The replica's single-stage amplifier takes its tail and fold-source
 currents from copies of the ring's tail units at vbn, so that its
 transconductance follows the ring's current: the replica's own gain from
-the loads' gate to its low level falls about fourfold from the bottom of the
-control range to the top, and the loop's bandwidth would fall with it.
+the loads' gate to its low level falls several times over from the bottom
+of the control range to the top, and the loop's bandwidth would fall with
+it.
 The ring's frequency is close to I_tail / (2 N ln2 C_node V_sw) with N = 4,
 and because the swing is held, it follows the tail current,
 I_tail = I_unit (68 + code).

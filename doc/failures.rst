@@ -639,8 +639,8 @@ took 6.09 us at ss, 0 C and vctrl 0.535 V and 3.13 us at ff, 70 C and
 vctrl 0.57 V (startup_settled, 20 us, extracted core, circuits of commit
 649d0bb). When settle fell, vbp lay 13 to 18 mV above its final level and
 then followed vbpr through its 5 us filter. Two causes added up. The
-replica's gain from vbpr to rl falls about fourfold from the bottom of the
-control range to the top, where vbp lies within 0.2 V of ground, and with a
+replica's gain from vbpr to rl falls several times over from the bottom of
+the control range to the top, where vbp lies within 0.2 V of ground, and with a
 fixed 5 uA amplifier the loop's bandwidth fell with it: its unity gain at
 ss with low R and C was 6.1 MHz at vctrl 0.30 V and 2.6 MHz at 0.50 V
 (replica_loop). Boost raises the amplifier's current twelvefold but its

@@ -438,7 +438,9 @@ commit 7ab6033, whose circuits and tuning bench are those of commit 054d014,
 extracted core): the largest deviation from the least-squares line over the
 whole 16 to 48 MHz span, as a share of 32 MHz (%). The six runs of tt and of
 ss at 0 C were run again alone after they timed out beside a clean-clone CI
-run.
+run. The table was not run again on the replica amplifier biased from vbn
+(commit ed47247), with which the tuning bench reads 0.13% more at ss_cold
+and 0.06% more at tt (clean-clone run of commit 65b3742).
 
 .. list-table::
    :header-rows: 1

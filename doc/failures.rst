@@ -643,9 +643,9 @@ replica's gain from vbpr to rl falls several times over from the bottom of
 the control range to the top, where vbp lies within 0.2 V of ground, and with a
 fixed 5 uA amplifier the loop's bandwidth fell with it: its unity gain at
 ss with low R and C was 6.1 MHz at vctrl 0.30 V and 2.6 MHz at 0.50 V
-(replica_loop). Boost raises the amplifier's current twelvefold but its
-transconductance only about threefold, and the boosted loop settled no
-faster. And at 1.62 V vbn lies near mid-supply, where both of the V2I's
+(replica_loop). Boost raises the amplifier's current twelvefold, but in the
+debug runs below vbpr approached its level with about 0.22 us while boost
+was high and 0.27 us after it. And at 1.62 V vbn lies near mid-supply, where both of the V2I's
 2 um bypass switches carry body effect: vbn lagged the diode node by 12 mV
 while boost drove it, and the replica loop chased a moving tail current.
 
@@ -668,8 +668,10 @@ ss_cold and vctrl 0.10 V unsolved.
 
 The scaled amplifier has less DC gain at the top of the range, where its
 mirror carries about four times its former current: the loop gain at
-ss_cold and vctrl 0.55 V is 59 against 172 (replica_loop), vbp sits 3 mV
-higher and the ring runs 0.3 to 0.5% slower there. The tuning bench reads
+ss_cold and vctrl 0.55 V is 59 against 172 (replica_loop's gain at 10 Hz,
+with the 0.5/2 cascode diode), vbp sits 3 mV higher, and at ss_cold the
+ring runs 0.3% slower at vctrl 0.45 V and 0.6% slower at 0.60 V (tuning
+bench of the clean-clone runs of commits 054d014 and 65b3742). The tuning bench reads
 1.43, 1.81 and 1.18% at tt, ss_cold and ff_hot (clean-clone run of commit
 65b3742, extracted core) against 1.37, 1.68 and 1.17% before, and the model
 agrees within -0.70% at tt (-0.55% before). The replica's match to the

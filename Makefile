@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typical test unit signoff gds layout layout-plot sizing model-reference trim-sweep headroom plots corners blocks crossings crossing-tuning crossing-startup startup-sweep drift clean
+.PHONY: typical test unit signoff gds layout layout-plot sizing model-reference trim-sweep headroom plots corners blocks crossings crossing-tuning crossing-startup crossing-replica-loop startup-sweep drift clean
 
 typical: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0 --at vctrl=0.3
@@ -113,7 +113,7 @@ CROSSING_BENCHES = bias_block conv_block fixed_code osc
 MISMATCH_CROSSINGS = ss_low_passives ff_high_passives
 
 crossings: $(addprefix crossing-,$(CROSSINGS)) $(addprefix crossing-mismatch-,$(MISMATCH_CROSSINGS)) crossing-tuning \
-  crossing-startup
+  crossing-startup crossing-replica-loop
 
 # tuning at both supplies and both temperatures with each corner's process and passives
 crossing-tuning:
@@ -126,6 +126,12 @@ crossing-startup:
 	mkdir -p build/crossings
 	-signoff sim crossings/crossings.toml startup_settled --corner ss_low_passives,ff_hot_low_supply \
 	  --at vctrl=0.535,0.57 --samples 0 -j 4 --out build/crossings/startup > build/crossings/startup.log 2>&1
+
+# the crossings' row of the replica loop's phase margin at ss, 1.98 V, 0 C, high R and C
+crossing-replica-loop:
+	mkdir -p build/crossings
+	-signoff sim crossings/crossings.toml replica_loop --corner ss_cold_high_supply --at vctrl=0.1 \
+	  --samples 0 -j 1 --out build/crossings/replica_loop > build/crossings/replica_loop.log 2>&1
 
 # start-up (osc) over the control range at the three corners and the four crossings of supply
 # and passives

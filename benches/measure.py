@@ -298,6 +298,33 @@ def density_at(freq, density, target):
     return float(np.exp(np.interp(np.log(target), np.log(freq), np.log(density))))
 
 
+def double_injection(drive, gate, probe, injected):
+    """Loop gain at a break from one voltage and one current injection (Middlebrook; Tian et al.).
+
+    A series voltage source joins the driving net to the broken gate, and a
+    current source feeds the gate.  With the voltage injection on, drive and
+    gate are the two nets' voltages; with the current injection (injected
+    amperes into the gate) on instead, probe is the current from the driving
+    net through the series source into the gate.
+        Tv = -drive / gate
+        Ti = (current into the driving side) / (current into the gate side)
+           = -probe / (probe + injected)
+        T  = (Tv Ti - 1) / (Tv + Ti + 2)
+    T is the loop gain with the gate left on its driving net, positive at DC
+    for negative feedback.
+    """
+    drive, gate, probe = (np.asarray(value, dtype=complex) for value in (drive, gate, probe))
+    if not drive.size or drive.shape != gate.shape or drive.shape != probe.shape:
+        raise MeasureError("the injections need equal, non-empty vectors")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(gate)) and np.all(np.isfinite(probe))):
+        raise MeasureError("an injection's value is not finite")
+    if np.any(gate == 0) or np.any(probe + injected == 0):
+        raise MeasureError("an injection leaves the gate side without signal")
+    voltage_ratio = -drive / gate
+    current_ratio = -probe / (probe + injected)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
 def phase_margin(freq, loop):
     """180 degrees plus the phase of the loop gain where its magnitude first falls through 1."""
     freq = np.asarray(freq, dtype=float)

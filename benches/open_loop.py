@@ -1,8 +1,11 @@
 """Loop gain of the V2I or replica loop, broken for AC at one device's gate.
 
-A copy of the block's subcircuit replaces the gate net of the named device by
-a node that a large inductor feeds from the driving net, so that the operating
-point is the closed loop's, while a large capacitor injects the AC test signal.
+A copy of the block's subcircuit puts a series voltage source between the
+named device's gate and its driving net, and a current source at the gate.
+Both are zero at DC, so the operating point is the closed loop's, and the
+gate stays on its driving net, which keeps carrying its capacitance.  One AC
+run injects through the series source, a second through the current source,
+and the loop gain follows from the two (measure.double_injection).
 The whole macro's DC solution can fail or land on a state with the loads off,
 so a transient from enable runs first, and its final node voltages seed the
 operating point as nodesets.  The ring's outputs are caught mid-swing and
@@ -16,6 +19,8 @@ import os
 import re
 import subprocess
 
+import numpy as np
+
 from benches import measure
 
 LOOPS = {
@@ -27,6 +32,8 @@ LOOPS = {
 }
 
 GATE = 1
+# the current source's AC magnitude in the second run (A)
+INJECTED = 1.0
 SETTLE = 4e-6
 RING = ("xtop.xcore.out", "xtop.outp", "xtop.outn")
 TAILS = ("xtop.xcore.tail",)
@@ -97,14 +104,44 @@ set wr_vecnames
 op
 let vbpdc = v(xtop.vbp)
 echo "vbp_dc = $&vbpdc"
-ac dec 40 10 10g
-let loop = -v({probe}.loopprobe)/v({probe}.loopgate)
-let loopre = real(loop)
-let loopim = imag(loop)
-wrdata loop.data loopre loopim
+{injections}
 .endc
 .end
 """
+
+# the first run injects through the series source, the second through the current source
+INJECTIONS = """ac dec {points} {start} {stop}
+let drivere = real(v({probe}.loopdrive))
+let driveim = imag(v({probe}.loopdrive))
+let gatere = real(v({probe}.loopgate))
+let gateim = imag(v({probe}.loopgate))
+wrdata {prefix}voltage.data drivere driveim gatere gateim
+alter @v.{probe}.vloopinject[acmag]=0
+alter @i.{probe}.iloopinject[acmag]=1
+ac dec {points} {start} {stop}
+let probere = real(i(v.{probe}.vloopinject))
+let probeim = imag(i(v.{probe}.vloopinject))
+wrdata {prefix}current.data probere probeim"""
+
+
+def injections(probe, prefix="loop", points=40, start=10, stop=10e9):
+    """Control lines of the two AC runs, the instance path of the broken subcircuit given."""
+    return INJECTIONS.format(probe=probe, prefix=prefix, points=points, start=start, stop=stop)
+
+
+def loop_gain(folder, prefix="loop"):
+    """Frequencies and loop gain from the two runs' files in folder."""
+    voltage = measure.read_columns(os.path.join(folder, prefix + "voltage.data"),
+                                   ["frequency", "drivere", "driveim", "gatere", "gateim"])
+    current = measure.read_columns(os.path.join(folder, prefix + "current.data"),
+                                   ["frequency", "probere", "probeim"])
+    freq = voltage["frequency"]
+    if freq.size != current["frequency"].size or not np.allclose(freq, current["frequency"], rtol=1e-9):
+        raise measure.MeasureError("the two injections ran at different frequencies")
+    loop = measure.double_injection(voltage["drivere"] + 1j * voltage["driveim"],
+                                    voltage["gatere"] + 1j * voltage["gateim"],
+                                    current["probere"] + 1j * current["probeim"], INJECTED)
+    return freq, loop
 
 
 def final_voltages(path):
@@ -186,10 +223,13 @@ def ngspice(folder, name, text):
 
 
 def open_netlist(text, cell, instances):
-    """The netlist with the gates of the named devices moved onto the test node.
+    """The netlist with the gates of the named devices fed through the injection probe.
 
     Every named device must have its gate on the same net, as the two halves
-    of the replica's stacked load do.
+    of a stacked load do.  The gates move onto loopgate, which a series
+    voltage source (vloopinject, AC 1 in the first run) ties to the driving
+    net and a current source (iloopinject, AC 1 in the second run) feeds;
+    loopdrive follows the driving net through a source that carries no current.
     """
     names = (instances,) if isinstance(instances, str) else tuple(instances)
     lines = text.splitlines()
@@ -207,10 +247,9 @@ def open_netlist(text, cell, instances):
             if missing:
                 raise measure.MeasureError(f"{cell} has no instance {', '.join(missing)}")
             lines[number:number] = [
-                f"lloopbreak {net} loopgate 1e9",
-                "cloopbreak loopgate loopsource 1",
-                "vloopbreak loopsource 0 dc 0 ac 1",
-                f"vloopprobe {net} loopprobe dc 0",
+                f"vloopinject {net} loopgate dc 0 ac 1",
+                "iloopinject 0 loopgate dc 0 ac 0",
+                f"vloopsense {net} loopdrive dc 0",
             ]
             return "\n".join(lines) + "\n", net
         elif inside and words[0].lower() in names:
@@ -258,10 +297,9 @@ def main():
     macro_text = macro(text, vctrl, os.getcwd(), "{vdd}")
     output = ngspice(folder, "loop.sp", f"{args.loop} loop broken at {' and '.join(instances)}\n{header}"
                      f".include {opened}\n{macro_text}"
-                     + LOOP.format(balance=BALANCE, nodesets=seeds, probe=probe))
+                     + LOOP.format(balance=BALANCE, nodesets=seeds, injections=injections(probe)))
 
-    data = measure.read_columns(os.path.join(folder, "loop.data"), ["frequency", "loopre", "loopim"])
-    margin, unity = measure.phase_margin(data["frequency"], data["loopre"] + 1j * data["loopim"])
+    margin, unity = measure.phase_margin(*loop_gain(folder))
     print(f"phase_margin_deg = {margin:.2f}")
     print(f"unity_gain_mhz = {unity / 1e6:.4f}")
     if args.loop == "replica":

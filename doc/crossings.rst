@@ -46,8 +46,8 @@ includes signoff/bosrin.toml and adds these corners:
      - typical
 
 Every figure below but those of start-up over the control range, the
-replica match, tuning and the fixed-code drift, whose sections name their
-own runs, comes from ``make crossings`` on the circuits of commit 95a89fd, with the ring core
+loops, the replica match, tuning and the fixed-code drift, whose sections
+name their own runs, comes from ``make crossings`` on the circuits of commit 95a89fd, with the ring core
 extracted from its layout (``make layout``) and the other blocks as
 schematic; it ran at the lowest priority beside that commit's clean-clone CI
 run, and the four mismatch samples at ff with high R and C and vctrl 0.10 V
@@ -284,7 +284,13 @@ Loops
 -----
 
 v2i_loop and replica_loop at vctrl 0.10 and 0.60 V, phase margin in degrees
-(unity-gain frequency in MHz).
+(unity-gain frequency in MHz), each loop broken by the series probe of
+benches/open_loop.py (``signoff sim crossings/crossings.toml v2i_loop
+replica_loop --at vctrl=0.1,0.6`` at each crossing, circuits of commit
+ed47247, extracted core, the other blocks as schematic). The replica loop at
+ss, 1.98 V, 0 C, high R and C and vctrl 0.10 V, where it keeps the least
+margin, is the crossings' row replica_stability_high_supply, at least 45
+degrees (``make crossing-replica-loop``).
 
 .. list-table::
    :header-rows: 1
@@ -295,35 +301,43 @@ v2i_loop and replica_loop at vctrl 0.10 and 0.60 V, phase margin in degrees
      - replica, 0.10 V
      - replica, 0.60 V
    * - ss_cold_high_supply
-     - 80.8 (3.11)
-     - 78.8 (3.59)
-     - 56.7 (23.0)
-     - 88.7 (2.14)
+     - 80.9 (3.06)
+     - 78.9 (3.54)
+     - 65.7 (9.46)
+     - 89.3 (3.53)
    * - ff_hot_low_supply
-     - 80.8 (2.91)
-     - 78.5 (3.51)
-     - 84.5 (6.56)
+     - 81.0 (2.84)
+     - 78.8 (3.44)
+     - 85.5 (2.97)
      - no loop: gain below one
    * - ss_low_passives
-     - 78.1 (4.32)
-     - 76.8 (4.56)
-     - 61.8 (25.9)
+     - 78.4 (4.22)
+     - 77.1 (4.48)
+     - 69.3 (11.0)
      - no loop: gain below one
    * - ff_high_passives
-     - 83.2 (2.05)
-     - 79.9 (2.59)
-     - 83.8 (5.75)
-     - 91.5 (0.97)
+     - 83.4 (2.01)
+     - 80.1 (2.55)
+     - 84.5 (2.54)
+     - 90.6 (1.79)
    * - fs
-     - 80.0 (3.16)
-     - 81.5 (3.56)
-     - 75.0 (13.3)
-     - 89.8 (2.01)
+     - 80.2 (3.09)
+     - 81.7 (3.50)
+     - 78.2 (5.41)
+     - 89.5 (3.35)
    * - sf
-     - 80.9 (2.92)
-     - 78.1 (3.48)
-     - 74.3 (14.2)
-     - 93.2 (1.04)
+     - 81.2 (2.86)
+     - 78.3 (3.42)
+     - 77.8 (6.16)
+     - 95.6 (1.87)
+
+The replica loop's margin rises with the control voltage, as its unity gain
+falls: at vctrl 0.10, 0.20, 0.30, 0.45 and 0.60 V it reads 65.7, 81.1, 85.5,
+88.0 and 89.3 degrees at ss, 1.98 V, 0 C, high R and C, and 69.3, 83.0,
+86.7 and 89.9 degrees up to 0.45 V at ss, 1.62 V, 0 C, low R and C (the same
+runs with ``--at vctrl=0.1,0.2,0.3,0.45,0.6`` at tt, ss_cold, these two
+crossings, fs and sf; 65.7 degrees is the lowest of the 29 that give a
+margin).
 
 Replica match
 -------------

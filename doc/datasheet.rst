@@ -395,14 +395,14 @@ over the corners, the samples or the points named.
      - extracted core, osc
    * - V2I loop phase margin
      - vctrl 0.10 and 0.60 V
-     - 76.8
+     - 77.0
      -
-     - 81.1
+     - 81.3
      - deg
      - schematic, v2i_loop
    * - Replica loop phase margin
      - vctrl 0.10 and 0.60 V
-     - 72.8
+     - 67.1
      -
      - 91.9
      - deg

@@ -552,3 +552,8 @@ Found after the reviews
      - serious
      - Replica amplifier biased from vbn; wider vbn bypass switches.
      - make crossing-startup; make startup-sweep.
+   * - 3
+     - Replica loop margin read 13 degrees high: the break took xinrl's gate off rl.
+     - minor
+     - Series probe with double injection.
+     - tests/test_open_loop.py; make crossing-replica-loop.

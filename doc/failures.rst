@@ -678,9 +678,36 @@ agrees within -0.70% at tt (-0.55% before). The replica's match to the
 ring's swing moves by at most 1.1 mV at code 32 and vctrl 0.10, 0.30 and
 0.60 V (``make replica-match``). At the bottom of the range the loop is
 slower and keeps more margin: replica_loop reads 79.6, 72.8 and 85.5
-degrees at vctrl 0.10 V against 73.9, 58.4 and 84.0 before. Start-up holds
+degrees at vctrl 0.10 V against 73.9, 58.4 and 84.0 before (with
+open_loop's former break, which read high; next entry). Start-up holds
 2 us over the whole control range at the three corners and the four
 crossings of supply and passives (doc/crossings.rst).
+
+Replica loop margin read high by its break
+------------------------------------------
+
+open_loop broke each loop by moving the broken device's gate onto a test
+node fed from its driving net through 1e9 H. For the replica loop that took
+xinrl's gate capacitance off rl, the replica's high-impedance low level, and
+moved the pole there up. At vctrl 0.10 V, where the loop's unity gain
+reached 14 to 25 MHz with the fixed 5 uA amplifier, the margin read 6 to 13
+degrees high. On the circuits of commit 5734f96 the present break, a
+voltage source in series with the gate and a current source at it with one
+AC injection through each, reads 43.8 degrees at ss, 1.98 V, 0 C, high R
+and C, against 56.7 from the former one (doc/crossings.rst of that time),
+and 46.3, 51.2 and 68.1 degrees at ss_cold, at ss, 1.62 V, 0 C, low R and C
+and at tt (``signoff sim crossings/crossings.toml replica_loop --at
+vctrl=0.1``): the 45-degree row was missed at that crossing and met at
+ss_cold by 1.3 degrees. The replica amplifier biased from vbn (entry above)
+had already halved the unity gain there: on the circuits of commit ed47247
+the present break reads 65.7 degrees at 9.5 MHz at that crossing and 67.1
+at ss_cold, with no change to the circuit. Fix: open_loop's series probe,
+whose test on a known two-pole loop (tests/test_open_loop.py) matches the
+loop with its gate capacitance, which an unloaded break reads 19 degrees
+higher; the crossing is the row replica_stability_high_supply of
+crossings/crossings.toml (``make crossing-replica-loop``). At the three corners the
+two breaks agree within 0.4 degrees at vctrl 0.60 V and for the V2I loop
+(the README's figures of commit 65b3742 against these).
 
 Open failures
 -------------

@@ -446,6 +446,50 @@ class Tuning(unittest.TestCase):
                 measure.tuning_nonlinearity(*args)
 
 
+class DoubleInjection(unittest.TestCase):
+    """A driving net of admittance 1 whose open voltage is -A times the gate's, and a gate of admittance r."""
+
+    A = 40 * np.exp(-1j * np.radians(100))
+    R = 0.3 + 0.8j
+
+    def injections(self, a, r):
+        # voltage injection: drive = -(A + r) gate; current injection of 1 A into the gate:
+        # gate = 1 / (r + 1 + A), and the probe carries -(1 + A) gate from the driving net
+        gate = 1.0 / (r + 1 + a)
+        return -(a + r), 1.0, -(1 + a) * gate
+
+    def test_known_loop(self):
+        drive, gate, probe = self.injections(self.A, self.R)
+        loop = measure.double_injection([drive], [gate], [probe], 1.0)
+        self.assertAlmostEqual(complex(loop[0]), self.A / (1 + self.R), places=9)
+
+    def test_unloaded_gate_gives_the_voltage_ratio(self):
+        drive, gate, probe = self.injections(self.A, 0.0)
+        loop = measure.double_injection([drive], [gate], [probe], 1.0)
+        self.assertAlmostEqual(complex(loop[0]), self.A, places=9)
+
+    def test_positive_feedback_reads_negative(self):
+        drive, gate, probe = self.injections(-self.A, self.R)
+        loop = measure.double_injection([drive], [gate], [probe], 1.0)
+        self.assertAlmostEqual(complex(loop[0]), -self.A / (1 + self.R), places=9)
+
+    def test_swapped_voltages_read_otherwise(self):
+        drive, gate, probe = self.injections(self.A, self.R)
+        loop = measure.double_injection([gate], [drive], [probe], 1.0)
+        self.assertGreater(abs(complex(loop[0]) - self.A / (1 + self.R)), 1.0)
+
+    def test_injected_current_scales(self):
+        drive, gate, probe = self.injections(self.A, self.R)
+        loop = measure.double_injection([drive], [gate], [2 * probe], 2.0)
+        self.assertAlmostEqual(complex(loop[0]), self.A / (1 + self.R), places=9)
+
+    def test_garbled_input_fails(self):
+        for values in (([], [], []), ([1.0], [1.0, 2.0], [1.0]), ([np.nan], [1.0], [1.0]),
+                       ([1.0], [0.0], [1.0]), ([1.0], [1.0], [-1.0])):
+            with self.assertRaises(measure.MeasureError):
+                measure.double_injection(*values, 1.0)
+
+
 class PhaseMargin(unittest.TestCase):
 
     freq = np.logspace(2, 10, 801)

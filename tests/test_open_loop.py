@@ -1,7 +1,12 @@
+import os
 import tempfile
 import unittest
 
+import numpy as np
+
 from benches import measure, open_loop
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 NETLIST = """.subckt bosrin_other a b
 xfollow a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
@@ -24,22 +29,24 @@ class OpenNetlist(unittest.TestCase):
         text, net = open_loop.open_netlist(NETLIST, "bosrin_v2i", "xfollow")
         self.assertEqual(net, "ota")
         self.assertIn("xfollow dp loopgate vr vss", text)
-        self.assertIn("lloopbreak ota loopgate 1e9", text)
+        self.assertIn("vloopinject ota loopgate dc 0 ac 1", text)
+        self.assertIn("iloopinject 0 loopgate dc 0 ac 0", text)
+        self.assertIn("vloopsense ota loopdrive dc 0", text)
         self.assertIn("xfollow a b vss vss", text)
 
     def test_break_lies_inside_the_right_subcircuit(self):
         text, _ = open_loop.open_netlist(NETLIST, "bosrin_v2i", "xfollow")
         lines = text.splitlines()
         self.assertLess(lines.index(".subckt bosrin_v2i vctrl ibv en settle vbn vdd vss"),
-                        lines.index("lloopbreak ota loopgate 1e9"))
-        self.assertEqual(lines[lines.index("vloopprobe ota loopprobe dc 0") + 1], ".ends")
+                        lines.index("vloopinject ota loopgate dc 0 ac 1"))
+        self.assertEqual(lines[lines.index("vloopsense ota loopdrive dc 0") + 1], ".ends")
 
     def test_both_halves_of_a_stacked_load_move(self):
         text, net = open_loop.open_netlist(NETLIST, "bosrin_replica", ("xloadtop", "xloadbottom"))
         self.assertEqual(net, "vbpr")
         self.assertIn("xloadtop loadmid loopgate vdd vdd", text)
         self.assertIn("xloadbottom rl loopgate loadmid vdd", text)
-        self.assertEqual(text.count("lloopbreak vbpr loopgate 1e9"), 1)
+        self.assertEqual(text.count("vloopinject vbpr loopgate"), 1)
 
     def test_devices_on_different_gates_fail(self):
         with self.assertRaises(measure.MeasureError):
@@ -56,6 +63,55 @@ class OpenNetlist(unittest.TestCase):
     def test_missing_device_fails(self):
         with self.assertRaises(measure.MeasureError):
             open_loop.open_netlist(NETLIST, "bosrin_v2i", "xloadtop")
+
+
+class KnownLoop(unittest.TestCase):
+    """The two-pole loop of tests/cases/two_pole_loop.spice, broken at its capacitive gate."""
+
+    GM_R1, R1C1, GM_R2, R2 = 100.0, 100e3 * 10e-12, 1.0, 1e3
+    C2, CGATE = 1e-12, 4e-12
+
+    def exact(self, freq, load):
+        s = 2j * np.pi * np.asarray(freq)
+        return self.GM_R1 / (1 + s * self.R1C1) * self.GM_R2 / (1 + s * self.R2 * (self.C2 + load))
+
+    def measured(self):
+        with open(os.path.join(CASES, "two_pole_loop.spice")) as handle:
+            text, net = open_loop.open_netlist(handle.read(), "bosrin_twopole", "xin")
+        self.assertEqual(net, "y")
+        with tempfile.TemporaryDirectory() as folder:
+            deck = (f"known loop\n{text}xtop bosrin_twopole\n.control\nset wr_singlescale\n"
+                    f"set wr_vecnames\nop\n{open_loop.injections('xtop')}\n.endc\n.end\n")
+            open_loop.ngspice(folder, "known.sp", deck)
+            return open_loop.loop_gain(folder)
+
+    def test_loop_gain_keeps_the_gate_on_its_net(self):
+        freq, loop = self.measured()
+        exact = self.exact(freq, self.CGATE)
+        np.testing.assert_allclose(loop, exact, rtol=1e-3)
+        margin, unity = measure.phase_margin(freq, loop)
+        exact_margin, exact_unity = measure.phase_margin(freq, exact)
+        self.assertAlmostEqual(margin, exact_margin, delta=0.1)
+        self.assertAlmostEqual(unity / exact_unity, 1.0, delta=1e-3)
+        # a break that unloads the gate's driving net reads about 19 degrees more
+        unloaded, _ = measure.phase_margin(freq, self.exact(freq, 0.0))
+        self.assertGreater(unloaded - margin, 10.0)
+
+    def test_missing_injection_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "loopvoltage.data"), "w") as handle:
+                handle.write("frequency drivere driveim gatere gateim\n10 1 0 1 0\n")
+            with self.assertRaises(measure.MeasureError):
+                open_loop.loop_gain(folder)
+
+    def test_runs_at_different_frequencies_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "loopvoltage.data"), "w") as handle:
+                handle.write("frequency drivere driveim gatere gateim\n10 -5 0 1 0\n100 -4 0 1 0\n")
+            with open(os.path.join(folder, "loopcurrent.data"), "w") as handle:
+                handle.write("frequency probere probeim\n10 -0.5 0 \n200 -0.5 0\n")
+            with self.assertRaises(measure.MeasureError):
+                open_loop.loop_gain(folder)
 
 
 class Macro(unittest.TestCase):

@@ -92,8 +92,8 @@ times count from the end of a 20 us ramp, and 0 means settled before it ended.
 | Start-up, 10 mismatch samples (us) | at most 2 each | 1.25 to 1.66 | | | met |
 | Supply current (mA) | at most 0.6 at tt | 0.511 | | | met |
 | Model against the macro, frequency (%), worst of six points | within 1 | -0.70 | -0.31 | +0.47 | met |
-| V2I loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 80.3 / 78.0 | 81.1 / 79.7 | 80.5 / 76.8 | met |
-| Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 79.6 / 90.5 | 72.8 / 90.7 | 85.5 / 91.9 | met |
+| V2I loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 80.5 / 78.2 | 81.3 / 79.9 | 80.8 / 77.0 | met |
+| Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 77.3 / 90.4 | 67.1 / 90.6 | 84.9 / 91.9 | met |
 | Reference settled after a 20 us supply ramp (us) | at most 2 | 0.00 | 0.00 | 0.00 | met |
 | Clock settled after a 20 us supply ramp (us) | at most 2 | 0.33 | 0.30 | 0.35 | met |
 | Trim search in Icarus: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
@@ -109,6 +109,13 @@ The drawn core's own configuration (signoff/bosrin_core.toml) passed DRC, LVS,
 extraction, core_oscillation and its planted fault in the same run: 32.92,
 29.10 and 38.85 MHz at code 32 on signoff's extraction with one device a finger (doc/layout.rst
 explains the 0.9% between that and the merged netlist at ss_cold).
+
+The loop benches (benches/open_loop.py) break the V2I loop at its
+follower's gate and the replica loop at its amplifier's input xinrl with a
+voltage source in series with the gate and a current source at the gate,
+both zero at DC, and take the loop gain from one AC injection through each
+(double injection, after Middlebrook and Tian et al.), so the gate keeps
+loading its driving net.
 
 The trim bench runs the trim search (rtl/bosrin_trim.sv) in Icarus on the
 frequency model's 64 frequencies at the row's process, 27 C and 1.8 V, and
@@ -231,7 +238,10 @@ Other targets:
   1.98 V and 0 and 70 C with the process and passives of each corner, and
   `make crossing-startup`, also part of it, the crossings' row of start-up
   against the frequency that the macro settles to (startup_settled, 20 us
-  from en) with low R and C at 1.62 V and vctrl 0.535 and 0.57 V.
+  from en) with low R and C at 1.62 V and vctrl 0.535 and 0.57 V; `make
+  crossing-replica-loop`, also part of it, the crossings' row of the
+  replica loop's phase margin at ss, 1.98 V, 0 C, high R and C and vctrl
+  0.10 V.
 - `make startup-sweep` runs osc at vctrl 0.10 to 0.60 V at the three
   corners and the four crossings of supply and passives.
 

@@ -248,8 +248,9 @@ figure is an estimate from .noise.
 Electrical characteristics
 --------------------------
 
-Figures from the .ci/run of commit 65b3742 on a clean clone, unless the row names another
-source. Typical is tt (1.8 V, 27 C); min and max are the least and the greatest
+Figures from the .ci/run of commit 9ff6fcc on a clean clone, unless the row names another
+source; all but the two loop rows are the same in the .ci/run of commit 65b3742, on the
+same circuits, from which the plots below are drawn. Typical is tt (1.8 V, 27 C); min and max are the least and the greatest
 over the corners, the samples or the points named.
 
 .. list-table::
@@ -477,7 +478,7 @@ Verification
 
 Every figure above comes from ``signoff run signoff/bosrin.toml`` and
 ``signoff run signoff/bosrin_core.toml`` as ``.ci/run`` ran them (the .ci/run
-of commit 65b3742), except the trim sweep, whose plot is from the circuits of
+of commit 9ff6fcc; the plots from that of commit 65b3742), except the trim sweep, whose plot is from the circuits of
 commit d76b957 and was not redrawn, and where a row names another run. osc,
 tuning, supply_ramp, trim, model_check and both loop benches simulate the
 extracted ring core with the other blocks as schematic. pn_model runs on the

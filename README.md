@@ -56,19 +56,18 @@ choice, which these factors leave as it was with a factor of 1: a tail unit of
 ## Results
 
 Figures from `signoff run signoff/bosrin.toml` as `.ci/run` ran it on a clean
-clone of commit 65b3742 with ../shared beside it and an empty HOME. The run
-took 74 minutes on 8 cores (4450 s), with nine replica_match runs of `make
-replica-match` beside it at the lowest priority for all of it and the last
-osc runs of `make startup-sweep` for its first minutes: the macro's
-configuration ran 90 simulations for its rows in 3747 s (pn_model 33, osc 22,
+clone of commit 9ff6fcc with ../shared beside it, an empty HOME and nothing
+else running. The run took 56 minutes on 8 cores (3369 s): the macro's
+configuration ran 90 simulations for its rows in 2887 s (pn_model 33, osc 22,
 trim 12, the two loop benches 6 each, tuning, model_check and supply_ramp 3
 each, logic_bench and logic_flow 1 each) and 5 for its three planted faults
-in 672 s, and the drawn core's configuration ran beside it (DRC, LVS,
-extraction, core_oscillation at the three corners and its fault, 448 s for
-its rows). The clean-clone run of commit c35a2ad, with nothing beside it and
-the former amplifier, took 50 minutes for the same simulations, the longest single runs being
-tuning (666 to 690 s, 21 points each), model_check at tt (600 s) and
-supply_ramp at ff_hot (454 s). The macro's
+in 447 s, and the drawn core's configuration ran beside it (DRC, LVS,
+extraction, core_oscillation at the three corners and its fault, 443 s for
+its rows). The longest single runs were tuning (669 to 743 s, 21 points
+each), model_check at tt (611 s) and supply_ramp at ff_hot (541 s), from the
+times of their run folders. Every figure of the table but the two loop rows
+is the same as in the clean-clone run of commit 65b3742, on the same
+circuits. The macro's
 configuration ends in SIGNOFF OPEN, with phase_noise_sigma_model its one open
 row (signoff/pending), and the core's in SIGNOFF PASS. osc, tuning,
 supply_ramp, trim, model_check and the loop benches run on the ring core

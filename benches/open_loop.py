@@ -117,7 +117,7 @@ let gatere = real(v({probe}.loopgate))
 let gateim = imag(v({probe}.loopgate))
 wrdata {prefix}voltage.data drivere driveim gatere gateim
 alter @v.{probe}.vloopinject[acmag]=0
-alter @i.{probe}.iloopinject[acmag]=1
+alter @i.{probe}.iloopinject[acmag]={injected}
 ac dec {points} {start} {stop}
 let probere = real(i(v.{probe}.vloopinject))
 let probeim = imag(i(v.{probe}.vloopinject))
@@ -126,7 +126,8 @@ wrdata {prefix}current.data probere probeim"""
 
 def injections(probe, prefix="loop", points=40, start=10, stop=10e9):
     """Control lines of the two AC runs, the instance path of the broken subcircuit given."""
-    return INJECTIONS.format(probe=probe, prefix=prefix, points=points, start=start, stop=stop)
+    return INJECTIONS.format(probe=probe, prefix=prefix, points=points, start=start, stop=stop,
+                             injected=INJECTED)
 
 
 def loop_gain(folder, prefix="loop"):

@@ -699,7 +699,7 @@ and 46.3, 51.2 and 68.1 degrees at ss_cold, at ss, 1.62 V, 0 C, low R and C
 and at tt (``signoff sim crossings/crossings.toml replica_loop --at
 vctrl=0.1``): the 45-degree row was missed at that crossing and met at
 ss_cold by 1.3 degrees. The replica amplifier biased from vbn (entry above)
-had already halved the unity gain there: on the circuits of commit ed47247
+had already cut the unity gain there to less than half: on the circuits of commit ed47247
 the present break reads 65.7 degrees at 9.5 MHz at that crossing and 67.1
 at ss_cold, with no change to the circuit. Fix: open_loop's series probe,
 whose test on a known two-pole loop (tests/test_open_loop.py) matches the

@@ -113,7 +113,7 @@ CROSSING_BENCHES = bias_block conv_block fixed_code osc
 MISMATCH_CROSSINGS = ss_low_passives ff_high_passives
 
 crossings: $(addprefix crossing-,$(CROSSINGS)) $(addprefix crossing-mismatch-,$(MISMATCH_CROSSINGS)) crossing-tuning \
-  crossing-startup crossing-replica-loop
+  crossing-startup
 
 # tuning at both supplies and both temperatures with each corner's process and passives
 crossing-tuning:
@@ -127,7 +127,8 @@ crossing-startup:
 	-signoff sim crossings/crossings.toml startup_settled --corner ss_low_passives,ff_hot_low_supply \
 	  --at vctrl=0.535,0.57 --samples 0 -j 4 --out build/crossings/startup > build/crossings/startup.log 2>&1
 
-# the crossings' row of the replica loop's phase margin at ss, 1.98 V, 0 C, high R and C
+# the crossings' row of the replica loop's phase margin at ss, 1.98 V, 0 C, high R and C alone;
+# make crossings judges it in the loop run of crossing-ss_cold_high_supply
 crossing-replica-loop:
 	mkdir -p build/crossings
 	-signoff sim crossings/crossings.toml replica_loop --corner ss_cold_high_supply --at vctrl=0.1 \

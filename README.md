@@ -237,10 +237,11 @@ Other targets:
   1.98 V and 0 and 70 C with the process and passives of each corner, and
   `make crossing-startup`, also part of it, the crossings' row of start-up
   against the frequency that the macro settles to (startup_settled, 20 us
-  from en) with low R and C at 1.62 V and vctrl 0.535 and 0.57 V; `make
-  crossing-replica-loop`, also part of it, the crossings' row of the
-  replica loop's phase margin at ss, 1.98 V, 0 C, high R and C and vctrl
-  0.10 V.
+  from en) with low R and C at 1.62 V and vctrl 0.535 and 0.57 V. The
+  crossings' row of the replica loop's phase margin at ss, 1.98 V, 0 C,
+  high R and C and vctrl 0.10 V is judged in the loop run of `make
+  crossings` at that crossing, and `make crossing-replica-loop` runs it
+  alone.
 - `make startup-sweep` runs osc at vctrl 0.10 to 0.60 V at the three
   corners and the four crossings of supply and passives.
 

@@ -115,9 +115,12 @@ MISMATCH_CROSSINGS = ss_low_passives ff_high_passives
 crossings: $(addprefix crossing-,$(CROSSINGS)) $(addprefix crossing-mismatch-,$(MISMATCH_CROSSINGS)) crossing-tuning \
   crossing-startup
 
-# tuning at both supplies and both temperatures with each corner's process and passives
+# the crossings' tuning row at ss, 1.62 V, 70 C, high R and C, then tuning at both supplies and
+# both temperatures with each corner's process and passives
 crossing-tuning:
 	mkdir -p build/crossings
+	-signoff sim crossings/crossings.toml tuning --corner ss_hot_low_supply --samples 0 -j 1 \
+	  --out build/crossings/tuning_row > build/crossings/tuning_row.log 2>&1
 	-signoff sim crossings/crossings.toml tuning --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=0,70 \
 	  --samples 0 -j 6 --out build/crossings/tuning > build/crossings/tuning.log 2>&1
 

@@ -16,18 +16,21 @@ xstinvn settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xbsinvp boostb boost vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbsinvn boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* the amplifier's tail and fold sources are copies of the ring's tail units at vbn, so that its
-* transconductance follows the ring's current: the replica's gain from vbpr to rl falls several
-* times over from the bottom of the control range to the top, and with a fixed 5 uA the loop's
-* bandwidth fell with it, so that at 1.62 V with low R and C the loop had not settled vbp when
-* settle fell. the cascode gate and the boost stay on the 10 uA at ibr
+* the amplifier's tail and the tail's share of the fold sources are copies of the ring's tail units
+* at vbn, so that its transconductance follows the ring's current: the replica's gain from vbpr to
+* rl falls several times over from the bottom of the control range to the top, and with a fixed
+* 5 uA the loop's bandwidth fell with it, so that at 1.62 V with low R and C the loop had not
+* settled vbp when settle fell. the branches, the cascode gate and the boost stay on the 10 uA at ibr
 xibr ibr ibr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 3.5 tail units, half the amplifier's tail, into a diode that the fold sources copy twice over
+* 3.5 tail units, half the amplifier's tail, into a diode that each fold source copies once
 xsink pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=4 ad=0.4263 as=0.4263 pd=4.88 ps=4.88
 xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* a quarter of ibr, 2.5 uA at tt, into a diode that each branch source copies at half
+xfsink pfix ibr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfdiode pfix pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascode gate: a diode at 30 times the cascodes' density at tt puts the fold nodes about 3 overdrives
 * below vdd. 0.54 rather than 0.5 um wide, which lifts the fold nodes about 10 mV, so that the output
-* cascode keeps 0.1 V at the 16 MHz crossing at ff_hot and the sources keep it at the 48 MHz one at ss_cold
+* cascode keeps 0.1 V at the 16 MHz crossing at ff_hot
 xcsink pcas ibr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l=2 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 
@@ -61,16 +64,22 @@ xatail atail vbn vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=4 nf=7 ad=0.8526 as=0.
 xinref folda vswref atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinrl foldb rl atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* folded cascode, sources at the amplifier's tail current and branches at half of it. at the
-* 48 MHz crossing at ss_cold the branches carry about twice their tt current under the fixed cascode
-* gate: 8/2 sources and 4/1 cascodes left the sources 0.035 V from triode there, 16/2 and 8/1 keep 0.11 V
-xsrca folda pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xsrcb foldb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* folded cascode. each fold source is half the amplifier's tail at vbn, the input device's share,
+* beside a branch source of 1.25 uA at tt from ibr, so that the branches and the mirror carry a
+* fixed current at every control voltage, and the mirror's output device stays saturated with vbpr
+* near 0.1 V at the top of the range, where a mirror current that grew with the tail bent the tuning
+* line. branch sources of 4/4 rather than 2/2, so that their mismatch moves the swing half as much
+xsrca folda pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrcb foldb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbrancha folda pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbranchb foldb pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasa vbpr pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcasb mirror pcas foldb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* uncascoded mirror, wide enough that vbpr reaches down to about 0.1 V
-xmirrora vbpr mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirrorb mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* uncascoded mirror, wide enough that vbpr reaches down to about 0.1 V, 2 um long for its output
+* resistance; a 16/4 mirror held rl closer still but its gate capacitance cost the loop 10 degrees
+* at ss, 1.98 V, 0 C and vctrl 0.10 V
+xmirrora vbpr mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirrorb mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * dominant pole at vbpr, to vdd so that the loads follow supply steps
 xcomp vbpr vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35

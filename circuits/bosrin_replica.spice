@@ -75,11 +75,12 @@ xbrancha folda pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 
 xbranchb foldb pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasa vbpr pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcasb mirror pcas foldb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* uncascoded mirror, wide enough that vbpr reaches down to about 0.1 V, 2 um long for its output
-* resistance; a 16/4 mirror held rl closer still but its gate capacitance cost the loop 10 degrees
-* at ss, 1.98 V, 0 C and vctrl 0.10 V
-xmirrora vbpr mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirrorb mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* uncascoded mirror, 16/1 at the fixed branch current, whose output in triode near the floor of
+* vbpr pulls down at about twice the strength of an 8/2 of the same gate area, so that vbp reaches its
+* level before settle falls at 1.62 V with low R and C and vctrl 0.57 V; a 16/2 pulled down as well
+* but its gate capacitance cost the loop 5.5 degrees at ss, 1.98 V, 0 C and vctrl 0.10 V
+xmirrora vbpr mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmirrorb mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * dominant pole at vbpr, to vdd so that the loads follow supply steps
 xcomp vbpr vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35

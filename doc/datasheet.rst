@@ -37,12 +37,14 @@ The bias block makes the swing reference vswref = vdd - V_sw from a current
 through res_high_po, the boost and settle pulses that shorten start-up and
 end on the biases' own settling, and settled, which tells the converter when
 to start the clock.
-The replica's single-stage amplifier takes its tail and fold-source
-currents from copies of the ring's tail units at vbn, so that its
-transconductance follows the ring's current: the replica's own gain from
-the loads' gate to its low level falls several times over from the bottom
-of the control range to the top, and the loop's bandwidth would fall with
-it.
+The replica's single-stage amplifier takes its tail, and the tail's share
+of each fold source, from copies of the ring's tail units at vbn, so that
+its transconductance follows the ring's current: the replica's own gain
+from the loads' gate to its low level falls several times over from the
+bottom of the control range to the top, and the loop's bandwidth would fall
+with it. Its branches and mirror carry a fixed current from the reference,
+so that the mirror's output device stays saturated where vbpr nears 0.1 V
+at the top of the range.
 The ring's frequency is close to I_tail / (2 N ln2 C_node V_sw) with N = 4,
 and because the swing is held, it follows the tail current,
 I_tail = I_unit (68 + code).

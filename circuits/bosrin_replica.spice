@@ -66,21 +66,32 @@ xinrl foldb rl atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * folded cascode. each fold source is half the amplifier's tail at vbn, the input device's share,
 * beside a branch source of 1.25 uA at tt from ibr, so that the branches and the mirror carry a
-* fixed current at every control voltage, and the mirror's output device stays saturated with vbpr
-* near 0.1 V at the top of the range, where a mirror current that grew with the tail bent the tuning
-* line. branch sources of 4/4 rather than 2/2, so that their mismatch moves the swing half as much
+* fixed current at every control voltage. a mirror current that grew with the tail pushed the
+* mirror's output device deep into triode at the top of the range, where vbpr nears 0.1 V, and bent
+* the tuning line. branch sources of 4/4 rather than 2/2, so that their mismatch moves the swing
+* half as much
 xsrca folda pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsrcb foldb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbrancha folda pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbranchb foldb pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasa vbpr pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcasb mirror pcas foldb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* uncascoded mirror, 16/1 at the fixed branch current, whose output in triode near the floor of
-* vbpr pulls down at about twice the strength of an 8/2 of the same gate area, so that vbp reaches its
-* level before settle falls at 1.62 V with low R and C and vctrl 0.57 V; a 16/2 pulled down as well
-* but its gate capacitance cost the loop 5.5 degrees at ss, 1.98 V, 0 C and vctrl 0.10 V
-xmirrora vbpr mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmirrorb mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* wide-swing cascoded mirror at the fixed branch current. the cascodes hold both mirror devices'
+* drains near 0.27 V, so that the output copies the diode's current while vbpr stands well above
+* the diode's gate at the bottom of the range: uncascoded, rl settled up to 7 mV above vswref there
+* and the sweep at ff, 1.98 V, 0 C began above 16 MHz. near the floor of vbpr at the top both output
+* devices enter triode together. 16/1 mirror devices, which in triode pull vbpr down to its floor
+* about twice as strongly as 8/2 ones of the same gate area, so that vbp reaches its level before
+* settle falls at 1.62 V with low R and C and vctrl 0.57 V; 16/0.5 cascodes, short for a small
+* drain capacitance at vbpr
+xmirrora mira mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcasa vbpr vcn mira vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmirrorb mirb mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcasb mirror vcn mirb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cascode gate: 1.25 uA at tt into a diode at 128 times the mirror's density, about 0.32 V above
+* the mirror's gate
+xvcnsrc vcn pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dominant pole at vbpr, to vdd so that the loads follow supply steps
 xcomp vbpr vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35

@@ -94,11 +94,18 @@ and supply current (mA) at 0.30 V.
      - 1.51 / 1.36 / 1.37
      - 31.81, 50.06, 0.517
    * - sf
-     - 1.48 / 1.39 / 1.44
+     - 1.48 (2.82 against the settled frequency, commit 6fbe9ac) / 1.39 / 1.44
      - 1.38 / 1.35 / 1.42
      - 33.51, 50.07, 0.491
 
-Every start-up holds the row's 2 us at every crossing and control voltage.
+Every start-up of this table holds the row's 2 us, with the final frequency
+taken from the last microsecond of 5 us. Against the frequency that the
+macro settles to, start-up misses 2 us at sf and vctrl 0.10 V on the present
+circuits: ready rises at 1.37 us, but the clock then slows by 1.3% over the
+next 18 us while vbp rises through its filter, and every cycle stays within
+1% of the settled 13.99 MHz only from 2.82 us (``signoff sim
+crossings/crossings.toml startup_settled --corner sf --at vctrl=0.1`` on the
+circuits of commit 6fbe9ac, extracted core, the other blocks as schematic).
 The goal of 1.5 us is missed at ff with high R and C at every control
 voltage, where the boost and the hold run longest, and at fs at 0.10 V.
 At ss with low R and C and vctrl 0.60 V the ring runs at 62 MHz, beyond the
@@ -164,7 +171,7 @@ cycle stays within 1% of the mean of those 2 us. It runs with low R and C
 at 1.62 V and vctrl 0.535 and 0.57 V, where vbp lies within 0.1 V of
 ground. On the circuits of commit 649d0bb it missed 2 us: 6.09 us at
 ss_low_passives and 0.535 V, 3.13 us at ff_hot_low_supply and 0.57 V
-(doc/failures.rst). On the circuits of commit ed47247 (extracted core, the
+(doc/failures.rst). On the circuits of commit 4d036e6 (extracted core, the
 other blocks as schematic):
 
 .. list-table::
@@ -177,24 +184,24 @@ other blocks as schematic):
      - creep over the last 2 us (%)
    * - ss_low_passives, 0.535 V
      - 1.37
-     - 1.34
-     - 60.67
-     - +0.0074
+     - 1.35
+     - 61.84
+     - -0.0035
    * - ss_low_passives, 0.570 V
      - 1.37
      - 1.35
-     - 62.25
-     - +0.0042
+     - 64.02
+     - +0.0050
    * - ff_hot_low_supply, 0.535 V
      - 1.38
      - 1.35
-     - 63.13
-     - +0.0039
+     - 63.91
+     - -0.0002
    * - ff_hot_low_supply, 0.570 V
      - 1.37
      - 1.34
-     - 65.58
-     - +0.0012
+     - 67.01
+     - +0.0031
 
 ``make startup-sweep`` runs osc over the control range at the three corners
 and the four crossings of supply and passives, on the circuits of commit

@@ -42,9 +42,10 @@ of each fold source, from copies of the ring's tail units at vbn, so that
 its transconductance follows the ring's current: the replica's own gain
 from the loads' gate to its low level falls several times over from the
 bottom of the control range to the top, and the loop's bandwidth would fall
-with it. Its branches and mirror carry a fixed current from the reference,
-so that the mirror's output device stays saturated where vbpr nears 0.1 V
-at the top of the range.
+with it. Its branches and its wide-swing cascoded mirror carry a fixed current
+from the reference, so that the mirror copies its current both at the top
+of the range, where vbpr nears 0.1 V, and at the bottom, where vbpr stands
+well above the mirror's gate.
 The ring's frequency is close to I_tail / (2 N ln2 C_node V_sw) with N = 4,
 and because the swing is held, it follows the tail current,
 I_tail = I_unit (68 + code).

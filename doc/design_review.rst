@@ -557,3 +557,8 @@ Found after the reviews
      - minor
      - Series probe with double injection.
      - tests/test_open_loop.py; make crossing-replica-loop.
+   * - 4
+     - Tuning line 2.53% at ss, 1.62 V, 70 C, high R and C: the replica's mirror left saturation at the top.
+     - serious
+     - Fixed branch current beside the vbn-scaled fold sources; wide-swing cascoded mirror.
+     - crossings row tuning_nonlinearity_hot_low_supply; make crossing-tuning.

@@ -654,9 +654,10 @@ with low R and C and vctrl 0.50 V gave vbp's distance from its final level
 when settle fell: 13.4 mV as drawn, 12.6 mV with eleven more mirror devices
 switched in while boost is high, 7.1 mV with 8 um bypass switches, 8.1 mV
 with the amplifier's tail and fold sources copied from vbn, and 3.4 mV with
-both. The amplifier's tail and fold sources are now copies of the ring's
-tail units at vbn, so that its transconductance follows the ring's current,
-and the V2I's bypass switches are 8 um wide. At about twice their tt
+both. The amplifier's tail and fold sources became copies of the ring's
+tail units at vbn, so that its transconductance follows the ring's current
+(the fold sources' present split is in the entry on the replica's mirror
+below), and the V2I's bypass switches are 8 um wide. At about twice their tt
 current at the 48 MHz crossing at ss_cold, 8/2 fold sources under the fixed
 cascode gate kept 0.035 V from triode (make headroom); with 16/2 sources and
 8/1 cascodes they keep 0.12 V, but the output cascode then kept 0.096 V at
@@ -708,6 +709,54 @@ higher; the crossing is the row replica_stability_high_supply of
 crossings/crossings.toml (``make crossing-replica-loop``). At the three corners the
 two breaks agree within 0.4 degrees at vctrl 0.60 V and for the V2I loop
 (the README's figures of commit 65b3742 against these).
+
+Tuning line bent by the replica's mirror
+----------------------------------------
+
+The crossings' tuning table was not run again after the replica amplifier
+was biased from vbn. At ss, 1.62 V, 70 C, high R and C, where the 48 MHz end
+of the span lies at vctrl 0.565 V, the tuning bench then read 2.53% against
+the row's 2% (``signoff sim crossings/crossings.toml tuning --corner
+ss_hot_low_supply`` on the circuits of commit 87c1eb8, extracted core). With
+its fold sources at the whole tail, the amplifier's mirror carried half the
+tail, 4.4 uA there at vctrl 0.55 V against 1.2 uA with the former fixed
+5 uA, and its output device sat at vbpr = 0.14 V with six times its diode's
+drain conductance: rl settled 6.7 mV below vswref at 0.55 V and 2.1 mV above
+it at 0.10 V (DC operating points of the macro at that crossing with the
+stages held at balance), so the ring's swing grew with its current. With an
+ideal amplifier in its place (a gain of 1e4) the same sweep reads 1.49%, and
+with the former one 1.82%.
+
+Debug runs of the tuning deck at that crossing (its 21 points side by side,
+extracted core) gave 1.82% with fold sources at 0.625 of the tail and an 8/2
+mirror, and with each fold source split into half the tail at vbn beside a
+fixed branch source from ibr: 1.80% with 2.5 uA branches and a 16/4 mirror;
+1.72%, 1.70% and 1.66% with 1.25 uA and mirrors of 8/4, 8/2 and 16/4; 1.62%
+with 0.63 uA and 8/2. The replica loop at ss, 1.98 V, 0 C, high R and C and
+vctrl 0.10 V read 65.4 degrees with 1.25 uA and 8/2, but 55.8 with 16/4 and
+58.6 with 0.63 uA, whose mirror poles fall near its unity gain. With 1.25 uA
+and the 8/2 mirror, start-up against the settled frequency at ff, 1.62 V, 70
+C, low R and C and vctrl 0.57 V (66 MHz, beyond the span) took 1.78 us
+against 1.37 us before: near its floor vbpr fell more slowly through the
+mirror's output device in triode, and when settle fell vbp lay 11 mV above
+vbpr (debug runs of the startup_settled deck with the biases saved). A 16/2
+mirror left 6.4 mV and cost the loop 5.5 degrees; a 16/1, of the 8/2's gate
+area, left 5.5 mV at 65.3 degrees.
+
+The crossings' sweep on those circuits (commit 6fbe9ac) read at most 1.72%,
+but at ff, 1.98 V, 0 C it began at 16.01 MHz, so that vctrl 0.10 V no longer
+reached the span's 16 MHz (15.975 MHz on the circuits of commit 87c1eb8,
+15.990 with the 8/2 mirror). At the bottom of the range vbpr stands up to
+0.7 V above the mirror's gate, and the uncascoded output device carried
+more than its diode: rl settled 6.9 mV above vswref at vctrl 0.10 V there.
+A wide-swing cascode holds both mirror drains near 0.27 V: rl then lies
+within 0.3 mV of vswref at the bottom of the range at ff, 1.98 V, 0 C and
+at tt, and within 1.0 mV up to vctrl 0.55 V at ss, 1.62 V, 70 C.
+
+Fix: each fold source is half the tail at vbn beside a 4/4 branch source of
+1.25 uA at tt from ibr, and the mirror is a wide-swing cascoded 16/1 with
+16/0.5 cascodes, whose gate comes from a 0.5/4 diode on the same fixed
+current. RESULTS
 
 Open failures
 -------------

@@ -44,7 +44,7 @@ choice, which these factors leave as it was with a factor of 1: a tail unit of
 |---|---|---|
 | bosrin_bias | circuits/bosrin_bias.spice | reference current from a device near weak inversion across res_high_po, so that the swing falls about 0.15%/K and cancels the ring's own drift; cascoded low-Vt mirrors; start-up; vswref = vdd - V_sw with a small supply term, through a 75 kHz filter; amplifier biases; a slope detector on vbp behind a follower, a tails-on detector on vbn and a supply-ramp detector, which end boost on the biases' own settling and hold settle for about 0.3 us after it; settled |
 | bosrin_v2i | circuits/bosrin_v2i.spice | low-Vt five-transistor OTA, native follower across 15.0 kOhm, cascoded low-Vt mirror into the vbn diode, one-shot start of the mirror's gates, 250 kOhm vbn filter shorted during settle by 8 um switches and driven by a four times larger copy and diode while boost is high |
-| bosrin_replica | circuits/bosrin_replica.spice | half-scale replica half-cell from the ring's own unit devices (two 3.6/0.5 loads in series in one well at their middle node, an 8/0.5 pair, 34 tail units), a folded-cascode amplifier whose output reaches about 0.1 V, its tail and the tail's share of each fold source copies of the ring's tail units at vbn so that its bandwidth follows the ring's current, its branches and 16/1 mirror on a fixed 1.25 uA from the reference so that the mirror stays saturated at the top of the control range, with eleven 5 uA units of tail, fold source and cascode from the reference switched in while boost is high, and a 1.6 MOhm, 3.1 pF low-pass to vbp, shorted while settle is high |
+| bosrin_replica | circuits/bosrin_replica.spice | half-scale replica half-cell from the ring's own unit devices (two 3.6/0.5 loads in series in one well at their middle node, an 8/0.5 pair, 34 tail units), a folded-cascode amplifier whose output reaches about 0.1 V, its tail and the tail's share of each fold source copies of the ring's tail units at vbn so that its bandwidth follows the ring's current, its branches and its wide-swing cascoded 16/1 mirror on a fixed 1.25 uA from the reference so that the mirror copies its current over the whole range of its output, with eleven 5 uA units of tail, fold source and cascode from the reference switched in while boost is high, and a 1.6 MOhm, 3.1 pF low-pass to vbp, shorted while settle is high |
 | bosrin_replica_dac | circuits/bosrin_replica_dac.spice | 0.5 to 16 unit tail segments behind trim switches, the replica's half-scale DAC |
 | bosrin_delay | circuits/bosrin_delay.spice | 16/0.5 NMOS pair, low-Vt triode loads, 68-unit tail, opposed MIM halves and NMOS gate capacitance |
 | bosrin_dac | circuits/bosrin_dac.spice | 1 to 32 unit tail segments behind trim switches |
@@ -308,7 +308,7 @@ capacitors, closed switches (under 50 mV) and logic gates are left out, and
 so are the comparators and timer switches of the start-up sequence, the V2I's
 mirror kick and the replica's boost switches, which sit at a rail or at their
 trip point. The table is printed by `make headroom` (benches/headroom.py, run
-on the circuits of commit ed47247, which are the ones here) from DC operating points
+on the circuits of commit 4d036e6, which are the ones here) from DC operating points
 of the whole macro with the benches' stimulus, on the schematic, seeded from
 a settling transient so that the ring sits at balance.
 
@@ -327,69 +327,68 @@ The rule is missed at the crossings in these places, which stand in
 
 At the 48 MHz crossing at ss_cold, which the straighter tuning line moved
 from 0.58 to 0.56 V, every device keeps its 0.1 V; the nearest are the bias
-mirror (0.101 V), the V2I's control mirror (0.104 V) and the replica
-amplifier's fold source (0.110 V). At the 16 MHz crossing at ff_hot the
-replica amplifier's output cascode keeps 0.108 V.
+mirror (0.101 V) and the V2I's control mirror (0.104 V), and the replica
+amplifier's tail and fold source keep 0.168 and 0.183 V. At the 16 MHz
+crossing at ff_hot the replica amplifier's output cascode keeps 0.111 V.
 
-At the extremes, the replica amplifier's output cascode keeps 0.004 V and the
-replica load 0.075 V at ff_hot, code 0 and vctrl 0.10 V, and at ss_cold, code
-63 and vctrl 0.60 V one of the converter's self-biased tails keeps 0.054 V and
-a fold source of the replica amplifier, whose current follows the ring's,
-0.083 V, which the plan excludes. The converter's duty cycle holds at every corner and
+At the extremes, the replica amplifier's output cascode keeps 0.008 V and the
+replica load 0.068 V at ff_hot, code 0 and vctrl 0.10 V, and at ss_cold, code
+63 and vctrl 0.60 V one of the converter's self-biased tails keeps 0.067 V,
+which the plan excludes. The converter's duty cycle holds at every corner and
 crossing.
 
 | case | block | device | region | Vds (V) | Vdsat (V) | margin (V) |
 |---|---|---|---|---|---|---|
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_conv | xconv.xtailp | triode | 0.126 | 0.180 | 0.054 (short) |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica | xreplica.xsrcb | sat | 0.274 | 0.191 | 0.083 (short) |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_conv | xconv.xtailp | triode | 0.120 | 0.187 | 0.067 (short) |
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_v2i | xv2i.xcopy | sat | 0.239 | 0.144 | 0.095 (short) |
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_v2i | xv2i.xdiode | sat | 0.240 | 0.144 | 0.096 (short) |
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_bias | xbias.xcopy | sat | 0.183 | 0.083 | 0.101 |
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_bias | xbias.xdiode | sat | 0.187 | 0.083 | 0.105 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica | xreplica.xsrca | sat | 0.323 | 0.191 | 0.132 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica | xreplica.xatail | sat | 0.451 | 0.307 | 0.144 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica | xreplica.xsrcb | sat | 0.340 | 0.191 | 0.149 |
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_replica_dac | xrdac.xseg0b | triode | 0.090 | 0.301 | 0.211 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_dac | xcore.xdac1.xseg5 | sat | 0.548 | 0.308 | 0.240 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_dac | xcore.xdac2.xseg5 | sat | 0.548 | 0.308 | 0.240 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_delay | xcore.xstage1.xtail | sat | 0.555 | 0.308 | 0.247 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_delay | xcore.xstage2.xtail | sat | 0.555 | 0.308 | 0.247 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica_dac | xrdac.xseg0a | sat | 0.543 | 0.214 | 0.328 |
-| ss_cold, vctrl 0.6 V, code 63 | bosrin_conv | xconv.xpairpp | sat | 0.551 | 0.142 | 0.409 |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_replica | xreplica.xcasa | sat | 0.109 | 0.104 | 0.004 (short) |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_dac | xcore.xdac1.xseg5 | sat | 0.552 | 0.308 | 0.244 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_dac | xcore.xdac2.xseg5 | sat | 0.552 | 0.308 | 0.244 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_delay | xcore.xstage1.xtail | sat | 0.560 | 0.308 | 0.252 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_delay | xcore.xstage2.xtail | sat | 0.560 | 0.308 | 0.252 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_replica_dac | xrdac.xseg0a | sat | 0.543 | 0.214 | 0.329 |
+| ss_cold, vctrl 0.6 V, code 63 | bosrin_conv | xconv.xpairpp | sat | 0.566 | 0.144 | 0.421 |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_replica | xreplica.xcasa | sat | 0.123 | 0.114 | 0.008 (short) |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_bias | xbias.xdiode | sat | 0.156 | 0.108 | 0.048 (short) |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_bias | xbias.xcopy | sat | 0.167 | 0.108 | 0.059 (short) |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_v2i | xv2i.xdiodec | triode | 0.051 | 0.119 | 0.068 (short) |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_replica | xreplica.xloadbottom | triode | 0.215 | 0.290 | 0.075 (short) |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_replica | xreplica.xloadbottom | triode | 0.220 | 0.288 | 0.068 (short) |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_v2i | xv2i.xloadn | sat | 0.195 | 0.089 | 0.106 |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_conv | xconv.xtailn | sat | 0.288 | 0.141 | 0.148 |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.109 | 0.371 | 0.261 |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.109 | 0.371 | 0.261 |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_conv | xconv.xpairnn | sat | 0.523 | 0.175 | 0.349 |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_conv | xconv.xtailn | sat | 0.288 | 0.141 | 0.147 |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.110 | 0.370 | 0.259 |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.110 | 0.370 | 0.259 |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_conv | xconv.xpairnn | sat | 0.524 | 0.175 | 0.350 |
 | ss_cold, vctrl 0.5586 V, code 32 | bosrin_bias | xbias.xcopy | sat | 0.183 | 0.083 | 0.101 |
 | ss_cold, vctrl 0.5586 V, code 32 | bosrin_v2i | xv2i.xcopy | sat | 0.243 | 0.139 | 0.104 |
 | ss_cold, vctrl 0.5586 V, code 32 | bosrin_v2i | xv2i.xdiode | sat | 0.244 | 0.139 | 0.104 |
 | ss_cold, vctrl 0.5586 V, code 32 | bosrin_bias | xbias.xdiode | sat | 0.187 | 0.083 | 0.105 |
-| ss_cold, vctrl 0.5586 V, code 32 | bosrin_conv | xconv.xtailp | triode | 0.100 | 0.210 | 0.110 |
-| ss_cold, vctrl 0.5586 V, code 32 | bosrin_replica | xreplica.xsrcb | sat | 0.295 | 0.185 | 0.110 |
-| ss_cold, vctrl 0.5586 V, code 32 | bosrin_replica | xreplica.xsrca | sat | 0.305 | 0.185 | 0.120 |
-| ss_cold, vctrl 0.5586 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 0.587 | 0.298 | 0.289 |
-| ss_cold, vctrl 0.5586 V, code 32 | bosrin_dac | xcore.xdac2.xseg5 | sat | 0.587 | 0.298 | 0.289 |
-| ss_cold, vctrl 0.5586 V, code 32 | bosrin_delay | xcore.xstage1.xtail | sat | 0.596 | 0.298 | 0.298 |
-| ss_cold, vctrl 0.5586 V, code 32 | bosrin_delay | xcore.xstage2.xtail | sat | 0.596 | 0.298 | 0.298 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_conv | xconv.xtailp | triode | 0.099 | 0.211 | 0.112 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_replica | xreplica.xatail | sat | 0.465 | 0.297 | 0.168 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_replica | xreplica.xsrcb | sat | 0.368 | 0.185 | 0.183 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 0.588 | 0.298 | 0.290 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_dac | xcore.xdac2.xseg5 | sat | 0.588 | 0.298 | 0.290 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_delay | xcore.xstage1.xtail | sat | 0.597 | 0.298 | 0.299 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_delay | xcore.xstage2.xtail | sat | 0.597 | 0.298 | 0.299 |
 | ss_cold, vctrl 0.5586 V, code 32 | bosrin_replica_dac | xrdac.xseg5 | sat | 0.666 | 0.298 | 0.368 |
-| ss_cold, vctrl 0.5586 V, code 32 | bosrin_conv | xconv.xpairpp | sat | 0.617 | 0.151 | 0.466 |
+| ss_cold, vctrl 0.5586 V, code 32 | bosrin_conv | xconv.xpairpp | sat | 0.620 | 0.151 | 0.469 |
 | ff_hot, vctrl 0.1048 V, code 32 | bosrin_bias | xbias.xdiode | sat | 0.156 | 0.108 | 0.048 (short) |
 | ff_hot, vctrl 0.1048 V, code 32 | bosrin_bias | xbias.xcopy | sat | 0.167 | 0.108 | 0.059 (short) |
 | ff_hot, vctrl 0.1048 V, code 32 | bosrin_v2i | xv2i.xdiodec | triode | 0.054 | 0.119 | 0.065 (short) |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica | xreplica.xcasa | sat | 0.207 | 0.098 | 0.108 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica | xreplica.xcasa | sat | 0.219 | 0.107 | 0.111 |
 | ff_hot, vctrl 0.1048 V, code 32 | bosrin_v2i | xv2i.xloadn | sat | 0.203 | 0.089 | 0.114 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_conv | xconv.xtailn | sat | 0.279 | 0.142 | 0.137 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica | xreplica.xloadbottom | triode | 0.204 | 0.364 | 0.161 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.119 | 0.453 | 0.334 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.119 | 0.453 | 0.334 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_conv | xconv.xpairnn | sat | 0.536 | 0.176 | 0.360 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 1.067 | 0.164 | 0.903 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_dac | xcore.xdac2.xseg5 | sat | 1.067 | 0.164 | 0.903 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica_dac | xrdac.xseg5 | sat | 1.132 | 0.164 | 0.967 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_conv | xconv.xtailn | sat | 0.278 | 0.142 | 0.136 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica | xreplica.xloadbottom | triode | 0.208 | 0.362 | 0.154 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.120 | 0.451 | 0.332 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.120 | 0.451 | 0.332 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_conv | xconv.xpairnn | sat | 0.538 | 0.176 | 0.361 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 1.066 | 0.164 | 0.902 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_dac | xcore.xdac2.xseg5 | sat | 1.066 | 0.164 | 0.902 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica_dac | xrdac.xseg5 | sat | 1.131 | 0.164 | 0.967 |
 
 ## Documents
 

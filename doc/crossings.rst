@@ -94,18 +94,18 @@ and supply current (mA) at 0.30 V.
      - 1.51 / 1.36 / 1.37
      - 31.81, 50.06, 0.517
    * - sf
-     - 1.48 (2.82 against the settled frequency, commit 6fbe9ac) / 1.39 / 1.44
+     - 1.48 (2.98 against the settled frequency, commit 4d036e6) / 1.39 / 1.44
      - 1.38 / 1.35 / 1.42
      - 33.51, 50.07, 0.491
 
 Every start-up of this table holds the row's 2 us, with the final frequency
 taken from the last microsecond of 5 us. Against the frequency that the
 macro settles to, start-up misses 2 us at sf and vctrl 0.10 V on the present
-circuits: ready rises at 1.37 us, but the clock then slows by 1.3% over the
+circuits: ready rises at 1.38 us, but the clock then slows by 1.3% over the
 next 18 us while vbp rises through its filter, and every cycle stays within
-1% of the settled 13.99 MHz only from 2.82 us (``signoff sim
+1% of the settled 13.93 MHz only from 2.98 us (``signoff sim
 crossings/crossings.toml startup_settled --corner sf --at vctrl=0.1`` on the
-circuits of commit 6fbe9ac, extracted core, the other blocks as schematic).
+circuits of commit 4d036e6, extracted core, the other blocks as schematic).
 The goal of 1.5 us is missed at ff with high R and C at every control
 voltage, where the boost and the hold run longest, and at fs at 0.10 V.
 At ss with low R and C and vctrl 0.60 V the ring runs at 62 MHz, beyond the
@@ -205,9 +205,9 @@ other blocks as schematic):
 
 ``make startup-sweep`` runs osc over the control range at the three corners
 and the four crossings of supply and passives, on the circuits of commit
-ed47247 (extracted core; run as two signoff sim commands, the crossings
-and then the corners, with -j 4): start-up from en (us), then the
-frequency (MHz), at vctrl 0.10 / 0.30 / 0.45 / 0.50 / 0.55 / 0.60 V.
+4d036e6 (extracted core; run at the lowest priority beside the clean-clone
+CI run of commit 2ea7cc3): start-up from en (us), then the frequency (MHz),
+at vctrl 0.10 / 0.30 / 0.45 / 0.50 / 0.55 / 0.60 V.
 
 .. list-table::
    :header-rows: 1
@@ -216,28 +216,28 @@ frequency (MHz), at vctrl 0.10 / 0.30 / 0.45 / 0.50 / 0.55 / 0.60 V.
      - start-up (us)
      - MHz
    * - tt
-     - 1.60 / 1.42 / 1.39 / 1.40 / 1.40 / 1.41
-     - 13.5 / 33.0 / 46.4 / 50.6 / 54.8 / 58.8
+     - 1.60 / 1.41 / 1.40 / 1.39 / 1.41 / 1.42
+     - 13.5 / 33.0 / 46.5 / 50.8 / 55.0 / 59.1
    * - ss_cold
-     - 1.75 / 1.63 / 1.63 / 1.64 / 1.65 / 1.69
-     - 12.3 / 28.8 / 40.1 / 43.7 / 47.2 / 50.6
+     - 1.75 / 1.62 / 1.63 / 1.64 / 1.67 / 1.68
+     - 12.3 / 28.9 / 40.3 / 44.0 / 47.5 / 51.0
    * - ff_hot
-     - 1.39 / 1.29 / 1.30 / 1.30 / 1.30 / 1.30
-     - 15.5 / 38.9 / 54.9 / 60.0 / 64.9 / 69.6
+     - 1.38 / 1.29 / 1.30 / 1.30 / 1.30 / 1.30
+     - 15.4 / 38.7 / 54.9 / 60.0 / 65.1 / 69.9
    * - ss_cold_high_supply
-     - 1.53 / 1.40 / 1.40 / 1.40 / 1.41 / 1.42
-     - 12.4 / 28.9 / 40.2 / 43.8 / 47.3 / 50.7
+     - 1.51 / 1.39 / 1.42 / 1.42 / 1.42 / 1.41
+     - 12.4 / 28.9 / 40.1 / 43.8 / 47.3 / 50.8
    * - ff_hot_low_supply
-     - 1.50 / 1.35 / 1.39 / 1.38 / 1.38 / 1.36
-     - 15.5 / 39.1 / 55.1 / 60.0 / 64.2 / 66.9
+     - 1.48 / 1.37 / 1.37 / 1.38 / 1.38 / 1.37
+     - 15.4 / 39.1 / 55.4 / 60.5 / 65.2 / 68.7
    * - ss_low_passives
-     - 1.40 / 1.33 / 1.36 / 1.37 / 1.38 / 1.38
-     - 16.4 / 38.7 / 53.6 / 58.0 / 61.4 / 63.0
+     - 1.40 / 1.32 / 1.37 / 1.36 / 1.37 / 1.38
+     - 16.4 / 38.9 / 54.0 / 58.7 / 62.8 / 64.9
    * - ff_high_passives
-     - 1.88 / 1.76 / 1.73 / 1.72 / 1.71 / 1.71
-     - 11.4 / 28.7 / 40.8 / 44.6 / 48.4 / 52.2
+     - 1.86 / 1.76 / 1.73 / 1.72 / 1.71 / 1.72
+     - 11.3 / 28.5 / 40.7 / 44.6 / 48.4 / 52.2
 
-Every start-up holds 2 us; the longest is 1.88 us at ff_high_passives and
+Every start-up holds 2 us; the longest is 1.86 us at ff_high_passives and
 0.10 V, where boost and the hold run longest.
 
 Blocks
@@ -294,7 +294,7 @@ v2i_loop and replica_loop at vctrl 0.10 and 0.60 V, phase margin in degrees
 (unity-gain frequency in MHz), each loop broken by the series probe of
 benches/open_loop.py (``signoff sim crossings/crossings.toml v2i_loop
 replica_loop --at vctrl=0.1,0.6`` at each crossing, circuits of commit
-ed47247, extracted core, the other blocks as schematic). The replica loop at
+4d036e6, extracted core, the other blocks as schematic). The replica loop at
 ss, 1.98 V, 0 C, high R and C and vctrl 0.10 V, where it keeps the least
 margin, is the crossings' row replica_stability_high_supply, at least 45
 degrees (``make crossing-replica-loop``).
@@ -310,41 +310,39 @@ degrees (``make crossing-replica-loop``).
    * - ss_cold_high_supply
      - 80.9 (3.06)
      - 78.9 (3.54)
-     - 65.7 (9.46)
-     - 89.3 (3.53)
+     - 63.3 (9.49)
+     - 85.8 (3.51)
    * - ff_hot_low_supply
      - 81.0 (2.84)
      - 78.8 (3.44)
-     - 85.5 (2.97)
+     - 84.5 (3.00)
      - no loop: gain below one
    * - ss_low_passives
-     - 78.4 (4.22)
+     - 78.3 (4.22)
      - 77.1 (4.48)
-     - 69.3 (11.0)
+     - 66.5 (11.0)
      - no loop: gain below one
    * - ff_high_passives
      - 83.4 (2.01)
      - 80.1 (2.55)
-     - 84.5 (2.54)
-     - 90.6 (1.79)
+     - 83.8 (2.58)
+     - 87.4 (1.76)
    * - fs
      - 80.2 (3.09)
      - 81.7 (3.50)
-     - 78.2 (5.41)
-     - 89.5 (3.35)
+     - 77.0 (5.44)
+     - 85.7 (3.32)
    * - sf
      - 81.2 (2.86)
-     - 78.3 (3.42)
-     - 77.8 (6.16)
-     - 95.6 (1.87)
+     - 78.2 (3.42)
+     - 75.9 (6.21)
+     - 90.4 (1.76)
 
 The replica loop's margin rises with the control voltage, as its unity gain
-falls: at vctrl 0.10, 0.20, 0.30, 0.45 and 0.60 V it reads 65.7, 81.1, 85.5,
-88.0 and 89.3 degrees at ss, 1.98 V, 0 C, high R and C, and 69.3, 83.0,
-86.7 and 89.9 degrees up to 0.45 V at ss, 1.62 V, 0 C, low R and C (the same
-runs with ``--at vctrl=0.1,0.2,0.3,0.45,0.6`` at tt, ss_cold, these two
-crossings, fs and sf; 65.7 degrees is the lowest of the 29 that give a
-margin).
+falls; on the circuits of commit ed47247, with the amplifier's fold sources at
+the whole tail, it read 65.7, 81.1, 85.5, 88.0 and 89.3 degrees at vctrl
+0.10, 0.20, 0.30, 0.45 and 0.60 V at ss, 1.98 V, 0 C, high R and C (that
+sweep was not run again on the present circuits).
 
 Replica match
 -------------
@@ -353,10 +351,11 @@ replica_match (``make replica-match``) runs the macro at code 32 from its
 settled operating point, like fixed_code, and prints the ring's swing beside
 the replica's. The ring's swing is vdd less the mean of the minima of stage
 2's outputs over the last whole cycles, and the replica's is vdd less its low
-level rl, which the replica amplifier holds at vswref. The last two columns
-come from the same bench with each replica load in a well at its own source,
-which doc/failures.rst records (extracted core, the other blocks as
-schematic, sources of commit cfddb37).
+level rl, which the replica amplifier holds at vswref. The first four columns
+come from ``make replica-match`` on the circuits of commit 4d036e6, and the
+last two from the same bench with each replica load in a well at its own
+source on the sources of commit cfddb37, which doc/failures.rst records
+(extracted core, the other blocks as schematic).
 
 .. list-table::
    :header-rows: 1
@@ -371,97 +370,98 @@ schematic, sources of commit cfddb37).
      - Frequency, own wells (MHz)
    * - tt
      - 0.10
-     - 238.1
-     - 349.0
-     - -110.9
-     - 13.786
+     - 239.2
+     - 350.8
+     - -111.6
+     - 13.394
      - -121.9
      - 14.245
    * - tt
      - 0.30
-     - 278.5
-     - 350.4
-     - -72.0
-     - 32.643
+     - 275.7
+     - 350.9
+     - -75.2
+     - 32.998
      - -78.1
      - 33.117
    * - tt
      - 0.60
-     - 290.6
-     - 352.5
-     - -61.9
-     - 56.748
+     - 296.5
+     - 351.1
+     - -54.6
+     - 59.007
      - -66.4
      - 57.229
    * - ss_cold
      - 0.10
-     - 229.4
-     - 368.6
-     - -139.2
-     - 12.511
+     - 230.9
+     - 369.0
+     - -138.0
+     - 12.154
      - -152.6
      - 13.046
    * - ss_cold
      - 0.30
-     - 287.5
-     - 369.6
-     - -82.0
-     - 28.681
+     - 287.0
+     - 369.1
+     - -82.1
+     - 28.792
      - -91.1
      - 29.308
    * - ss_cold
      - 0.60
-     - 314.6
-     - 371.1
-     - -56.5
-     - 49.245
+     - 315.1
+     - 369.6
+     - -54.6
+     - 50.980
      - -63.1
      - 49.897
    * - ff_hot
      - 0.10
-     - 240.3
-     - 321.4
-     - -81.1
-     - 15.795
+     - 242.9
+     - 325.4
+     - -82.5
+     - 15.315
      - -89.3
      - 16.165
    * - ff_hot
      - 0.30
-     - 257.7
-     - 323.9
-     - -66.1
-     - 38.298
+     - 263.6
+     - 325.7
+     - -62.1
+     - 38.647
      - -69.9
      - 38.619
    * - ff_hot
      - 0.60
-     - 234.3
-     - 327.3
-     - -93.0
-     - 67.554
+     - 271.1
+     - 325.9
+     - -54.7
+     - 69.893
      - -97.7
      - 67.939
 
 The ring's outputs do not settle within a half period (at tt and vctrl
 0.30 V stage 2 spans 1.521 to 1.780 V), and at vctrl 0.10 V the loads work
 near saturation, where the low level follows small differences of current.
-The ring's swing therefore lies 55 to 140 mV below the replica's, and the
-bench compares circuits rather than giving an absolute match. Own wells lower
-the ring's swing by a further 4 to 13 mV, most at low control voltage and at
-ss_cold, and the ring runs 0.6 to 4.3% faster.
+The ring's swing therefore lies 55 to 138 mV below the replica's, and the
+bench compares circuits rather than giving an absolute match. On the
+sources of commit cfddb37, own wells lowered the ring's swing by a further 4
+to 13 mV, most at low control voltage and at ss_cold, and the ring ran 0.6 to
+4.3% faster.
 
 Tuning
 ------
 
 The tuning bench at code 32 at 1.62 and 1.98 V and 0 and 70 C, with the
-process and passives of each corner (``make crossing-tuning``, circuits of
-commit 7ab6033, whose circuits and tuning bench are those of commit 054d014,
-extracted core): the largest deviation from the least-squares line over the
-whole 16 to 48 MHz span, as a share of 32 MHz (%). The six runs of tt and of
-ss at 0 C were run again alone after they timed out beside a clean-clone CI
-run. The table was not run again on the replica amplifier biased from vbn
-(commit ed47247), with which the tuning bench reads 0.13% more at ss_cold
-and 0.06% more at tt (clean-clone run of commit 65b3742).
+process and passives of each corner (the two signoff sim commands of ``make
+crossing-tuning``, run side by side, on the circuits of commit 4d036e6,
+extracted core, the other blocks as schematic): the largest
+deviation from the least-squares line over the whole 16 to 48 MHz span, as
+a share of 32 MHz (%). The crossing of ss, 1.62 V, 70 C, high R and C, where
+the line bends most, is the crossings' row
+tuning_nonlinearity_hot_low_supply, at most 2%; make crossing-tuning runs it
+first, as the corner ss_hot_low_supply, and it reads the same 1.69%.
 
 .. list-table::
    :header-rows: 1
@@ -472,25 +472,26 @@ and 0.06% more at tt (clean-clone run of commit 65b3742).
      - 1.62 V, 70 C
      - 1.98 V, 70 C
    * - tt, typical
-     - 1.44
-     - 1.49
-     - 1.44
      - 1.37
+     - 1.44
+     - 1.32
+     - 1.26
    * - ss, high
+     - 1.61
      - 1.68
-     - 1.72
-     - 1.82
-     - 1.57
+     - 1.69
+     - 1.46
    * - ff, low
-     - 1.21
-     - 1.25
-     - 1.21
-     - 1.17
+     - 1.13
+     - 1.19
+     - 1.06
+     - 1.08
 
-Every crossing holds the row's 2%. The start-up figures of its first
-section, and the block, loop and replica-match figures on this page, come
+Every crossing holds the row's 2%. The fastest bottom of the range is ff at
+1.98 V and 0 C, where vctrl 0.10 V gives 15.91 MHz. The start-up figures of
+this page's first section and its block figures come
 from the circuits of commit 95a89fd or earlier, before the pair of 16/0.5
-and the replica amplifier biased from vbn, and were not run again.
+and the present replica amplifier, and were not run again.
 
 Fixed-code drift
 ----------------
@@ -562,8 +563,8 @@ Open cases
   replica's swing: the replica amplifier's output rests near its floor, the
   loop has no gain, and replica_loop gives no margin. The ring still runs
   there, beyond the 48 MHz end of the tuning span: osc at ss_low_passives
-  and vctrl 0.60 V gives 63.02 MHz, a duty cycle of 50.15% and 1.045 mA, and
+  and vctrl 0.60 V gives 64.93 MHz, a duty cycle of 50.42% and 1.041 mA, and
   starts in 1.38 us (``make startup-sweep`` on the circuits of commit
-  ed47247; replica_loop there still finds the loop gain below one). No row
+  4d036e6; replica_loop there still finds the loop gain below one). No row
   asks for this point; it stays listed here.
 - Mismatch sample 5 at ff with high R and C never starts (Start-up, above).

@@ -251,9 +251,8 @@ figure is an estimate from .noise.
 Electrical characteristics
 --------------------------
 
-Figures from the .ci/run of commit 9ff6fcc on a clean clone, unless the row names another
-source; all but the two loop rows are the same in the .ci/run of commit 65b3742, on the
-same circuits, from which the plots below are drawn. Typical is tt (1.8 V, 27 C); min and max are the least and the greatest
+Figures from the .ci/run of commit 2ea7cc3 on a clean clone, unless the row names another
+source; the plots below are drawn from the same run. Typical is tt (1.8 V, 27 C); min and max are the least and the greatest
 over the corners, the samples or the points named.
 
 .. list-table::
@@ -269,30 +268,32 @@ over the corners, the samples or the points named.
      - Source
    * - Frequency after the trim
      - trimmed at 27 C, 1.8 V; 0 and 70 C, 1.62 and 1.98 V, each process
-     - 31.79
+     - 31.66
      -
-     - 32.31
+     - 32.55
      - MHz
      - extracted core, trim
    * - Error from 32 MHz after the trim
-     - as above (codes 29, 46 and 13 at tt, ss_cold and ff_hot)
-     - -0.65
+     - as above (codes 29, 46 and 13 at tt, ss_cold and ff_hot); the
+       +1.72% point started from a transient snapshot (README)
+     - -1.05
      -
-     - +0.98
+     - +1.72
      - %
      - extracted core, trim
    * - Untrimmed frequency
      - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot)
-     - 28.84
-     - 33.00
-     - 38.87
+     - 28.88
+     - 32.97
+     - 38.73
      - MHz
      - extracted core, osc
    * - Trim step
-     - 27 C, 1.8 V, codes 0 to 63, every process
-     - 0.59
+     - 27 C, 1.8 V, codes 0 to 63, every process (the model's tables of
+       make model-reference on the circuits of commit 4d036e6)
+     - 0.60
      - 0.93 at code 29, tt
-     - 1.54
+     - 1.55
      - %
      - model
    * - Untrimmed frequency that the trim reaches
@@ -304,97 +305,97 @@ over the corners, the samples or the points named.
      - model
    * - Tuning range
      - code 32, vctrl 0.10 to 0.60 V (ss_cold lowest, ff_hot highest)
-     - 12.17
-     - 13.43 to 58.77 at tt
-     - 69.67
+     - 12.16
+     - 13.38 to 59.05 at tt
+     - 69.95
      - MHz
      - extracted core, tuning
    * - Tuning nonlinearity
      - code 32, largest deviation from the least-squares line over the
        whole 16 to 48 MHz span, share of 32 MHz
-     - 1.18
-     - 1.43
-     - 1.81
+     - 1.08
+     - 1.29
+     - 1.61
      - %
      - extracted core, tuning
    * - Phase noise at 1 MHz
      - after the trim (ss_cold, tt, ff_hot)
-     - -112.39
-     - -111.78
-     - -111.23
+     - -112.37
+     - -111.79
+     - -111.28
      - dBc/Hz
      - model, schematic core
    * - Phase-noise sigma
      - 30 mismatch samples at tt, each trimmed
      -
-     - 0.194
+     - 0.203
      -
      - dB
      - model, schematic core
    * - Phase-noise sigma of eq. 8
      - stage thresholds only, same samples
-     - 0.0248
+     - 0.0247
      -
-     - 0.0324
+     - 0.0326
      - dB
      - model
    * - Duty cycle
      - 0.5 pF (ss_cold, tt, ff_hot)
      - 49.40
-     - 50.10
-     - 50.67
+     - 50.09
+     - 50.64
      - %
      - extracted core, osc
    * - Duty cycle under mismatch
      - 10 samples at tt
-     - 48.43
+     - 49.47
      -
-     - 51.64
+     - 52.40
      - %
      - extracted core, osc
    * - Start-up from en to 1%
      - code 32, vctrl 0.10, 0.30 and 0.60 V (least at ff_hot, 0.30 V;
        greatest at ss_cold, 0.10 V)
      - 1.29
-     - 1.42 at 0.30 V
+     - 1.41 at 0.30 V
      - 1.75
      - us
      - extracted core, osc
    * - ready after en
      - as above (least at ff_hot, 0.30 V; greatest at ss_cold, 0.60 V)
      - 1.25
-     - 1.37 at 0.30 V
-     - 1.66
+     - 1.36 at 0.30 V
+     - 1.65
      - us
      - extracted core, osc
    * - First high pulse of clk
-     - code 32, vctrl 0.30 V; the steady high time is 13.04, 15.18 and
-       17.13 ns
-     - 13.04
-     - 15.16
-     - 17.12
+     - code 32, vctrl 0.30 V; the steady high time is 13.07, 15.19 and
+       17.10 ns
+     - 13.05
+     - 15.19
+     - 17.09
      - ns
      - extracted core, osc
    * - Start-up under mismatch
      - 10 samples at tt, vctrl 0.30 V
      - 1.25
      -
-     - 1.66
+     - 1.64
      - us
      - extracted core, osc
    * - Clock settled after a 20 us supply ramp
      - from the ramp's end (ss_cold, tt, ff_hot)
-     - 0.30
-     - 0.33
+     - 0.32
+     - 0.32
      - 0.35
      - us
      - extracted core, supply_ramp
    * - Supply current
      - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot), averaged on the
        simulator's own points
-     - 0.438
-     - 0.511
-     - 0.608
+     - 0.439
+     - 0.512
+     - 0.609
      - mA
      - extracted core, osc
    * - V2I loop phase margin
@@ -406,17 +407,17 @@ over the corners, the samples or the points named.
      - schematic, v2i_loop
    * - Replica loop phase margin
      - vctrl 0.10 and 0.60 V
-     - 67.1
+     - 64.3
      -
-     - 91.9
+     - 88.4
      - deg
      - schematic, replica_loop
    * - Model against the macro
      - codes 32, 16, 48 and the trimmed code, vctrl 0.20 and 0.45 V; the
        worst point at each corner
-     - -0.70
+     - -0.27
      -
-     - +0.47
+     - +0.44
      - %
      - model and extracted core, model_check
    * - Trim search duration
@@ -445,7 +446,7 @@ over the corners, the samples or the points named.
 Curves
 ------
 
-Tuning at code 32 (tuning bench, extracted core, the .ci/run of commit 65b3742). The grey band is
+Tuning at code 32 (tuning bench, extracted core, the .ci/run of commit 2ea7cc3). The grey band is
 the 16 to 48 MHz span over which the nonlinearity is taken.
 
 .. image:: tuning.png
@@ -460,14 +461,14 @@ and 13.
 
 Phase noise at tt after the trim, with the ring's term from Abidi's
 expression and the bias path's term from a .noise sweep (pn_model, model on
-the schematic core, the .ci/run of commit 65b3742). The bias path takes over below about 170 kHz,
+the schematic core, the .ci/run of commit 2ea7cc3). The bias path takes over below about 170 kHz,
 where the flicker noise of the replica's amplifier reaches the loads through
 vbp below the 35 kHz pole of its filter.
 
 .. image:: phase_noise.png
 
 Start-up from en at tt at vctrl 0.10, 0.30 and 0.60 V (osc, extracted core,
-the .ci/run of commit 65b3742): the clock's frequency cycle by cycle, which
+the .ci/run of commit 2ea7cc3): the clock's frequency cycle by cycle, which
 starts at the first whole pulse after ready rises (dashed).
 
 .. image:: startup.png
@@ -481,7 +482,7 @@ Verification
 
 Every figure above comes from ``signoff run signoff/bosrin.toml`` and
 ``signoff run signoff/bosrin_core.toml`` as ``.ci/run`` ran them (the .ci/run
-of commit 9ff6fcc; the plots from that of commit 65b3742), except the trim sweep, whose plot is from the circuits of
+of commit 2ea7cc3, which also drew the plots), except the trim sweep, whose plot is from the circuits of
 commit d76b957 and was not redrawn, and where a row names another run. osc,
 tuning, supply_ramp, trim, model_check and both loop benches simulate the
 extracted ring core with the other blocks as schematic. pn_model runs on the

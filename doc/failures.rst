@@ -756,14 +756,23 @@ at tt, and within 1.0 mV up to vctrl 0.55 V at ss, 1.62 V, 70 C.
 Fix: each fold source is half the tail at vbn beside a 4/4 branch source of
 1.25 uA at tt from ibr, and the mirror is a wide-swing cascoded 16/1 with
 16/0.5 cascodes, whose gate comes from a 0.5/4 diode on the same fixed
-current. RESULTS
+current. On the circuits of commit 4d036e6 the crossings' row reads 1.69%,
+and the crossings' tuning table at most 1.69%, with 15.91 MHz at vctrl 0.10 V
+at ff, 1.98 V, 0 C (doc/crossings.rst); the tuning bench reads 1.29, 1.61
+and 1.08% at tt, ss_cold and ff_hot (clean-clone run of commit 2ea7cc3). The
+replica loop keeps 63.3 degrees at its crossings row and 64.3 at ss_cold and
+vctrl 0.10 V, and start-up holds 2 us over the control range at the three
+corners and the four crossings of supply and passives, at most 1.86 us
+(``make startup-sweep``), with 1.37 to 1.38 us for the crossings' settled
+start-up row. The replica's swing moves by at most 0.7 mV between vctrl 0.10
+and 0.60 V at each of the three corners (``make replica-match``).
 
 Open failures
 -------------
 
 - At vctrl 0.60 V with low R (ff, 70 C, 1.62 V and ss, 0 C, 1.62 V) the
   replica amplifier's output rests at its floor and the replica loop has no
-  gain. The ring runs at 63 MHz there, beyond the tuning span, and starts
+  gain. The ring runs at 65 to 69 MHz there, beyond the tuning span, and starts
   in 1.38 us (doc/crossings.rst).
 - The plan's 0.1 V headroom rule is still missed by the devices that
   ``signoff/pending`` lists under headroom.
@@ -782,3 +791,8 @@ Open failures
   for the criterion, so clk stays low. The repair, a wider static margin for
   the fall and rise comparators with longer sinks, is not made yet
   (startup_crossing in signoff/pending).
+- At sf and vctrl 0.10 V, start-up against the frequency that the macro
+  settles to takes 2.98 us: after ready the clock slows by 1.3% over 18 us
+  while vbp rises through its filter (doc/crossings.rst, Start-up). No row
+  runs this crossing and no repair is made yet (startup_sf in
+  signoff/pending).

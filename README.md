@@ -56,18 +56,16 @@ choice, which these factors leave as it was with a factor of 1: a tail unit of
 ## Results
 
 Figures from `signoff run signoff/bosrin.toml` as `.ci/run` ran it on a clean
-clone of commit 9ff6fcc with ../shared beside it, an empty HOME and nothing
-else running. The run took 56 minutes on 8 cores (3369 s): the macro's
-configuration ran 90 simulations for its rows in 2887 s (pn_model 33, osc 22,
-trim 12, the two loop benches 6 each, tuning, model_check and supply_ramp 3
-each, logic_bench and logic_flow 1 each) and 5 for its three planted faults
-in 447 s, and the drawn core's configuration ran beside it (DRC, LVS,
-extraction, core_oscillation at the three corners and its fault, 443 s for
-its rows). The longest single runs were tuning (669 to 743 s, 21 points
-each), model_check at tt (611 s) and supply_ramp at ff_hot (541 s), from the
-times of their run folders. Every figure of the table but the two loop rows
-is the same as in the clean-clone run of commit 65b3742, on the same
-circuits. The macro's
+clone of commit 2ea7cc3 with ../shared beside it and an empty HOME, with
+`make startup-sweep` running beside it at the lowest priority. The run took
+36 minutes on 8 cores (2163 s): the macro's configuration ran 90 simulations
+for its rows in 1841 s (pn_model 33, osc 22, trim 12, the two loop benches 6
+each, tuning, model_check and supply_ramp 3 each, logic_bench and logic_flow
+1 each) and 5 for its three planted faults in 303 s, and the drawn core's
+configuration ran beside it (DRC, LVS, extraction, core_oscillation at the
+three corners and its fault, 165 s for its checks). The longest single runs
+were model_check at tt (500 s), tuning (451 to 478 s, 21 points each) and
+model_check at ss_cold (366 s), from the times of their run folders. The macro's
 configuration ends in SIGNOFF OPEN, with phase_noise_sigma_model its one open
 row (signoff/pending), and the core's in SIGNOFF PASS. osc, tuning,
 supply_ramp, trim, model_check and the loop benches run on the ring core
@@ -78,25 +76,34 @@ times count from the end of a 20 us ramp, and 0 means settled before it ended.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Frequency error after a trim at 27 C, 1.8 V, over 1.62 to 1.98 V and 0 to 70 C (%), extracted core | within 2.5 | -0.65 to +0.57 (code 29) | -0.59 to +0.98 (code 46) | -0.13 to +0.62 (code 13) | met |
-| Untrimmed frequency at code 32, vctrl 0.30 V (MHz), extracted core | 30.4 to 33.6 at tt, 25 to 45 | 33.00 | 28.84 | 38.87 | met |
-| Tuning nonlinearity at code 32, largest deviation from the least-squares line over the whole 16 to 48 MHz span, share of 32 MHz (%), extracted core | at most 2 | 1.43 | 1.81 | 1.18 | met |
-| Phase noise at 1 MHz after the trim (dBc/Hz), estimate from .noise (model) | at most -110 | -111.78 (code 29) | -112.39 (code 47) | -111.23 (code 13) | met |
-| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -111.78 | -112.39 | -111.23 | missed (stretch) |
-| Phase-noise sigma, 30 mismatch samples, each trimmed (dB), model | at most 0.5 | 0.194 (eq. 8: 0.025 to 0.032) | | | met |
+| Frequency error after a trim at 27 C, 1.8 V, over 1.62 to 1.98 V and 0 to 70 C (%), extracted core | within 2.5 | -1.05 to +0.58 (code 29) | -0.86 to +1.72 (code 46; see below) | -0.66 to +0.57 (code 13) | met |
+| Untrimmed frequency at code 32, vctrl 0.30 V (MHz), extracted core | 30.4 to 33.6 at tt, 25 to 45 | 32.97 | 28.88 | 38.73 | met |
+| Tuning nonlinearity at code 32, largest deviation from the least-squares line over the whole 16 to 48 MHz span, share of 32 MHz (%), extracted core | at most 2 | 1.29 | 1.61 | 1.08 | met |
+| Phase noise at 1 MHz after the trim (dBc/Hz), estimate from .noise (model) | at most -110 | -111.79 (code 29) | -112.37 (code 47) | -111.28 (code 13) | met |
+| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -111.79 | -112.37 | -111.28 | missed (stretch) |
+| Phase-noise sigma, 30 mismatch samples, each trimmed (dB), model | at most 0.5 | 0.203 (eq. 8: 0.025 to 0.033) | | | met |
 | Phase-noise sigma from the variability model of every device (dB) | at most 0.5 | not built | | | pending |
-| Duty cycle into 0.5 pF (%) | 45 to 55 | 50.10 | 49.40 | 50.67 | met |
-| Duty cycle, 10 mismatch samples (%) | 45 to 55 each | 48.43 to 51.64 | | | met |
-| Start-up from en to 1% of the final frequency (us), vctrl 0.10 / 0.30 / 0.60 V | at most 2 | 1.60 / 1.42 / 1.41 | 1.75 / 1.63 / 1.69 | 1.39 / 1.29 / 1.30 | met |
-| Start-up, 10 mismatch samples (us) | at most 2 each | 1.25 to 1.66 | | | met |
-| Supply current (mA) | at most 0.6 at tt | 0.511 | | | met |
-| Model against the macro, frequency (%), worst of six points | within 1 | -0.70 | -0.31 | +0.47 | met |
+| Duty cycle into 0.5 pF (%) | 45 to 55 | 50.09 | 49.40 | 50.64 | met |
+| Duty cycle, 10 mismatch samples (%) | 45 to 55 each | 49.47 to 52.40 | | | met |
+| Start-up from en to 1% of the final frequency (us), vctrl 0.10 / 0.30 / 0.60 V | at most 2 | 1.60 / 1.41 / 1.42 | 1.75 / 1.62 / 1.68 | 1.38 / 1.29 / 1.30 | met |
+| Start-up, 10 mismatch samples (us) | at most 2 each | 1.25 to 1.64 | | | met |
+| Supply current (mA) | at most 0.6 at tt | 0.512 | | | met |
+| Model against the macro, frequency (%), worst of six points | within 1 | +0.40 | -0.27 | +0.44 | met |
 | V2I loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 80.5 / 78.2 | 81.3 / 79.9 | 80.8 / 77.0 | met |
-| Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 77.3 / 90.4 | 67.1 / 90.6 | 84.9 / 91.9 | met |
+| Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 75.8 / 86.9 | 64.3 / 87.4 | 84.1 / 88.4 | met |
 | Reference settled after a 20 us supply ramp (us) | at most 2 | 0.00 | 0.00 | 0.00 | met |
-| Clock settled after a 20 us supply ramp (us) | at most 2 | 0.33 | 0.30 | 0.35 | met |
+| Clock settled after a 20 us supply ramp (us) | at most 2 | 0.32 | 0.32 | 0.35 | met |
 | Trim search in Icarus: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Trim search after the stock flow: violations, setup and hold slack (ns) | 0, at least 0 | 0, 1.894, 0.087 | | | met |
+
+At ss_cold, 70 C and 1.62 V the trim bench's fixed-code run started from
+ngspice's transient snapshot of the oscillating ring, because the macro's DC
+operating point failed there (fixed_code_start in signoff/pending), and read
++1.72%; the same deck started from the balanced operating point, with each
+stage's outputs held together for DC and a 2 ns kick as in the tuning bench,
+reads 31.952 MHz, -0.15% (a debug run outside the bench). The trim points of
+tt at 0 C, 1.98 V and of ss_cold at 0 C, 1.98 V and model_check's point at
+tt started the same way.
 
 The goal of 1.5 us for start-up is missed at ss_cold at every control
 voltage, at tt at 0.10 V and in one of the ten mismatch samples. Start-up ends on the biases' own settling
@@ -105,8 +112,8 @@ tails on, and a hold timed from the reference current keeps the bypasses
 closed for about 0.3 us after it.
 
 The drawn core's own configuration (signoff/bosrin_core.toml) passed DRC, LVS,
-extraction, core_oscillation and its planted fault in the same run: 32.92,
-29.10 and 38.85 MHz at code 32 on signoff's extraction with one device a finger (doc/layout.rst
+extraction, core_oscillation and its planted fault in the same run: 32.88,
+29.14 and 38.69 MHz at code 32 on signoff's extraction with one device a finger (doc/layout.rst
 explains the 0.9% between that and the merged netlist at ss_cold).
 
 The loop benches (benches/open_loop.py) break the V2I loop at its
@@ -233,8 +240,10 @@ Other targets:
   low level rl.
 - `make crossings` and `make drift` run the corner crossings and the
   fixed-code drift table of doc/crossings.rst, outside CI; `make
-  crossing-tuning`, part of the first, runs the tuning bench at 1.62 and
-  1.98 V and 0 and 70 C with the process and passives of each corner, and
+  crossing-tuning`, part of the first, runs the crossings' tuning row at
+  ss, 1.62 V, 70 C, high R and C (tuning_nonlinearity_hot_low_supply) and
+  then the tuning bench at 1.62 and 1.98 V and 0 and 70 C with the process
+  and passives of each corner, and
   `make crossing-startup`, also part of it, the crossings' row of start-up
   against the frequency that the macro settles to (startup_settled, 20 us
   from en) with low R and C at 1.62 V and vctrl 0.535 and 0.57 V. The
@@ -268,12 +277,12 @@ latch's state, buffered for one gate and its wire. doc/datasheet.rst
 The osc bench prints ready_us, from en to ready, and first_pulse_ns, the
 width of clk's first high pulse, both at vdd/2. A run in which settle rises
 again after ready fails. At code 32 (osc, extracted core, the clean-clone run
-of commit 65b3742):
+of commit 2ea7cc3):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ready after en (us), vctrl 0.10 / 0.30 / 0.60 V | 1.49 / 1.37 / 1.39 | 1.63 / 1.57 / 1.66 | 1.29 / 1.25 / 1.28 |
-| first high pulse of clk (ns), vctrl 0.30 V | 15.16 | 17.12 | 13.04 |
+| ready after en (us), vctrl 0.10 / 0.30 / 0.60 V | 1.49 / 1.36 / 1.39 | 1.62 / 1.57 / 1.65 | 1.28 / 1.25 / 1.28 |
+| first high pulse of clk (ns), vctrl 0.30 V | 15.19 | 17.09 | 13.05 |
 | high time of the steady clock (ns), vctrl 0.30 V | 15.18 | 17.13 | 13.04 |
 
 The conv_block bench runs the converter alone from 32 MHz sine inputs, with

@@ -66,8 +66,8 @@ xinrl foldb rl atail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * folded cascode. each fold source is half the amplifier's tail at vbn, the input device's share,
 * beside a branch source of 1.25 uA at tt from ibr, so that the branches and the mirror carry a
-* fixed current at every control voltage. a mirror current that grew with the tail pushed the
-* mirror's output device deep into triode at the top of the range, where vbpr nears 0.1 V, and bent
+* fixed current at every control voltage. a mirror current that grows with the tail pushes the
+* mirror's output device deep into triode at the top of the range, where vbpr nears 0.1 V, and bends
 * the tuning line. branch sources of 4/4 rather than 2/2, so that their mismatch moves the swing
 * half as much
 xsrca folda pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -78,8 +78,8 @@ xcasa vbpr pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.
 xcasb mirror pcas foldb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * wide-swing cascoded mirror at the fixed branch current. the cascodes hold both mirror devices'
 * drains near 0.27 V, so that the output copies the diode's current while vbpr stands well above
-* the diode's gate at the bottom of the range: uncascoded, rl settled up to 7 mV above vswref there
-* and the sweep at ff, 1.98 V, 0 C began above 16 MHz. near the floor of vbpr at the top both output
+* the diode's gate at the bottom of the range: uncascoded, rl settles up to 7 mV above vswref there,
+* which lifts the sweep at ff, 1.98 V, 0 C above 16 MHz. near the floor of vbpr at the top both output
 * devices enter triode together. 16/1 mirror devices, which in triode pull vbpr down to its floor
 * about twice as strongly as 8/2 ones of the same gate area, so that vbp reaches its level before
 * settle falls at 1.62 V with low R and C and vctrl 0.57 V; 16/0.5 cascodes, short for a small

@@ -240,6 +240,19 @@ at vctrl 0.10 / 0.30 / 0.45 / 0.50 / 0.55 / 0.60 V.
 Every start-up holds 2 us; the longest is 1.86 us at ff_high_passives and
 0.10 V, where boost and the hold run longest.
 
+Against the frequency that the macro settles to (startup_settled at vctrl
+0.10 V, ``signoff sim crossings/crossings.toml startup_settled --at
+vctrl=0.1`` on the circuits of commit 4d036e6), start-up takes 1.60 us at tt,
+1.75 us at ss_cold, 1.51 us at ss_cold_high_supply, 1.40 us at
+ss_low_passives and 1.86 us at ff_high_passives, but 2.32 us at
+ff_hot_low_supply, which misses 2 us. There the clock runs 1.18% above its
+settled 15.35 MHz just after ready and slows over about 10 us, and at the
+other five it runs 0.57 to 0.96% above. When settle falls, vbn steps down
+by about 0.5 mV, the replica loop raises vbpr by 2.4 mV to hold the swing,
+and vbp follows vbpr only through its filter (debug runs of that deck with
+the biases saved; on the circuits of commit 87c1eb8 vbpr rose by 2.0 mV).
+This stands open in signoff/pending (startup_vbn_step).
+
 Blocks
 ------
 

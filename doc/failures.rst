@@ -791,6 +791,15 @@ Open failures
   for the criterion, so clk stays low. The repair, a wider static margin for
   the fall and rise comparators with longer sinks, is not made yet
   (startup_crossing in signoff/pending).
+- At ff, 1.62 V, 70 C, low R and C and vctrl 0.10 V, start-up against the
+  frequency that the macro settles to takes 2.32 us: when settle falls vbn
+  steps down by about 0.5 mV, the replica loop raises vbpr by 2.4 mV to
+  hold the swing, and vbp follows it only through its 5 us filter, so the
+  clock runs 1.18% fast just after ready. The present amplifier's higher
+  gain follows the step more fully than that of commit 87c1eb8 (2.0 mV),
+  which kept this case within 2 us. The repair, at the step itself or by
+  keeping the vbp bypass closed until vbpr has followed it, is not made yet
+  (startup_vbn_step in signoff/pending).
 - At sf and vctrl 0.10 V, start-up against the frequency that the macro
   settles to takes 2.98 us: after ready the clock slows by 1.3% over 18 us
   while vbp rises through its filter (doc/crossings.rst, Start-up). No row

@@ -796,8 +796,9 @@ Open failures
   steps down by about 0.5 mV, the replica loop raises vbpr by 2.4 mV to
   hold the swing, and vbp follows it only through its 5 us filter, so the
   clock runs 1.18% fast just after ready. The present amplifier's higher
-  gain follows the step more fully than that of commit 87c1eb8 (2.0 mV),
-  which kept this case within 2 us. The repair, at the step itself or by
+  gain follows the step more fully than that of commit 87c1eb8, whose vbpr
+  rose by 2.0 mV in the same debug run (its start-up was not run there).
+  The repair, at the step itself or by
   keeping the vbp bypass closed until vbpr has followed it, is not made yet
   (startup_vbn_step in signoff/pending).
 - At sf and vctrl 0.10 V, start-up against the frequency that the macro

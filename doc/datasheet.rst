@@ -43,9 +43,12 @@ its transconductance follows the ring's current: the replica's own gain
 from the loads' gate to its low level falls several times over from the
 bottom of the control range to the top, and the loop's bandwidth would fall
 with it. Its branches and its wide-swing cascoded mirror carry a fixed current
-from the reference, so that the mirror copies its current both at the top
-of the range, where vbpr nears 0.1 V, and at the bottom, where vbpr stands
-well above the mirror's gate.
+from the reference: the cascodes make the output follow the diode's current
+at the bottom of the range, where vbpr stands well above the mirror's gate,
+and at the top, where vbpr nears 0.1 V and both output devices enter triode,
+the fixed current keeps the replica's low level within about 1 mV of vswref
+up to vctrl 0.55 V at ss, 1.62 V, 70 C, high R and C (DC operating points of
+the macro on the circuits of commit 4d036e6, extracted core).
 The ring's frequency is close to I_tail / (2 N ln2 C_node V_sw) with N = 4,
 and because the swing is held, it follows the tail current,
 I_tail = I_unit (68 + code).

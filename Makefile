@@ -124,11 +124,15 @@ crossing-tuning:
 	-signoff sim crossings/crossings.toml tuning --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=0,70 \
 	  --samples 0 -j 6 --out build/crossings/tuning > build/crossings/tuning.log 2>&1
 
-# the crossings' row of start-up against the settled frequency, 20 us from en
+# the crossings' rows of start-up against the settled frequency, 20 us from en: at the top of the
+# control range with low R and C, then at its bottom at the crossings of supply and passives and at sf
 crossing-startup:
 	mkdir -p build/crossings
 	-signoff sim crossings/crossings.toml startup_settled --corner ss_low_passives,ff_hot_low_supply \
 	  --at vctrl=0.535,0.57 --samples 0 -j 4 --out build/crossings/startup > build/crossings/startup.log 2>&1
+	-signoff sim crossings/crossings.toml startup_settled \
+	  --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives,sf \
+	  --at vctrl=0.1 --samples 0 -j 5 --out build/crossings/startup_bottom > build/crossings/startup_bottom.log 2>&1
 
 # the crossings' row of the replica loop's phase margin at ss, 1.98 V, 0 C, high R and C alone;
 # make crossings judges it in the loop run of crossing-ss_cold_high_supply

@@ -40,7 +40,7 @@ LOGIC = {
                     r"|xrcopy|xrref|xslope|xfollow(src|park)|xvbpfollow"
                     r"|xdwell(sw|clr|hold)|xbt(end|reset|hold)|xtimersw|xtreset|xtboost|xthold"),
     "bosrin_v2i": r"xeninv|xstinv|xbsinv|xkick",
-    "bosrin_replica": r"xstinv|xbsinv|xboostpass|xboostoff|xpboostoff|xpcasboostoff|xfoldsw",
+    "bosrin_replica": r"xstinv|xbsinv|xdly|xboostpass|xboostoff|xpboostoff|xpcasboostoff|xfoldsw",
     "bosrin_conv": r"xgate|xbuf|xrun|xsample|xhold|xready",
 }
 

@@ -193,18 +193,22 @@ def nodesets(voltages):
 
 
 def check_running(voltages):
-    """Fail when a settling run ends before start-up: settle high, or settled low.
+    """Fail when a settling run ends before start-up: settle high, the vbp bypass closed, or settled low.
 
-    While settle is high the bypasses short the vbn, vbp and vswref filters,
-    so an operating point seeded from such a state has loops and noise that the
-    running macro does not have.
+    While settle is high the bypasses short the vbn, vbp and vswref filters, and
+    the vbp bypass stays closed until the replica's ramp after settle has run
+    (sdelb high opens it), so an operating point seeded from such a state has
+    loops and noise that the running macro does not have.
     """
-    for name in ("xtop.settle", "xtop.settled", "vdd"):
+    for name in ("xtop.settle", "xtop.xreplica.sdelb", "xtop.settled", "vdd"):
         if name not in voltages:
             raise measure.MeasureError(f"the settling run has no {name}")
     half = voltages["vdd"] / 2
     if voltages["xtop.settle"] > half:
         raise measure.MeasureError(f"the settling run ends with settle at {voltages['xtop.settle']:.3f} V")
+    if voltages["xtop.xreplica.sdelb"] < half:
+        raise measure.MeasureError("the settling run ends with the vbp bypass closed, sdelb at "
+                                   f"{voltages['xtop.xreplica.sdelb']:.3f} V")
     if voltages["xtop.settled"] < half:
         raise measure.MeasureError(f"the settling run ends with settled at {voltages['xtop.settled']:.3f} V")
 

@@ -97,16 +97,30 @@ xvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58
 xcomp vbpr vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * vbp low-pass outside the loop, 1.6 MOhm into 3.1 pF of low-vt pmos gate to vdd, pole near 30 kHz
-* the capacitor is small, so that the loop stays quick while settle ties vbp to vbpr. the path then
+* the capacitor is small, so that the loop stays quick while the bypass ties vbp to vbpr. the path then
 * puts about -129 dBc/Hz on the ring at 1 MHz, most of it the resistor's own noise
 xfilter vbpr vbp vss sky130_fd_pr__res_high_po w=0.35 l=1600
 xfiltcap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=8 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
 
-* filter bypass while settle is high
+* filter bypass while settle is high and for 0.24 to 0.50 us after it falls, longest with high R and C
+* near the top of the control range vbpr approaches its floor slowly once boost has ended: opened
+* with settle, the bypass left vbp 7 to 12 mV above its level at 1.62 V with low R and C and vctrl
+* 0.57 V. settle's fall starts a ramp on sdel from vdd, the 1.25 uA at tt of a copy of xvcn into
+* 0.4 pF, and both switches open as it crosses the first inverter's threshold
+xdlyset sdel settleb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlysw sdel settleb dlymid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlysrc dlymid vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdlycap sdel vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* sdel held at vdd while disabled, when the copy carries nothing
+xdlypark sdel en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlyinvp sdelb sdel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlyinvn sdelb sdel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdlyinv2p sdeln sdelb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlyinv2n sdeln sdelb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * small switches, because their channel charge lands on 3 pF when they open. the low-vt nmos
 * conducts over the whole range of vbp
-xbypassn vbpr settle vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbypassp vbpr settleb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbypassn vbpr sdeln vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbypassp vbpr sdelb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loads off while disabled
 * standard pfets, because a low-vt one leaks about 0.15 uA at ff_hot, 45 mV across the filter resistor

@@ -40,26 +40,37 @@ xcopyc dn ibv cmid vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.
 xvbndiode dn dn vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=4 nf=28 ad=3.4104 as=3.4104 pd=39.76 ps=39.76
 
 * boost, four times the control current into four times the diode while boost is high
-* the boost devices are switched at their gates, so that their drains sit at the same voltages as xcopy and xvbndiode
 * xboost has xcopy's length, so that the four-to-one ratio holds over process: at 1 um against 2 um it
 * carried more than four times, and vbn sat 16 to 20 mV high until the boost ended
+* the boost current and its diode share a node of their own, bd, which a switch ties to dn while
+* boost is high. at the end of boost the switch carries no more than the two branches' mismatch, and
+* once it is open the charge that bmid sheds through xboostc as xboost turns off, and xboost's off
+* current, stay on bd. with xboostc's drain on dn, vbn rose 2.5 mV when boost ended and still lay
+* about 1 mV high when settle fell at ff, 1.62 V, 70 C and vctrl 0.10 V, and the macro settled
+* 0.65% faster there
 xboost bmid boostgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=2 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84
-xboostc dn ibv bmid vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=32 ad=74.24 as=74.24 pd=530.56 ps=530.56
-xboostdiode dn diodegate vss vss sky130_fd_pr__nfet_01v8 w=47.04 l=4 nf=112 ad=13.6416 as=13.6416 pd=159.04 ps=159.04
+xboostc bd ibv bmid vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=32 ad=74.24 as=74.24 pd=530.56 ps=530.56
+xboostdiode bd bd vss vss sky130_fd_pr__nfet_01v8 w=47.04 l=4 nf=112 ad=13.6416 as=13.6416 pd=159.04 ps=159.04
 xboostsw boostgate boostb dp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboostoff boostgate boost vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdiodeswn diodegate boost dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiodeswp diodegate boostb dn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiodeoff diodegate boostb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* while vbn slews, the part of the boost current that charges vbn flows through this switch
+xbdswn bd boost dn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbdswp bd boostb dn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vbn filter, pole near 60 kHz with the tail gates, shorted while settle is high
 * most of the capacitance is the tails' own gates, so that vbn slews and settles quickly through the bypass
 xfilter dn vbn vss sky130_fd_pr__res_high_po w=0.35 l=250
-* at 1.62 V and the top of the control range vbn lies near mid-supply, where both switches carry
-* body effect: at 2 um they left vbn 12 mV behind dn while boost drove it, and the replica loop
-* followed vbn late. their channel charge, about 2 fF, lands on about 10 pF when they open
-xbypassn dn settle vbn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbypassp dn settleb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* wide switches while boost is high: at 1.62 V and the top of the control range vbn lies near
+* mid-supply, where both switches carry body effect: at 2 um they left vbn 12 mV behind dn while
+* boost drove it, and the replica loop followed vbn late
+xbypassn dn boost vbn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbypassp dn boostb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* narrow switches through the hold, which carry only vbn's last settling and lay about a tenth of the
+* wide ones' channel charge on vbn when settle falls: through the wide ones vbn stepped about 0.4 mV
+* down at settle fall, and the clock ran about 1% fast until vbn had followed dn through the filter.
+* the charge that the wide ones lay on vbn at the end of boost drains through these during the hold
+xholdn dn settle vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp dn settleb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfiltcap vbn vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * mirror start

@@ -160,9 +160,17 @@ Start-up
 
 When en rises, the bias block starts its reference and raises boost and
 settle. While settle is high, switches short the resistors of the vbn, vbp
-and vswref filters, so that each filtered node follows its fast node. While
+and vswref filters, so that each filtered node follows its fast node. The
+vbn filter's switches are 8 um wide while boost is high and 1 and 4 um wide
+through the hold, so that little channel charge lands on vbn when settle
+falls. The vbp filter's switches stay closed after settle falls
+for a ramp of a copy of the reference current into 0.4 pF, 0.24 to 0.50 us
+(debug runs of the startup_settled deck at tt, ss_cold and four crossings),
+because at the top of the control range vbpr still approaches its floor then. While
 boost is high, the V2I drives vbn through a four times larger copy into a
-four times larger diode, a one-shot pull-down brings the V2I mirror's gates
+four times larger diode, both on a node of their own that a switch ties to
+the diode node while boost is high, so that the charge the copy sheds as it
+turns off stays off vbn. A one-shot pull-down brings the V2I mirror's gates
 to their threshold, and the replica amplifier runs with eleven 5 uA units
 of tail, fold source and cascode from the reference switched in.
 

@@ -562,3 +562,8 @@ Found after the reviews
      - serious
      - Fixed branch current beside the vbn-scaled fold sources; wide-swing cascoded mirror.
      - crossings row tuning_nonlinearity_hot_low_supply; make crossing-tuning.
+   * - 5
+     - Start-up 2.32 us at ff, 1.62 V, 70 C, low R and C, 0.10 V: charge left on vbn.
+     - serious
+     - Boost copy on its own node; narrow hold switches; vbp bypass held past settle.
+     - crossings row startup_settled_bottom.

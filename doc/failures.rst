@@ -767,6 +767,54 @@ corners and the four crossings of supply and passives, at most 1.86 us
 start-up row. The replica's swing moves by at most 0.7 mV between vctrl 0.10
 and 0.60 V at each of the three corners (``make replica-match``).
 
+Start-up held off its settled frequency by vbn
+-----------------------------------------------
+
+Against the frequency that the macro settles to, start-up at vctrl 0.10 V
+took 2.32 us at ff, 1.62 V, 70 C, low R and C and 2.98 us at sf, and at tt,
+ss_cold and the other three crossings of supply and passives the clock ran
+0.57 to 0.96% fast just after ready (startup_settled through signoff sim on
+the circuits of commit 4d036e6, extracted core). The tail runs nearest weak
+inversion there, and at ff, 1.62 V, 70 C half a millivolt on vbn moves the
+clock by about 1%. Debug runs of the startup_settled deck with the biases
+saved showed two charges on vbn. The boost copy's cascode xboostc had its
+drain on dn, so that as xboost turned off, bmid discharged through it into
+the vbn diode, and xboost's off current followed: at ff, 1.62 V, 70 C vbn
+rose 2.5 mV when boost ended, and still lay about 1 mV high when settle
+fell. When settle fell, the 8 um bypass switches left their channel charge
+on vbn, 0.3 mV down there and 0.7 mV down at sf. The replica loop then
+raised vbpr by 2 to 3 mV to hold the swing, and vbp followed it only through
+its 5 us filter.
+
+The boost copy and its diode were moved onto a node of their own, which a
+switch ties to dn while boost is high, and the wide bypass switches close
+only while boost is high, with a 1/0.15 NMOS and a 1/0.35 PMOS through the
+hold. vbn then held within 0.3 mV of dn through the hold and did not step
+when settle fell at ff, 1.62 V, 70 C, but start-up at 1.62 V with low R and
+C at the top of the control range took 5.50 us (ss, 0 C, vctrl 0.535 V),
+3.09 us (ss, 0.57 V) and 2.08 us (ff, 70 C, 0.57 V) against 1.37 to 1.38 us
+before: vbn sits near mid-supply there, and the narrow pair left it 1.5 mV
+behind dn when settle fell. With a 4/0.35 PMOS vbn followed, but vbp still
+lay 12.4 mV above its level at ff, 70 C, 0.57 V, against 7.5 mV before,
+because vbn's rise at the end of boost had sped vbpr's fall to its floor.
+Holding the vbp bypass closed after settle falls, 0.15 us on a ramp that
+also turned the NMOS switch off slowly, left 5.8 mV; 0.25 us with both
+switches switched together left 2.4 mV (debug runs at 3 us).
+
+Fix: the boost copy and its diode on their own node, the wide vbn bypass
+switches while boost is high and a 1/0.15 NMOS and a 4/0.35 PMOS through
+the hold, and the vbp bypass held closed after settle falls for a ramp of
+a copy of the reference current into 0.4 pF, 0.24 to 0.50 us over the
+corners. Start-up against the settled frequency at vctrl 0.10 V then takes
+1.40 to 1.86 us at the three corners, the four crossings of supply and
+passives and sf, and 1.37 to 1.38 us at the crossings' row at 0.535 and
+0.57 V (signoff sim startup_settled on these circuits, extracted core); over
+the first 8 cycles after ready the clock lies within 0.43% of its settled
+frequency at 0.10 V. The settled frequency at ff, 1.62 V, 70 C and vctrl
+0.10 V falls from 15.35 to 15.25 MHz, without the current that xboostc
+carried into the vbn diode. The crossings' row startup_settled_bottom now
+holds vctrl 0.10 V at those crossings and sf (make crossing-startup).
+
 Open failures
 -------------
 
@@ -791,18 +839,3 @@ Open failures
   for the criterion, so clk stays low. The repair, a wider static margin for
   the fall and rise comparators with longer sinks, is not made yet
   (startup_crossing in signoff/pending).
-- At ff, 1.62 V, 70 C, low R and C and vctrl 0.10 V, start-up against the
-  frequency that the macro settles to takes 2.32 us: when settle falls vbn
-  steps down by about 0.5 mV, the replica loop raises vbpr by 2.4 mV to
-  hold the swing, and vbp follows it only through its 5 us filter, so the
-  clock runs 1.18% fast just after ready. The present amplifier's higher
-  gain follows the step more fully than that of commit 87c1eb8, whose vbpr
-  rose by 2.0 mV in the same debug run (its start-up was not run there).
-  The repair, at the step itself or by
-  keeping the vbp bypass closed until vbpr has followed it, is not made yet
-  (startup_vbn_step in signoff/pending).
-- At sf and vctrl 0.10 V, start-up against the frequency that the macro
-  settles to takes 2.98 us: after ready the clock slows by 1.3% over 18 us
-  while vbp rises through its filter (doc/crossings.rst, Start-up). No row
-  runs this crossing and no repair is made yet (startup_sf in
-  signoff/pending).

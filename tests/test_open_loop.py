@@ -179,7 +179,7 @@ if __name__ == "__main__":
 
 class Running(unittest.TestCase):
 
-    RUNNING = {"xtop.settle": 0.001, "xtop.settled": 1.799, "vdd": 1.8}
+    RUNNING = {"xtop.settle": 0.001, "xtop.xreplica.sdelb": 1.799, "xtop.settled": 1.799, "vdd": 1.8}
 
     def test_running_state_passes(self):
         open_loop.check_running(self.RUNNING)
@@ -188,15 +188,23 @@ class Running(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             open_loop.check_running(dict(self.RUNNING, **{"xtop.settle": 1.8}))
 
+    def test_vbp_bypass_closed_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            open_loop.check_running(dict(self.RUNNING, **{"xtop.xreplica.sdelb": 0.0}))
+
     def test_settled_low_fails(self):
         with self.assertRaises(measure.MeasureError):
             open_loop.check_running(dict(self.RUNNING, **{"xtop.settled": 0.0}))
 
     def test_half_supply_taken_from_the_run(self):
         # 1.0 V is below half of 1.98 V and above half of 1.62 V
-        open_loop.check_running({"xtop.settle": 0.0, "xtop.settled": 1.0, "vdd": 1.62})
+        open_loop.check_running({"xtop.settle": 0.0, "xtop.xreplica.sdelb": 1.0, "xtop.settled": 1.0, "vdd": 1.62})
         with self.assertRaises(measure.MeasureError):
-            open_loop.check_running({"xtop.settle": 0.0, "xtop.settled": 0.95, "vdd": 1.98})
+            open_loop.check_running({"xtop.settle": 0.0, "xtop.xreplica.sdelb": 1.98, "xtop.settled": 0.95,
+                                     "vdd": 1.98})
+        with self.assertRaises(measure.MeasureError):
+            open_loop.check_running({"xtop.settle": 0.0, "xtop.xreplica.sdelb": 0.95, "xtop.settled": 1.98,
+                                     "vdd": 1.98})
 
     def test_missing_node_fails(self):
         for name in self.RUNNING:

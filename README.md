@@ -43,8 +43,8 @@ choice, which these factors leave as it was with a factor of 1: a tail unit of
 | Block | File | Contents |
 |---|---|---|
 | bosrin_bias | circuits/bosrin_bias.spice | reference current from a device near weak inversion across res_high_po, so that the swing falls about 0.15%/K and cancels the ring's own drift; cascoded low-Vt mirrors; start-up; vswref = vdd - V_sw with a small supply term, through a 75 kHz filter; amplifier biases; a slope detector on vbp behind a follower, a tails-on detector on vbn and a supply-ramp detector, which end boost on the biases' own settling and hold settle for about 0.3 us after it; settled |
-| bosrin_v2i | circuits/bosrin_v2i.spice | low-Vt five-transistor OTA, native follower across 15.0 kOhm, cascoded low-Vt mirror into the vbn diode, one-shot start of the mirror's gates, 250 kOhm vbn filter shorted during settle by 8 um switches and driven by a four times larger copy and diode while boost is high |
-| bosrin_replica | circuits/bosrin_replica.spice | half-scale replica half-cell from the ring's own unit devices (two 3.6/0.5 loads in series in one well at their middle node, an 8/0.5 pair, 34 tail units), a folded-cascode amplifier whose output reaches about 0.1 V, its tail and the tail's share of each fold source copies of the ring's tail units at vbn so that its bandwidth follows the ring's current, its branches and its wide-swing cascoded 16/1 mirror on a fixed 1.25 uA from the reference so that its output current follows the diode's where vbpr stands high at the bottom of the control range and does not grow with the tail at the top, where both output devices enter triode, with eleven 5 uA units of tail, fold source and cascode from the reference switched in while boost is high, and a 1.6 MOhm, 3.1 pF low-pass to vbp, shorted while settle is high |
+| bosrin_v2i | circuits/bosrin_v2i.spice | low-Vt five-transistor OTA, native follower across 15.0 kOhm, cascoded low-Vt mirror into the vbn diode, one-shot start of the mirror's gates, 250 kOhm vbn filter shorted by 8 um switches while boost is high and by 1 and 4 um ones through the hold, and driven while boost is high by a four times larger copy and diode on a node of their own |
+| bosrin_replica | circuits/bosrin_replica.spice | half-scale replica half-cell from the ring's own unit devices (two 3.6/0.5 loads in series in one well at their middle node, an 8/0.5 pair, 34 tail units), a folded-cascode amplifier whose output reaches about 0.1 V, its tail and the tail's share of each fold source copies of the ring's tail units at vbn so that its bandwidth follows the ring's current, its branches and its wide-swing cascoded 16/1 mirror on a fixed 1.25 uA from the reference so that its output current follows the diode's where vbpr stands high at the bottom of the control range and does not grow with the tail at the top, where both output devices enter triode, with eleven 5 uA units of tail, fold source and cascode from the reference switched in while boost is high, and a 1.6 MOhm, 3.1 pF low-pass to vbp, shorted while settle is high and for 0.24 to 0.50 us after it falls |
 | bosrin_replica_dac | circuits/bosrin_replica_dac.spice | 0.5 to 16 unit tail segments behind trim switches, the replica's half-scale DAC |
 | bosrin_delay | circuits/bosrin_delay.spice | 16/0.5 NMOS pair, low-Vt triode loads, 68-unit tail, opposed MIM halves and NMOS gate capacitance |
 | bosrin_dac | circuits/bosrin_dac.spice | 1 to 32 unit tail segments behind trim switches |

@@ -65,10 +65,12 @@ xfilter dn vbn vss sky130_fd_pr__res_high_po w=0.35 l=250
 * boost drove it, and the replica loop followed vbn late
 xbypassn dn boost vbn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbypassp dn boostb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* narrow switches through the hold, which carry only vbn's last settling and lay about a tenth of the
-* wide ones' channel charge on vbn when settle falls: through the wide ones vbn stepped about 0.4 mV
-* down at settle fall, and the clock ran about 1% fast until vbn had followed dn through the filter.
-* the charge that the wide ones lay on vbn at the end of boost drains through these during the hold
+* narrow switches through the hold, which carry only vbn's last settling: the nmos lays an eighth and
+* the pmos half of the wide ones' channel charge on vbn when settle falls. through the wide ones vbn
+* stepped 0.3 mV down at ff, 1.62 V, 70 C and 0.7 mV at sf, and with the boost's charge the clock ran
+* up to 1.2% fast after ready. a 4 um pmos, because near mid-supply at 1.62 V the nmos hardly conducts: with 1 um, vbn lay
+* 1.5 mV behind dn when settle fell at ss, 0 C, low R and C and vctrl 0.535 V. the charge that the
+* wide ones lay on vbn at the end of boost drains through these during the hold
 xholdn dn settle vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdp dn settleb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfiltcap vbn vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35

@@ -94,18 +94,17 @@ and supply current (mA) at 0.30 V.
      - 1.51 / 1.36 / 1.37
      - 31.81, 50.06, 0.517
    * - sf
-     - 1.48 (2.98 against the settled frequency, commit 4d036e6) / 1.39 / 1.44
+     - 1.48 (1.49 against the settled frequency, commit e3e00f7) / 1.39 / 1.44
      - 1.38 / 1.35 / 1.42
      - 33.51, 50.07, 0.491
 
 Every start-up of this table holds the row's 2 us, with the final frequency
 taken from the last microsecond of 5 us. Against the frequency that the
-macro settles to, start-up misses 2 us at sf and vctrl 0.10 V on the present
-circuits: ready rises at 1.38 us, but the clock then slows by 1.3% over the
-next 18 us while vbp rises through its filter, and every cycle stays within
-1% of the settled 13.93 MHz only from 2.98 us (``signoff sim
-crossings/crossings.toml startup_settled --corner sf --at vctrl=0.1`` on the
-circuits of commit 4d036e6, extracted core, the other blocks as schematic).
+macro settles to, start-up at sf and vctrl 0.10 V takes 1.49 us on the
+circuits of commit e3e00f7 (the crossings' row startup_settled_bottom,
+``make crossing-startup``, extracted core, the other blocks as schematic);
+on the circuits of commit 4d036e6 it took 2.98 us, while vbp rose through
+its filter after ready (doc/failures.rst).
 The goal of 1.5 us is missed at ff with high R and C at every control
 voltage, where the boost and the hold run longest, and at fs at 0.10 V.
 At ss with low R and C and vctrl 0.60 V the ring runs at 62 MHz, beyond the
@@ -171,7 +170,7 @@ cycle stays within 1% of the mean of those 2 us. It runs with low R and C
 at 1.62 V and vctrl 0.535 and 0.57 V, where vbp lies within 0.1 V of
 ground. On the circuits of commit 649d0bb it missed 2 us: 6.09 us at
 ss_low_passives and 0.535 V, 3.13 us at ff_hot_low_supply and 0.57 V
-(doc/failures.rst). On the circuits of commit 4d036e6 (extracted core, the
+(doc/failures.rst). On the circuits of commit e3e00f7 (extracted core, the
 other blocks as schematic):
 
 .. list-table::
@@ -185,28 +184,27 @@ other blocks as schematic):
    * - ss_low_passives, 0.535 V
      - 1.37
      - 1.35
-     - 61.84
-     - -0.0035
+     - 61.85
+     - +0.0036
    * - ss_low_passives, 0.570 V
      - 1.37
      - 1.35
      - 64.02
-     - +0.0050
+     - +0.0018
    * - ff_hot_low_supply, 0.535 V
      - 1.38
-     - 1.35
-     - 63.91
-     - -0.0002
+     - 1.36
+     - 63.84
+     - +0.0002
    * - ff_hot_low_supply, 0.570 V
      - 1.37
-     - 1.34
-     - 67.01
-     - +0.0031
+     - 1.35
+     - 66.96
+     - +0.0024
 
 ``make startup-sweep`` runs osc over the control range at the three corners
 and the four crossings of supply and passives, on the circuits of commit
-4d036e6 (extracted core; run at the lowest priority beside the clean-clone
-CI run of commit 2ea7cc3): start-up from en (us), then the frequency (MHz),
+e3e00f7 (extracted core): start-up from en (us), then the frequency (MHz),
 at vctrl 0.10 / 0.30 / 0.45 / 0.50 / 0.55 / 0.60 V.
 
 .. list-table::
@@ -216,42 +214,43 @@ at vctrl 0.10 / 0.30 / 0.45 / 0.50 / 0.55 / 0.60 V.
      - start-up (us)
      - MHz
    * - tt
-     - 1.60 / 1.41 / 1.40 / 1.39 / 1.41 / 1.42
-     - 13.5 / 33.0 / 46.5 / 50.8 / 55.0 / 59.1
+     - 1.62 / 1.41 / 1.41 / 1.40 / 1.41 / 1.41
+     - 13.4 / 32.9 / 46.4 / 50.7 / 54.9 / 59.0
    * - ss_cold
-     - 1.75 / 1.62 / 1.63 / 1.64 / 1.67 / 1.68
-     - 12.3 / 28.9 / 40.3 / 44.0 / 47.5 / 51.0
+     - 1.77 / 1.62 / 1.63 / 1.64 / 1.67 / 1.68
+     - 12.2 / 28.8 / 40.2 / 43.9 / 47.5 / 51.0
    * - ff_hot
-     - 1.38 / 1.29 / 1.30 / 1.30 / 1.30 / 1.30
-     - 15.4 / 38.7 / 54.9 / 60.0 / 65.1 / 69.9
+     - 1.40 / 1.29 / 1.30 / 1.30 / 1.30 / 1.30
+     - 15.2 / 38.5 / 54.7 / 59.9 / 64.9 / 69.8
    * - ss_cold_high_supply
-     - 1.51 / 1.39 / 1.42 / 1.42 / 1.42 / 1.41
-     - 12.4 / 28.9 / 40.1 / 43.8 / 47.3 / 50.8
+     - 1.50 / 1.38 / 1.41 / 1.42 / 1.42 / 1.41
+     - 12.3 / 28.8 / 40.1 / 43.7 / 47.3 / 50.7
    * - ff_hot_low_supply
-     - 1.48 / 1.37 / 1.37 / 1.38 / 1.38 / 1.37
-     - 15.4 / 39.1 / 55.4 / 60.5 / 65.2 / 68.7
+     - 1.48 / 1.38 / 1.38 / 1.38 / 1.37 / 1.37
+     - 15.2 / 38.9 / 55.2 / 60.3 / 65.2 / 68.8
    * - ss_low_passives
-     - 1.40 / 1.32 / 1.37 / 1.36 / 1.37 / 1.38
-     - 16.4 / 38.9 / 54.0 / 58.7 / 62.8 / 64.9
+     - 1.42 / 1.35 / 1.37 / 1.36 / 1.37 / 1.36
+     - 16.3 / 38.8 / 54.0 / 58.7 / 62.9 / 65.0
    * - ff_high_passives
-     - 1.86 / 1.76 / 1.73 / 1.72 / 1.71 / 1.72
-     - 11.3 / 28.5 / 40.7 / 44.6 / 48.4 / 52.2
+     - 1.86 / 1.73 / 1.74 / 1.72 / 1.71 / 1.71
+     - 11.2 / 28.4 / 40.5 / 44.4 / 48.3 / 52.1
 
 Every start-up holds 2 us; the longest is 1.86 us at ff_high_passives and
 0.10 V, where boost and the hold run longest.
 
-Against the frequency that the macro settles to (startup_settled at vctrl
-0.10 V, ``signoff sim crossings/crossings.toml startup_settled --at
-vctrl=0.1`` on the circuits of commit 4d036e6), start-up takes 1.60 us at tt,
-1.75 us at ss_cold, 1.51 us at ss_cold_high_supply, 1.40 us at
-ss_low_passives and 1.86 us at ff_high_passives, but 2.32 us at
-ff_hot_low_supply, which misses 2 us. There the clock runs 1.18% above its
-settled 15.35 MHz just after ready and slows over about 10 us, and at the
-other five it runs 0.57 to 0.96% above. When settle falls, vbn steps down
-by about 0.5 mV, the replica loop raises vbpr by 2.4 mV to hold the swing,
-and vbp follows vbpr only through its filter (debug runs of that deck with
-the biases saved; on the circuits of commit 87c1eb8 vbpr rose by 2.0 mV).
-This stands open in signoff/pending (startup_vbn_step).
+The crossings' row startup_settled_bottom takes the same start-up at vctrl
+0.10 V at the four crossings of supply and passives and at sf, where the
+tail runs nearest weak inversion. On the circuits of commit e3e00f7 (``make
+crossing-startup``, and ``signoff sim crossings/crossings.toml
+startup_settled --corner tt,ss_cold,ff_hot --at vctrl=0.1`` for the three
+corners) it takes 1.62 us at tt, 1.77 us at ss_cold, 1.40 us at ff_hot,
+1.50 us at ss_cold_high_supply, 1.48 us at ff_hot_low_supply, 1.42 us at
+ss_low_passives, 1.86 us at ff_high_passives and 1.49 us at sf. Averaged
+over 8 cycles, the clock lies within 0.43% of its settled frequency over
+the first 80 cycles after ready at 0.10 V at those eight, and within 0.58%
+at 0.535 and 0.57 V (from the runs' clk waveforms). On the circuits of
+commit 4d036e6 the same start-up took 2.32 us at ff_hot_low_supply, where
+the clock ran 1.18% fast just after ready (doc/failures.rst).
 
 Blocks
 ------
@@ -468,8 +467,8 @@ Tuning
 
 The tuning bench at code 32 at 1.62 and 1.98 V and 0 and 70 C, with the
 process and passives of each corner (the two signoff sim commands of ``make
-crossing-tuning``, run side by side, on the circuits of commit 4d036e6,
-extracted core, the other blocks as schematic): the largest
+crossing-tuning`` on the circuits of commit e3e00f7, extracted core, the
+other blocks as schematic): the largest
 deviation from the least-squares line over the whole 16 to 48 MHz span, as
 a share of 32 MHz (%). The crossing of ss, 1.62 V, 70 C, high R and C, where
 the line bends most, is the crossings' row
@@ -488,17 +487,17 @@ first, as the corner ss_hot_low_supply, and it reads the same 1.69%.
      - 1.37
      - 1.44
      - 1.32
-     - 1.26
+     - 1.27
    * - ss, high
      - 1.61
-     - 1.68
+     - 1.67
      - 1.69
      - 1.46
    * - ff, low
      - 1.13
-     - 1.19
+     - 1.18
      - 1.06
-     - 1.08
+     - 1.07
 
 Every crossing holds the row's 2%. The fastest bottom of the range is ff at
 1.98 V and 0 C, where vctrl 0.10 V gives 15.91 MHz. The start-up figures of
@@ -576,8 +575,9 @@ Open cases
   replica's swing: the replica amplifier's output rests near its floor, the
   loop has no gain, and replica_loop gives no margin. The ring still runs
   there, beyond the 48 MHz end of the tuning span: osc at ss_low_passives
-  and vctrl 0.60 V gives 64.93 MHz, a duty cycle of 50.42% and 1.041 mA, and
-  starts in 1.38 us (``make startup-sweep`` on the circuits of commit
-  4d036e6; replica_loop there still finds the loop gain below one). No row
+  and vctrl 0.60 V gives 64.96 MHz, a duty cycle of 50.37% and 1.040 mA, and
+  starts in 1.36 us (``make startup-sweep`` on the circuits of commit
+  e3e00f7; replica_loop on those of commit 4d036e6 still finds the loop gain
+  below one there). No row
   asks for this point; it stays listed here.
 - Mismatch sample 5 at ff with high R and C never starts (Start-up, above).

@@ -262,7 +262,7 @@ figure is an estimate from .noise.
 Electrical characteristics
 --------------------------
 
-Figures from the .ci/run of commit 2ea7cc3 on a clean clone, unless the row names another
+Figures from the .ci/run of commit e3e00f7 on a clean clone, unless the row names another
 source; the plots below are drawn from the same run. Typical is tt (1.8 V, 27 C); min and max are the least and the greatest
 over the corners, the samples or the points named.
 
@@ -279,29 +279,29 @@ over the corners, the samples or the points named.
      - Source
    * - Frequency after the trim
      - trimmed at 27 C, 1.8 V; 0 and 70 C, 1.62 and 1.98 V, each process
-     - 31.66
+     - 31.65
      -
-     - 32.55
+     - 32.32
      - MHz
      - extracted core, trim
    * - Error from 32 MHz after the trim
      - as above (codes 29, 46 and 13 at tt, ss_cold and ff_hot); the
-       +1.72% point started from a transient snapshot (README)
-     - -1.05
+       +1.01% point started from a transient snapshot (README)
+     - -1.09
      -
-     - +1.72
+     - +1.01
      - %
      - extracted core, trim
    * - Untrimmed frequency
      - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot)
-     - 28.88
-     - 32.97
-     - 38.73
+     - 28.81
+     - 32.87
+     - 38.54
      - MHz
      - extracted core, osc
    * - Trim step
      - 27 C, 1.8 V, codes 0 to 63, every process (the model's tables of
-       make model-reference on the circuits of commit 4d036e6)
+       make model-reference on the circuits of commit e3e00f7)
      - 0.60
      - 0.93 at code 29, tt
      - 1.55
@@ -318,50 +318,50 @@ over the corners, the samples or the points named.
      - code 32, vctrl 0.10 to 0.60 V (ss_cold lowest, ff_hot highest)
      - 12.16
      - 13.38 to 59.05 at tt
-     - 69.95
+     - 69.88
      - MHz
      - extracted core, tuning
    * - Tuning nonlinearity
      - code 32, largest deviation from the least-squares line over the
        whole 16 to 48 MHz span, share of 32 MHz
-     - 1.08
-     - 1.29
+     - 1.07
+     - 1.28
      - 1.61
      - %
      - extracted core, tuning
    * - Phase noise at 1 MHz
      - after the trim (ss_cold, tt, ff_hot)
-     - -112.37
-     - -111.79
-     - -111.28
+     - -112.40
+     - -111.83
+     - -111.31
      - dBc/Hz
      - model, schematic core
    * - Phase-noise sigma
      - 30 mismatch samples at tt, each trimmed
      -
-     - 0.203
+     - 0.208
      -
      - dB
      - model, schematic core
    * - Phase-noise sigma of eq. 8
      - stage thresholds only, same samples
-     - 0.0247
+     - 0.0252
      -
-     - 0.0326
+     - 0.0319
      - dB
      - model
    * - Duty cycle
      - 0.5 pF (ss_cold, tt, ff_hot)
-     - 49.40
-     - 50.09
-     - 50.64
+     - 49.41
+     - 50.08
+     - 50.65
      - %
      - extracted core, osc
    * - Duty cycle under mismatch
      - 10 samples at tt
-     - 49.47
+     - 48.19
      -
-     - 52.40
+     - 50.81
      - %
      - extracted core, osc
    * - Start-up from en to 1%
@@ -369,44 +369,44 @@ over the corners, the samples or the points named.
        greatest at ss_cold, 0.10 V)
      - 1.29
      - 1.41 at 0.30 V
-     - 1.75
+     - 1.77
      - us
      - extracted core, osc
    * - ready after en
      - as above (least at ff_hot, 0.30 V; greatest at ss_cold, 0.60 V)
      - 1.25
-     - 1.36 at 0.30 V
+     - 1.37 at 0.30 V
      - 1.65
      - us
      - extracted core, osc
    * - First high pulse of clk
-     - code 32, vctrl 0.30 V; the steady high time is 13.07, 15.19 and
-       17.10 ns
-     - 13.05
-     - 15.19
-     - 17.09
+     - code 32, vctrl 0.30 V; the steady high time is 13.14, 15.24 and
+       17.15 ns
+     - 13.24
+     - 15.24
+     - 17.17
      - ns
      - extracted core, osc
    * - Start-up under mismatch
      - 10 samples at tt, vctrl 0.30 V
-     - 1.25
+     - 1.32
      -
-     - 1.64
+     - 1.65
      - us
      - extracted core, osc
    * - Clock settled after a 20 us supply ramp
      - from the ramp's end (ss_cold, tt, ff_hot)
      - 0.32
-     - 0.32
-     - 0.35
+     - 0.34
+     - 0.37
      - us
      - extracted core, supply_ramp
    * - Supply current
      - code 32, vctrl 0.30 V (ss_cold, tt, ff_hot), averaged on the
        simulator's own points
-     - 0.439
+     - 0.438
      - 0.512
-     - 0.609
+     - 0.608
      - mA
      - extracted core, osc
    * - V2I loop phase margin
@@ -425,8 +425,9 @@ over the corners, the samples or the points named.
      - schematic, replica_loop
    * - Model against the macro
      - codes 32, 16, 48 and the trimmed code, vctrl 0.20 and 0.45 V; the
-       worst point at each corner
-     - -0.27
+       worst point at each corner; the -0.61% point started from a
+       transient snapshot (README)
+     - -0.61
      -
      - +0.44
      - %
@@ -457,7 +458,7 @@ over the corners, the samples or the points named.
 Curves
 ------
 
-Tuning at code 32 (tuning bench, extracted core, the .ci/run of commit 2ea7cc3). The grey band is
+Tuning at code 32 (tuning bench, extracted core, the .ci/run of commit e3e00f7). The grey band is
 the 16 to 48 MHz span over which the nonlinearity is taken.
 
 .. image:: tuning.png
@@ -472,14 +473,14 @@ and 13.
 
 Phase noise at tt after the trim, with the ring's term from Abidi's
 expression and the bias path's term from a .noise sweep (pn_model, model on
-the schematic core, the .ci/run of commit 2ea7cc3). The bias path takes over below about 170 kHz,
+the schematic core, the .ci/run of commit e3e00f7). The bias path takes over below about 170 kHz,
 where the flicker noise of the replica's amplifier reaches the loads through
 vbp below the 35 kHz pole of its filter.
 
 .. image:: phase_noise.png
 
 Start-up from en at tt at vctrl 0.10, 0.30 and 0.60 V (osc, extracted core,
-the .ci/run of commit 2ea7cc3): the clock's frequency cycle by cycle, which
+the .ci/run of commit e3e00f7): the clock's frequency cycle by cycle, which
 starts at the first whole pulse after ready rises (dashed).
 
 .. image:: startup.png
@@ -493,7 +494,7 @@ Verification
 
 Every figure above comes from ``signoff run signoff/bosrin.toml`` and
 ``signoff run signoff/bosrin_core.toml`` as ``.ci/run`` ran them (the .ci/run
-of commit 2ea7cc3, which also drew the plots), except the trim sweep, whose plot is from the circuits of
+of commit e3e00f7, which also drew the plots), except the trim sweep, whose plot is from the circuits of
 commit d76b957 and was not redrawn, and where a row names another run. osc,
 tuning, supply_ramp, trim, model_check and both loop benches simulate the
 extracted ring core with the other blocks as schematic. pn_model runs on the
@@ -504,8 +505,8 @@ The macro's configuration ends in SIGNOFF OPEN: every row of the
 specification is met at every corner but phase_noise_sigma_model, whose
 variability model of every device is not built yet and which stands in
 ``signoff/pending``. The core's configuration ends in SIGNOFF PASS. The
-stretch row, -114 dBc/Hz at 1 MHz, is missed at every corner (-112.39 to
--111.23 dBc/Hz); it gates nothing. The plan's own rule of 0.1 V of headroom
+stretch row, -114 dBc/Hz at 1 MHz, is missed at every corner (-112.40 to
+-111.31 dBc/Hz); it gates nothing. The plan's own rule of 0.1 V of headroom
 at the tuning crossings is missed by the bias and V2I mirrors at the 16 MHz
 crossing at ff_hot (README, Headroom), and stays open in ``signoff/pending``, as do the replica
 loads' own wells, settle's end within 0.5 us of a 5 us supply ramp, a
@@ -516,8 +517,8 @@ start-up goal of 1.5 us is missed at ss_cold and at tt with vctrl 0.10 V.
 The crossings of the corners, start-up there under mismatch and the
 fixed-code drift are in doc/crossings.rst.
 
-The phase-noise sigma of the samples, 0.194 dB, is some seven times the
+The phase-noise sigma of the samples, 0.208 dB, is some seven times the
 spread that eq. 8 gives for the stage's own thresholds (0.025 to 0.032 dB).
 Each sample's bias path moves the swing (0.324 to 0.370 V over the 30
-samples) and the tail current at which the trimmed ring runs (65.5 to
-73.2 uA), and the ring term follows both.
+samples) and the tail current at which the trimmed ring runs (66.3 to
+73.7 uA), and the ring term follows both.

@@ -789,8 +789,8 @@ its 5 us filter.
 The boost copy and its diode were moved onto a node of their own, which a
 switch ties to dn while boost is high, and the wide bypass switches close
 only while boost is high, with a 1/0.15 NMOS and a 1/0.35 PMOS through the
-hold. vbn then held within 0.3 mV of dn through the hold and did not step
-when settle fell at ff, 1.62 V, 70 C, but start-up at 1.62 V with low R and
+hold. vbn then followed dn through the hold and did not step when settle
+fell at ff, 1.62 V, 70 C, but start-up at 1.62 V with low R and
 C at the top of the control range took 5.50 us (ss, 0 C, vctrl 0.535 V),
 3.09 us (ss, 0.57 V) and 2.08 us (ff, 70 C, 0.57 V) against 1.37 to 1.38 us
 before: vbn sits near mid-supply there, and the narrow pair left it 1.5 mV
@@ -805,15 +805,21 @@ Fix: the boost copy and its diode on their own node, the wide vbn bypass
 switches while boost is high and a 1/0.15 NMOS and a 4/0.35 PMOS through
 the hold, and the vbp bypass held closed after settle falls for a ramp of
 a copy of the reference current into 0.4 pF, 0.24 to 0.50 us over the
-corners. Start-up against the settled frequency at vctrl 0.10 V then takes
-1.40 to 1.86 us at the three corners, the four crossings of supply and
-passives and sf, and 1.37 to 1.38 us at the crossings' row at 0.535 and
-0.57 V (signoff sim startup_settled on these circuits, extracted core); over
-the first 8 cycles after ready the clock lies within 0.43% of its settled
-frequency at 0.10 V. The settled frequency at ff, 1.62 V, 70 C and vctrl
+corners. On the circuits of commit e3e00f7 (extracted core), start-up
+against the settled frequency at vctrl 0.10 V takes 1.40 to 1.86 us at the
+three corners, the four crossings of supply and passives and sf, and 1.37
+to 1.38 us at the crossings' row at 0.535 and 0.57 V (``make
+crossing-startup`` and startup_settled at the three corners); averaged over
+8 cycles, the clock lies within 0.43% of its settled frequency over the
+first 80 cycles after ready at 0.10 V. ``make startup-sweep`` gives at most
+1.86 us, and the crossings' tuning row 1.69%. The settled frequency at ff, 1.62 V, 70 C and vctrl
 0.10 V falls from 15.35 to 15.25 MHz, without the current that xboostc
-carried into the vbn diode. The crossings' row startup_settled_bottom now
-holds vctrl 0.10 V at those crossings and sf (make crossing-startup).
+carried into the vbn diode. The osc bench, which takes its frequency from
+the last microsecond of 8 us, read 32.97 MHz at tt and vctrl 0.30 V on the
+former circuits (clean-clone run of commit 2ea7cc3), 0.26% above the
+32.883 MHz that they settle to (startup_settled on the circuits of commit
+aa22aa7); on these it reads 32.87 MHz against a settled 32.876 MHz. The crossings' row startup_settled_bottom holds
+vctrl 0.10 V at those crossings and sf (make crossing-startup).
 
 Open failures
 -------------
@@ -821,7 +827,7 @@ Open failures
 - At vctrl 0.60 V with low R (ff, 70 C, 1.62 V and ss, 0 C, 1.62 V) the
   replica amplifier's output rests at its floor and the replica loop has no
   gain. The ring runs at 65 to 69 MHz there, beyond the tuning span, and starts
-  in 1.38 us (doc/crossings.rst).
+  in 1.36 to 1.37 us (doc/crossings.rst).
 - The plan's 0.1 V headroom rule is still missed by the devices that
   ``signoff/pending`` lists under headroom.
 - The replica's two loads share one well at their middle node, whose upper

@@ -56,16 +56,16 @@ choice, which these factors leave as it was with a factor of 1: a tail unit of
 ## Results
 
 Figures from `signoff run signoff/bosrin.toml` as `.ci/run` ran it on a clean
-clone of commit 2ea7cc3 with ../shared beside it and an empty HOME, with
-`make startup-sweep` running beside it at the lowest priority. The run took
-36 minutes on 8 cores (2163 s): the macro's configuration ran 90 simulations
-for its rows in 1841 s (pn_model 33, osc 22, trim 12, the two loop benches 6
+clone of commit e3e00f7 with ../shared beside it and an empty HOME, with
+start-up runs of the crossings beside it at the lowest priority. The run took
+34 minutes on 8 cores (2065 s): the macro's configuration ran 90 simulations
+for its rows in 1744 s (pn_model 33, osc 22, trim 12, the two loop benches 6
 each, tuning, model_check and supply_ramp 3 each, logic_bench and logic_flow
-1 each) and 5 for its three planted faults in 303 s, and the drawn core's
+1 each) and 5 for its three planted faults in 304 s, and the drawn core's
 configuration ran beside it (DRC, LVS, extraction, core_oscillation at the
-three corners and its fault, 165 s for its checks). The longest single runs
-were model_check at tt (500 s), tuning (451 to 478 s, 21 points each) and
-model_check at ss_cold (366 s), from the times of their run folders. The macro's
+three corners and its fault, 150 s for its checks). The longest single runs
+were model_check at tt (510 s), tuning (469 to 481 s, 21 points each) and
+model_check at ss_cold (331 s), from the times of their run folders. The macro's
 configuration ends in SIGNOFF OPEN, with phase_noise_sigma_model its one open
 row (signoff/pending), and the core's in SIGNOFF PASS. osc, tuning,
 supply_ramp, trim, model_check and the loop benches run on the ring core
@@ -76,34 +76,36 @@ times count from the end of a 20 us ramp, and 0 means settled before it ended.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Frequency error after a trim at 27 C, 1.8 V, over 1.62 to 1.98 V and 0 to 70 C (%), extracted core | within 2.5 | -1.05 to +0.58 (code 29) | -0.86 to +1.72 (code 46; see below) | -0.66 to +0.57 (code 13) | met |
-| Untrimmed frequency at code 32, vctrl 0.30 V (MHz), extracted core | 30.4 to 33.6 at tt, 25 to 45 | 32.97 | 28.88 | 38.73 | met |
-| Tuning nonlinearity at code 32, largest deviation from the least-squares line over the whole 16 to 48 MHz span, share of 32 MHz (%), extracted core | at most 2 | 1.29 | 1.61 | 1.08 | met |
-| Phase noise at 1 MHz after the trim (dBc/Hz), estimate from .noise (model) | at most -110 | -111.79 (code 29) | -112.37 (code 47) | -111.28 (code 13) | met |
-| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -111.79 | -112.37 | -111.28 | missed (stretch) |
-| Phase-noise sigma, 30 mismatch samples, each trimmed (dB), model | at most 0.5 | 0.203 (eq. 8: 0.025 to 0.033) | | | met |
+| Frequency error after a trim at 27 C, 1.8 V, over 1.62 to 1.98 V and 0 to 70 C (%), extracted core | within 2.5 | -1.09 to +0.48 (code 29) | -0.86 to +1.01 (code 46; see below) | -0.88 to +0.63 (code 13) | met |
+| Untrimmed frequency at code 32, vctrl 0.30 V (MHz), extracted core | 30.4 to 33.6 at tt, 25 to 45 | 32.87 | 28.81 | 38.54 | met |
+| Tuning nonlinearity at code 32, largest deviation from the least-squares line over the whole 16 to 48 MHz span, share of 32 MHz (%), extracted core | at most 2 | 1.28 | 1.61 | 1.07 | met |
+| Phase noise at 1 MHz after the trim (dBc/Hz), estimate from .noise (model) | at most -110 | -111.83 (code 29) | -112.40 (code 47) | -111.31 (code 13) | met |
+| Phase noise at 1 MHz, stretch (dBc/Hz) | at most -114 | -111.83 | -112.40 | -111.31 | missed (stretch) |
+| Phase-noise sigma, 30 mismatch samples, each trimmed (dB), model | at most 0.5 | 0.208 (eq. 8: 0.025 to 0.032) | | | met |
 | Phase-noise sigma from the variability model of every device (dB) | at most 0.5 | not built | | | pending |
-| Duty cycle into 0.5 pF (%) | 45 to 55 | 50.09 | 49.40 | 50.64 | met |
-| Duty cycle, 10 mismatch samples (%) | 45 to 55 each | 49.47 to 52.40 | | | met |
-| Start-up from en to 1% of the final frequency (us), vctrl 0.10 / 0.30 / 0.60 V | at most 2 | 1.60 / 1.41 / 1.42 | 1.75 / 1.62 / 1.68 | 1.38 / 1.29 / 1.30 | met |
-| Start-up, 10 mismatch samples (us) | at most 2 each | 1.25 to 1.64 | | | met |
+| Duty cycle into 0.5 pF (%) | 45 to 55 | 50.08 | 49.41 | 50.65 | met |
+| Duty cycle, 10 mismatch samples (%) | 45 to 55 each | 48.19 to 50.81 | | | met |
+| Start-up from en to 1% of the final frequency (us), vctrl 0.10 / 0.30 / 0.60 V | at most 2 | 1.62 / 1.41 / 1.41 | 1.77 / 1.62 / 1.68 | 1.40 / 1.29 / 1.30 | met |
+| Start-up, 10 mismatch samples (us) | at most 2 each | 1.32 to 1.65 | | | met |
 | Supply current (mA) | at most 0.6 at tt | 0.512 | | | met |
-| Model against the macro, frequency (%), worst of six points | within 1 | +0.40 | -0.27 | +0.44 | met |
+| Model against the macro, frequency (%), worst of six points | within 1 | -0.61 (see below) | -0.28 | +0.44 | met |
 | V2I loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 80.5 / 78.2 | 81.3 / 79.9 | 80.8 / 77.0 | met |
 | Replica loop phase margin (deg), vctrl 0.10 / 0.60 V | at least 45 | 75.8 / 86.9 | 64.3 / 87.4 | 84.1 / 88.4 | met |
 | Reference settled after a 20 us supply ramp (us) | at most 2 | 0.00 | 0.00 | 0.00 | met |
-| Clock settled after a 20 us supply ramp (us) | at most 2 | 0.32 | 0.32 | 0.35 | met |
+| Clock settled after a 20 us supply ramp (us) | at most 2 | 0.34 | 0.32 | 0.37 | met |
 | Trim search in Icarus: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Trim search after the stock flow: violations, setup and hold slack (ns) | 0, at least 0 | 0, 1.894, 0.087 | | | met |
 
-At ss_cold, 70 C and 1.62 V the trim bench's fixed-code run started from
-ngspice's transient snapshot of the oscillating ring, because the macro's DC
-operating point failed there (fixed_code_start in signoff/pending), and read
-+1.72%; the same deck started from the balanced operating point, with each
-stage's outputs held together for DC and a 2 ns kick as in the tuning bench,
-reads 31.952 MHz, -0.15% (a debug run outside the bench). The trim points of
-tt at 0 C, 1.98 V and of ss_cold at 0 C, 1.98 V and model_check's point at
-tt started the same way.
+The trim bench's fixed-code runs of ss_cold at 0 C, 1.98 V (+1.01%, that
+corner's worst) and at 70 C, 1.62 V and of ff_hot at 0 C, 1.62 V, and
+model_check's runs at tt at code 32, at the trimmed code and at codes 16 and
+48, started from ngspice's transient snapshot of the oscillating ring,
+because the macro's DC operating point failed there (fixed_code_start in
+signoff/pending). model_check's worst, -0.61% at code 16, is one of them:
+the same deck started from the balanced operating point, with each stage's
+outputs held together for DC and a 2 ns kick as in the tuning bench, reads
+28.155 MHz, -0.44% against the model's 28.032 MHz (a debug run outside the
+bench).
 
 The goal of 1.5 us for start-up is missed at ss_cold at every control
 voltage, at tt at 0.10 V and in one of the ten mismatch samples. Start-up ends on the biases' own settling
@@ -113,8 +115,8 @@ closed for about 0.3 us after it.
 
 The drawn core's own configuration (signoff/bosrin_core.toml) passed DRC, LVS,
 extraction, core_oscillation and its planted fault in the same run: 32.88,
-29.14 and 38.69 MHz at code 32 on signoff's extraction with one device a finger (doc/layout.rst
-explains the 0.9% between that and the merged netlist at ss_cold).
+29.15 and 38.60 MHz at code 32 on signoff's extraction with one device a finger, against 32.87,
+28.81 and 38.54 MHz on the merged netlist (doc/layout.rst explains the difference at ss_cold).
 
 The loop benches (benches/open_loop.py) break the V2I loop at its
 follower's gate and the replica loop at its amplifier's input xinrl with a
@@ -144,9 +146,9 @@ derivatives of Abidi's expression with respect to the pair and tail
 thresholds at the sample's own operating point, with A_VT measured in the same
 run from 64 copies of stage 1's pair and tail devices at their balanced bias.
 That model covers the stage's own thresholds only, and gives 0.025 to
-0.032 dB. The spread that the row measures, 0.194 dB, is larger, because a
+0.032 dB. The spread that the row measures, 0.208 dB, is larger, because a
 sample's bias path moves the swing (0.324 to 0.370 V over the 30 samples) and
-the tail current (65.5 to 73.2 uA) at which the trimmed ring runs, and the
+the tail current (66.3 to 73.7 uA) at which the trimmed ring runs, and the
 ring term follows both. pn_model's model runs on the schematic core, whose
 search ends on the extracted core's code at tt and ff_hot and one code above
 it at ss_cold (29, 47 and 13 against 29, 46 and 13).
@@ -244,9 +246,10 @@ Other targets:
   ss, 1.62 V, 70 C, high R and C (tuning_nonlinearity_hot_low_supply) and
   then the tuning bench at 1.62 and 1.98 V and 0 and 70 C with the process
   and passives of each corner, and
-  `make crossing-startup`, also part of it, the crossings' row of start-up
-  against the frequency that the macro settles to (startup_settled, 20 us
-  from en) with low R and C at 1.62 V and vctrl 0.535 and 0.57 V. The
+  `make crossing-startup`, also part of it, the crossings' two rows of
+  start-up against the frequency that the macro settles to (startup_settled,
+  20 us from en): with low R and C at 1.62 V and vctrl 0.535 and 0.57 V, and
+  at vctrl 0.10 V at the four crossings of supply and passives and sf. The
   crossings' row of the replica loop's phase margin at ss, 1.98 V, 0 C,
   high R and C and vctrl 0.10 V is judged in the loop run of `make
   crossings` at that crossing, and `make crossing-replica-loop` runs it
@@ -277,13 +280,13 @@ latch's state, buffered for one gate and its wire. doc/datasheet.rst
 The osc bench prints ready_us, from en to ready, and first_pulse_ns, the
 width of clk's first high pulse, both at vdd/2. A run in which settle rises
 again after ready fails. At code 32 (osc, extracted core, the clean-clone run
-of commit 2ea7cc3):
+of commit e3e00f7):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ready after en (us), vctrl 0.10 / 0.30 / 0.60 V | 1.49 / 1.36 / 1.39 | 1.62 / 1.57 / 1.65 | 1.28 / 1.25 / 1.28 |
-| first high pulse of clk (ns), vctrl 0.30 V | 15.19 | 17.09 | 13.05 |
-| high time of the steady clock (ns), vctrl 0.30 V | 15.18 | 17.13 | 13.04 |
+| ready after en (us), vctrl 0.10 / 0.30 / 0.60 V | 1.51 / 1.37 / 1.38 | 1.65 / 1.57 / 1.65 | 1.30 / 1.25 / 1.28 |
+| first high pulse of clk (ns), vctrl 0.30 V | 15.24 | 17.17 | 13.24 |
+| high time of the steady clock (ns), vctrl 0.30 V | 15.24 | 17.15 | 13.14 |
 
 The conv_block bench runs the converter alone from 32 MHz sine inputs, with
 settled raised through 1 kOhm at a crest of the input, and prints ready_ns
@@ -317,7 +320,7 @@ capacitors, closed switches (under 50 mV) and logic gates are left out, and
 so are the comparators and timer switches of the start-up sequence, the V2I's
 mirror kick and the replica's boost switches, which sit at a rail or at their
 trip point. The table is printed by `make headroom` (benches/headroom.py, run
-on the circuits of commit 4d036e6, which are the ones here) from DC operating points
+on the circuits of commit e3e00f7, which are the ones here) from DC operating points
 of the whole macro with the benches' stimulus, on the schematic, seeded from
 a settling transient so that the ring sits at balance.
 
@@ -338,10 +341,10 @@ At the 48 MHz crossing at ss_cold, which the straighter tuning line moved
 from 0.58 to 0.56 V, every device keeps its 0.1 V; the nearest are the bias
 mirror (0.101 V) and the V2I's control mirror (0.104 V), and the replica
 amplifier's tail and fold source keep 0.168 and 0.183 V. At the 16 MHz
-crossing at ff_hot the replica amplifier's output cascode keeps 0.111 V.
+crossing at ff_hot the replica amplifier's output cascode keeps 0.110 V.
 
-At the extremes, the replica amplifier's output cascode keeps 0.008 V and the
-replica load 0.068 V at ff_hot, code 0 and vctrl 0.10 V, and at ss_cold, code
+At the extremes, the replica amplifier's output cascode keeps 0.007 V and the
+replica load 0.067 V at ff_hot, code 0 and vctrl 0.10 V, and at ss_cold, code
 63 and vctrl 0.60 V one of the converter's self-biased tails keeps 0.067 V,
 which the plan excludes. The converter's duty cycle holds at every corner and
 crossing.
@@ -362,16 +365,16 @@ crossing.
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_delay | xcore.xstage2.xtail | sat | 0.560 | 0.308 | 0.252 |
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_replica_dac | xrdac.xseg0a | sat | 0.543 | 0.214 | 0.329 |
 | ss_cold, vctrl 0.6 V, code 63 | bosrin_conv | xconv.xpairpp | sat | 0.566 | 0.144 | 0.421 |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_replica | xreplica.xcasa | sat | 0.123 | 0.114 | 0.008 (short) |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_replica | xreplica.xcasa | sat | 0.121 | 0.115 | 0.007 (short) |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_bias | xbias.xdiode | sat | 0.156 | 0.108 | 0.048 (short) |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_bias | xbias.xcopy | sat | 0.167 | 0.108 | 0.059 (short) |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_replica | xreplica.xloadbottom | triode | 0.220 | 0.287 | 0.067 (short) |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_v2i | xv2i.xdiodec | triode | 0.051 | 0.119 | 0.068 (short) |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_replica | xreplica.xloadbottom | triode | 0.220 | 0.288 | 0.068 (short) |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_v2i | xv2i.xloadn | sat | 0.195 | 0.089 | 0.106 |
 | ff_hot, vctrl 0.1 V, code 0 | bosrin_conv | xconv.xtailn | sat | 0.288 | 0.141 | 0.147 |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.110 | 0.370 | 0.259 |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.110 | 0.370 | 0.259 |
-| ff_hot, vctrl 0.1 V, code 0 | bosrin_conv | xconv.xpairnn | sat | 0.524 | 0.175 | 0.350 |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.110 | 0.368 | 0.258 |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.110 | 0.368 | 0.258 |
+| ff_hot, vctrl 0.1 V, code 0 | bosrin_conv | xconv.xpairnn | sat | 0.524 | 0.175 | 0.349 |
 | ss_cold, vctrl 0.5586 V, code 32 | bosrin_bias | xbias.xcopy | sat | 0.183 | 0.083 | 0.101 |
 | ss_cold, vctrl 0.5586 V, code 32 | bosrin_v2i | xv2i.xcopy | sat | 0.243 | 0.139 | 0.104 |
 | ss_cold, vctrl 0.5586 V, code 32 | bosrin_v2i | xv2i.xdiode | sat | 0.244 | 0.139 | 0.104 |
@@ -388,16 +391,16 @@ crossing.
 | ff_hot, vctrl 0.1048 V, code 32 | bosrin_bias | xbias.xdiode | sat | 0.156 | 0.108 | 0.048 (short) |
 | ff_hot, vctrl 0.1048 V, code 32 | bosrin_bias | xbias.xcopy | sat | 0.167 | 0.108 | 0.059 (short) |
 | ff_hot, vctrl 0.1048 V, code 32 | bosrin_v2i | xv2i.xdiodec | triode | 0.054 | 0.119 | 0.065 (short) |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica | xreplica.xcasa | sat | 0.219 | 0.107 | 0.111 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica | xreplica.xcasa | sat | 0.217 | 0.107 | 0.110 |
 | ff_hot, vctrl 0.1048 V, code 32 | bosrin_v2i | xv2i.xloadn | sat | 0.203 | 0.089 | 0.114 |
 | ff_hot, vctrl 0.1048 V, code 32 | bosrin_conv | xconv.xtailn | sat | 0.278 | 0.142 | 0.136 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica | xreplica.xloadbottom | triode | 0.208 | 0.362 | 0.154 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.120 | 0.451 | 0.332 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.120 | 0.451 | 0.332 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_conv | xconv.xpairnn | sat | 0.538 | 0.176 | 0.361 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 1.066 | 0.164 | 0.902 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_dac | xcore.xdac2.xseg5 | sat | 1.066 | 0.164 | 0.902 |
-| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica_dac | xrdac.xseg5 | sat | 1.131 | 0.164 | 0.967 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica | xreplica.xloadbottom | triode | 0.208 | 0.361 | 0.153 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_delay | xcore.xstage1.xloadn | triode | 0.120 | 0.450 | 0.330 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_delay | xcore.xstage1.xloadp | triode | 0.120 | 0.450 | 0.330 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_conv | xconv.xpairnn | sat | 0.537 | 0.176 | 0.361 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_dac | xcore.xdac1.xseg5 | sat | 1.067 | 0.164 | 0.903 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_dac | xcore.xdac2.xseg5 | sat | 1.067 | 0.164 | 0.903 |
+| ff_hot, vctrl 0.1048 V, code 32 | bosrin_replica_dac | xrdac.xseg5 | sat | 1.132 | 0.164 | 0.968 |
 
 ## Documents
 

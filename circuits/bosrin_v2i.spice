@@ -53,7 +53,9 @@ xboostc bd ibv bmid vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=32 ad=74.24 as=
 xboostdiode bd bd vss vss sky130_fd_pr__nfet_01v8 w=47.04 l=4 nf=112 ad=13.6416 as=13.6416 pd=159.04 ps=159.04
 xboostsw boostgate boostb dp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboostoff boostgate boost vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* while vbn slews, the part of the boost current that charges vbn flows through this switch
+* while vbn slews, the part of the boost current that charges vbn flows through this switch. 4 and
+* 8 um, half and all of the wide bypass's width: ready then comes within -0.01 to +0.02 us of where it
+* came with the copy's drain on dn (startup_settled at vctrl 0.10 V at tt, ss_cold and four crossings)
 xbdswn bd boost dn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdswp bd boostb dn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -111,7 +111,7 @@ The goal of 1.5 us for start-up is missed at ss_cold at every control
 voltage, at tt at 0.10 V and in one of the ten mismatch samples. Start-up ends on the biases' own settling
 (doc/datasheet.rst, Start-up): boost ends when vbp holds still with the
 tails on, and a hold timed from the reference current keeps the bypasses
-closed for about 0.3 us after it.
+closed for about 0.3 us after it, the vbp filter's for 0.24 to 0.50 us more.
 
 The drawn core's own configuration (signoff/bosrin_core.toml) passed DRC, LVS,
 extraction, core_oscillation and its planted fault in the same run: 32.88,
